@@ -38,7 +38,7 @@ trim-sweep:
 	@mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) tripsweep --corner ss_n40C_1v62,ff_n40C_1v98 --schematic > $(RECORDS)/trim_sweep_summary.txt
 	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
-		echo "$$corner"; grep -h '^trip_mv_code' $(BUILD)/signoff/gaylux.sim.tripsweep/spec/tripsweep/$$corner/run.log; \
+		echo "$$corner"; grep -hE '^(trip_mv_code|lsb_)' $(BUILD)/signoff/gaylux.sim.tripsweep/spec/tripsweep/$$corner/run.log; \
 	done | tee $(RECORDS)/trim_sweep.txt
 
 clock-shift: rtl
@@ -53,5 +53,53 @@ bench-times: rtl
 	  /usr/bin/time -f "cal, two samples side by side: %e s" \
 		signoff sim $(CONFIG) cal --corner ss_105C_1v62 --samples 2; } 2>&1 | tee $(RECORDS)/bench_times.txt
 
+# trips against the clock cycles run at each new setting before the judged edges,
+# with the largest move of any trip from the row above
+.PHONY: warmup
+warmup:
+	@mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) offset --corner ss_105C_1v62,ss_n40C_1v62 --samples 0 -j 3 \
+		--at warmup=1,2,4,8 --at bracket=0.1e-3 --out $(BUILD)/signoff/warmup > $(RECORDS)/warmup_runs.txt
+	awk '/^offset / { \
+		for (i = 5; i <= NF; i++) { split($$i, pair, "[=,]"); value[pair[1]] = pair[2] } \
+		split($$4, setting, "[=:]"); \
+		trips = value["vos_untrimmed_mv"] " " value["vos_trimmed_mv"] " " value["trip_mv_code16"] " " \
+			value["trip_mv_code31"] " " value["trip_mv_code0"]; \
+		rows[$$2, setting[2] + 0] = value["code"] " " trips; \
+		if (!($$2 in seen)) { seen[$$2] = 1; order[++corners] = $$2 } } \
+	END { \
+		printf "%-14s %6s %4s %10s %9s %9s %9s %9s %9s\n", "corner", "warmup", "code", \
+			"untrimmed", "trimmed", "code16", "code31", "code0", "move"; \
+		for (c = 1; c <= corners; c++) { \
+			previous = ""; \
+			for (k = 1; k <= 8; k *= 2) { \
+				if (!((order[c], k) in rows)) { print "missing run at " order[c] " warmup " k; failed = 1; continue } \
+				n = split(rows[order[c], k], field, " "); move = "-"; \
+				if (previous != "") { split(previous, last, " "); move = 0; \
+					for (j = 2; j <= n; j++) { d = field[j] - last[j]; if (d < 0) d = -d; if (d > move) move = d } \
+					move = sprintf("%.3f", move) } \
+				printf "%-14s %6d %4d %10.3f %9.3f %9.3f %9.3f %9.3f %9s\n", order[c], k, field[1], \
+					field[2], field[3], field[4], field[5], field[6], move; \
+				previous = rows[order[c], k] } } \
+		exit failed }' $(RECORDS)/warmup_runs.txt > $(RECORDS)/warmup.txt
+	cat $(RECORDS)/warmup.txt
+
 clean:
 	rm -rf $(BUILD)
+
+# drawn core
+MAGIC ?= magic
+KLAYOUT ?= klayout
+CORE_GDS := $(BUILD)/gds/gaylux_core.gds
+
+.PHONY: layout layout-png
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/gaylux_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && GDS=$(abspath $@) $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath layout/gaylux_core.tcl) </dev/null
+
+layout-png: $(CORE_GDS)
+	$(KLAYOUT) -zz -r layout/gaylux_core_png.py -rd gds=$(CORE_GDS) -rd png=doc/gaylux_core_layout.png

@@ -255,6 +255,32 @@ def rising_crossings(time, values, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def decision_time(time, outp, outn, edge, level, sign, deadline):
+    """Time from a clock edge until OUTP - OUTN reaches level with the given sign.
+
+    sign is +1 for a high decision and -1 for a low one. A decision that goes
+    the other way, or has not reached level by the deadline, reads infinite.
+    """
+    time, (outp, outn) = _check_waveform(time, outp, outn)
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be +1 or -1, got {sign!r}")
+    if not deadline > edge:
+        raise ValueError("the deadline must come after the edge")
+    difference = sign * (outp - outn)
+    inside = np.flatnonzero((time >= edge) & (time <= deadline))
+    if len(inside) == 0:
+        raise ValueError("no samples between the edge and the deadline")
+    reached = inside[difference[inside] >= level]
+    if len(reached) == 0:
+        return np.inf
+    index = reached[0]
+    if index == 0 or time[index - 1] < edge:
+        return time[index] - edge
+    t0, t1 = time[index - 1], time[index]
+    d0, d1 = difference[index - 1], difference[index]
+    return t0 + (level - d0) * (t1 - t0) / (d1 - d0) - edge
+
+
 def sample_times(first_edge, rate, count, offset):
     return first_edge + np.arange(count) / rate + offset
 

@@ -349,3 +349,40 @@ def test_code_error_needs_both_codes():
         measure.code_error(None, 12)
     with pytest.raises(ValueError):
         measure.code_error(12, 32)
+
+
+# decision time
+def regenerating(start, tau, sign, vdd=1.8, step=1e-12, stop=3e-9):
+    time = np.arange(0, stop, step)
+    growth = np.where(time > start, 1e-3 * np.exp((time - start) / tau), 0.0)
+    difference = sign * np.minimum(growth, vdd)
+    return time, difference / 2 + vdd / 2, -difference / 2 + vdd / 2
+
+
+def test_decision_time_of_exponential_growth():
+    # 1 mV growing with 50 ps reaches 0.9 V after 50 ps * ln(900)
+    time, outp, outn = regenerating(0.5e-9, 50e-12, 1)
+    expected = 0.5e-9 + 50e-12 * math.log(900) - 0.2e-9
+    assert measure.decision_time(time, outp, outn, 0.2e-9, 0.9, 1, 2e-9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_decision_time_of_a_low_decision():
+    time, outp, outn = regenerating(0.5e-9, 100e-12, -1)
+    expected = 0.5e-9 + 100e-12 * math.log(900)
+    assert measure.decision_time(time, outp, outn, 0.0, 0.9, -1, 2e-9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_decision_the_wrong_way_or_late_is_infinite():
+    time, outp, outn = regenerating(0.5e-9, 50e-12, 1)
+    assert measure.decision_time(time, outp, outn, 0.0, 0.9, -1, 2e-9) == math.inf
+    assert measure.decision_time(time, outp, outn, 0.0, 0.9, 1, 0.6e-9) == math.inf
+
+
+def test_decision_time_bad_arguments_raise():
+    time, outp, outn = regenerating(0.5e-9, 50e-12, 1)
+    with pytest.raises(ValueError):
+        measure.decision_time(time, outp, outn, 0.0, 0.9, 0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.decision_time(time, outp, outn, 1e-9, 0.9, 1, 0.5e-9)
+    with pytest.raises(ValueError):
+        measure.decision_time(time, outp, outn[:-1], 0.0, 0.9, 1, 2e-9)

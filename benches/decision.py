@@ -1,0 +1,113 @@
+"""Latch decision time against its input, from 10 mV down to 10 uV about the balance point."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gaylux import lanebench, measure  # noqa: E402
+
+INPUTS = (10e-3, 1e-3, 100e-6, 10e-6)
+WARMUP = 3
+HALVINGS = 26
+
+
+def deck(setting):
+    period = setting.period
+    cycles = WARMUP + 1
+    stop = (cycles + 0.5) * period
+    judged = (WARMUP + 0.5) * period
+    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+    lines += [f"vdd vdd 0 {setting.vdd}", f"vpd vpd 0 {setting.vpd}"]
+
+    # the lit reference level, from a replica of the two reference loads
+    lines += [f"irep vpd rep dc {setting.photocurrent}", "xrep1 rep vdd 0 gaylux_load", "xrep2 rep vdd 0 gaylux_load"]
+
+    # inputs from stiff sources about that level, so the balance point is found to nanovolts
+    lines += ["vsig sig 0 dc 0", "vref ref 0 dc 0"]
+    lines += [f"vclk clkd 0 pulse(0 {setting.vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+              "rclk clkd clk 200"]
+    lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}"]
+    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th vdd 0 gaylux_core",
+              "xsr outp outn q vdd 0 gaylux_srlatch"]
+    lines += [".save v(outp) v(outn) v(clk) v(rep)", ".control", "set wr_singlescale", "set wr_vecnames",
+              "op", "let common = v(rep)", 'set level = "$&common"', "echo \"reference_mv = $&common\"",
+              "setplot const", "let lo = -0.03", "let hi = 0.03", "let k = 0"]
+
+    # balance point: a high decision means sig is above it
+    lines += [f"while k lt {HALVINGS}",
+              "  let mid = (lo + hi)/2",
+              "  alter vref dc = $level",
+              "  let vs = $level + mid",
+              '  set sigv = "$&vs"',
+              "  alter vsig dc = $sigv",
+              f"  tran 5p {stop:.6e}",
+              f"  meas tran final find v(outp) at={judged + period / 2 - 0.05e-9:.6e}",
+              f"  meas tran finaln find v(outn) at={judged + period / 2 - 0.05e-9:.6e}",
+              "  let difference = final - finaln",
+              '  set result = "$&difference"',
+              "  destroy all",
+              "  setplot const",
+              "  if $result gt 0",
+              "    let hi = mid",
+              "  else",
+              "    let lo = mid",
+              "  end",
+              "  let k = k + 1",
+              "end",
+              "let balance = (lo + hi)/2",
+              "let width = hi - lo",
+              'echo "balance_v = $&balance"',
+              'echo "bracket_v = $&width"']
+
+    # each input either side of the balance point, one waveform each
+    for index, step in enumerate(INPUTS):
+        for sign, name in ((1, "above"), (-1, "below")):
+            lines += ["setplot const",
+                      f"let vs = $level + balance + {sign * step:.3e}",
+                      '  set sigv = "$&vs"',
+                      "alter vsig dc = $sigv",
+                      f"tran 5p {stop:.6e}",
+                      f"wrdata decision_{index}_{name}.txt v(outp) v(outn) v(clk)",
+                      "destroy all"]
+    lines += [".endc"]
+    return lines, judged
+
+
+def main():
+    setting = lanebench.Setting.from_environment()
+    lines, judged = deck(setting)
+    log = lanebench.run(setting, "decision", lines)
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = words[2]
+    for name in ("balance_v", "bracket_v"):
+        if name not in values:
+            raise SystemExit(f"decision: the search printed no {name}")
+    if float(values["bracket_v"]) > INPUTS[-1] / 10:
+        raise SystemExit(f"decision: the balance bracket is {values['bracket_v']} V, too wide for the smallest input")
+
+    print(f"balance_mv = {float(values['balance_v']) * 1e3:.4f}")
+    half_period = setting.period / 2
+    for index, step in enumerate(INPUTS):
+        times = []
+        for name, sign in (("above", 1), ("below", -1)):
+            wave = measure.read_wrdata(setting.folder / f"decision_{index}_{name}.txt")
+            edges = measure.rising_crossings(wave.time, wave["v(clk)"], setting.vdd / 2)
+            edge = edges[np.argmin(np.abs(edges - judged))]
+            times.append(measure.decision_time(wave.time, wave["v(outp)"], wave["v(outn)"], edge, setting.vdd / 2, sign,
+                                               edge + half_period))
+        label = f"{step * 1e3:g}mv" if step >= 1e-3 else f"{step * 1e6:g}uv"
+        worst = max(times)
+        if np.isfinite(worst):
+            print(f"decision_ns_{label} = {worst * 1e9:.4f}")
+        else:
+            print(f"unresolved_{label} = 1")
+
+
+if __name__ == "__main__":
+    main()
