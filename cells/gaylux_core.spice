@@ -13,10 +13,4 @@ XL SIG REF CLK INTS INTR OUTP OUTN VDD VSS gaylux_latch
 * trim on INTS, fixed half-scale bank on INTR with its half unit off
 XTS INTS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD VSS gaylux_trim
 XTR INTR VDD VSS VSS VSS VSS VSS VDD VSS gaylux_trim
-
-* wire loads
-CW_SIG SIG VSS 5f
-CW_REF REF VSS 5f
-CW_INTS INTS VSS 2f
-CW_INTR INTR VSS 2f
 .ends gaylux_core

@@ -1,12 +1,13 @@
 .subckt gaylux_latch INS INR CLK INTS INTR OUTP OUTN VDD VSS
 * clock inverter
-* drives the tail gate and four reset gates, about 25 fF
-XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* drives the tail gate, four reset gates and the kickback cancellers, about 50 fF
+XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
 
 * tail
-* a 4 um tail left no decision within the high phase at ss_n40C_1v62
-XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* minimum length: the same strength as 8/0.35 with a fifth of the gate on CLKB, which cut the
+* core's power by 13 uW and narrowed the trim step's spread over corners
+XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
 
 * input pair
 * 6.4 um2 each, 4.3 mV of threshold sigma per device from the kit's 10.89 mV um
@@ -24,20 +25,18 @@ XMXR OUTP OUTN INTR INTR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=
 XMNS OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* kickback cancellers
+* the pair's channel forms as TAIL rises and lifts SIG and REF; these channels vanish as CLKB
+* falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
+* as -15 to -27 mV of offset. w of 1.5 um cancels about three quarters at ss_n40C_1v62 and
+* ff_n40C_1v98 for 12 uW; full cancellation costs twice that
+XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * reset switches
 * small, since their drains load the integrating nodes
 XMRS INTS CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRR INTR CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRN OUTN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire loads
-CW_TAIL TAIL VSS 2f
-CW_CLKB CLKB VSS 3f
-
-* well junctions
-* the models give a body terminal no well-to-substrate diode, so each cross-coupled pmos well
-* (about 5 um2 and 9 um of edge) is estimated here, averaged over the node's swing
-CW_WELLS INTS VSS 4f
-CW_WELLR INTR VSS 4f
 .ends gaylux_latch

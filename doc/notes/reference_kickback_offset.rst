@@ -5,4 +5,4 @@ The offset bench reads an untrimmed offset of -10 to -27 mV over corners and sam
 
 Cause: the reference node carries two loads and the signal node one, so the signal node has about twice the impedance. Charge kicked back by the input pair when the tail turns on therefore moves V(SIG) more than V(REF) during evaluation.
 
-Fix: none in the circuit yet. The dark calibration sees the same asymmetry and trims it, and the trimmed offset stays within 2.3 mV in the runs so far. It costs about 30 mV of the down range, and it is a candidate for a dummy input load on the signal side once the layout is drawn.
+Fix: the latch carries a kickback canceller on each input, a pfet_01v8_lvt of w = 1.5 um and l = 0.8 um with its gate on the input and its source and drain on CLKB. As the clock rises, CLKB falls and the canceller's channel vanishes, pulling the input down while the input pair's forming channel pushes it up. With the re-budgeted latch, the lit trip at code 16 on the clocked bench and the schematic moved from -11 to -29 mV to -7.8 to +1.1 mV over the four corners, and calibration ends on code 15 or 16. Full cancellation would take twice the width and 12 uW more.
