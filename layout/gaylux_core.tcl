@@ -1,0 +1,621 @@
+# device sizes: total width, length and the number of parallel devices drawn
+array set size {
+    XLS   {1.49 1 1}
+    XLR1  {1.49 1 1}
+    XLR2  {1.49 1 1}
+    XMCP  {2.5 0.15 1}
+    XMCN  {1.25 0.15 1}
+    XMT   {3.5 0.15 2}
+    XMIS  {8 0.8 2}
+    XMIR  {8 0.8 2}
+    XMXS  {2 0.35 1}
+    XMXR  {2 0.35 1}
+    XMNS  {1.5 0.15 1}
+    XMNR  {1.5 0.15 1}
+    XMKS  {1.5 0.8 1}
+    XMKR  {1.5 0.8 1}
+    XMRS  {0.5 0.15 1}
+    XMRR  {0.5 0.15 1}
+    XMRN  {0.5 0.15 1}
+    XMRP  {0.5 0.15 1}
+    XINB4 {0.42 0.15 1}
+    XIPB4 {0.42 0.15 1}
+    XONB4 {6.72 0.15 4}
+    XOPB4 {6.72 0.15 4}
+    XINB3 {0.42 0.15 1}
+    XIPB3 {0.42 0.15 1}
+    XONB3 {3.36 0.15 2}
+    XOPB3 {3.36 0.15 2}
+    XINB2 {0.42 0.15 1}
+    XIPB2 {0.42 0.15 1}
+    XONB2 {1.68 0.15 1}
+    XOPB2 {1.68 0.15 1}
+    XINB1 {0.42 0.15 1}
+    XIPB1 {0.42 0.15 1}
+    XONB1 {0.84 0.15 1}
+    XOPB1 {0.84 0.15 1}
+    XINB0 {0.42 0.15 1}
+    XIPB0 {0.42 0.15 1}
+    XONB0 {0.42 0.15 1}
+    XOPB0 {0.42 0.15 1}
+    XINBH {0.42 0.15 1}
+    XIPBH {0.42 0.15 1}
+    XONBH {0.42 0.15 1}
+    XOPBH {0.42 0.15 1}
+    XU    {0.42 0.24 1}
+    XUH   {0.42 0.15 1}
+}
+
+# units per trim bit, outermost group first
+set groups {B4 16 B3 8 B2 4 B1 2 B0 1}
+
+set top gaylux_core
+set gds [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/$top.gds"}]
+
+# track pitch in every routing channel
+set pitch 0.5
+
+# geometry helpers, in um
+proc i {v} { expr {round($v * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc m1v {x y1 y2 {half 0.115}} { rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
+proc m3v {x y1 y2} { rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 }
+
+# devices
+# every device is a kit generator cell, drawn once per size and placed by its centre;
+# nf=1 cells carry their gate contact on top only, so that the other side is free for the s/d wires
+proc devcell {model w l nf} {
+    set name [string map {. p} "gaylux_core_[string range $model 14 end]_w${w}_l${l}"]
+    if {$nf > 1} { append name _nf$nf }
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name
+        box values 0 0 0 0
+        set params [dict merge [sky130::${model}_defaults] [list w $w l $l nf $nf guard 0]]
+        if {$nf == 1} { dict set params botc 0 }
+        sky130::${model}_draw $params
+
+        # the generator centres the bounding box, so a one-sided gate contact moves the
+        # channel off the origin; the offset is read back from the gate layer
+        box values -4000 -4000 4000 4000
+        select area [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt} [string range $model 14 end]]
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        set ::centre($name) [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+        load $::top
+    }
+    return $name
+}
+
+proc place {inst model w l x y {flip 0} {nf 1}} {
+    set cell [devcell $model $w $l $nf]
+    lassign $::centre($cell) dx dy
+    set x0 [expr {$x - $dx}]
+    set y0 [expr {$flip ? $y + $dy : $y - $dy}]
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    if {$flip} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
+    set ::dev($inst) [list $model $w $l $x $y $flip $nf]
+}
+
+proc gap {model} { expr {[string match *pfet* $model] ? 0.32 : 0.275} }
+
+# gate contact centre of a one-finger device
+proc pad {inst} {
+    lassign $::dev($inst) model w l x y flip
+    set d [expr {$w / 2.0 + [gap $model]}]
+    list $x [expr {$flip ? $y - $d : $y + $d}]
+}
+
+# s/d stripe of a one-finger device: x, and the y of its end on the s/d side
+proc stripe {inst side} {
+    lassign $::dev($inst) model w l x y flip
+    set c [expr {$l / 2.0 + 0.145}]
+    set xs [expr {$side eq "left" ? $x - $c : $x + $c}]
+    list $xs [expr {$flip ? $y + $w / 2.0 : $y - $w / 2.0}] $y
+}
+
+# routing channels: horizontal metal2 tracks at a fixed pitch, one per net
+# (a sublist shares one level among nets that never overlap)
+proc channel {name y0 nets} {
+    set k 0
+    foreach level $nets {
+        foreach net $level { set ::ty($name,$net) [expr {$y0 + 0.35 + $::pitch * $k}] }
+        incr k
+    }
+    expr {$y0 + 0.2 + $::pitch * $k}
+}
+
+proc track {name net x} {
+    lappend ::tx($name,$net) $x
+    set ::ty($name,$net)
+}
+
+proc tracks {} {
+    foreach key [array names ::tx] {
+        set xs [lsort -real $::tx($key)]
+        set y $::ty($key)
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.07}]
+
+        # via pads closer than the metal2 spacing are joined at full height
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.7} { rect m2 $a [expr {$y - 0.14}] $b [expr {$y + 0.14}] }
+        }
+    }
+}
+
+# s/d stripe down (or up) to its net's track
+proc sd {inst side net ch} {
+    lassign [stripe $inst $side] x end mid
+    set y [track $ch $net $x]
+    m1v $x $mid $y
+    via1 $x $y
+}
+
+# gate contact to its net's track, dx moves the wire within a wide contact
+proc gate {inst net ch {dx 0}} {
+    lassign [pad $inst] x y
+    set x [expr {$x + $dx}]
+    set yt [track $ch $net $x]
+    m1v $x $y $yt
+    via1 $x $yt
+}
+
+# two gate contacts facing each other, joined straight
+proc pair {a b} {
+    lassign [pad $a] x ya
+    lassign [pad $b] x yb
+    m1v $x $ya $yb
+}
+
+# gate contact tied to one of its own s/d stripes
+proc tie {inst side} {
+    lassign $::dev($inst) model w l x y
+    lassign [pad $inst] xg yg
+    lassign [stripe $inst $side] xs
+    set near [expr {$yg < $y ? $y - $w / 2.0 + 0.1 : $y + $w / 2.0 - 0.1}]
+    rect m1 [expr {$xs < $xg ? $xs - 0.115 : $xs + 0.115}] $yg $xg $near
+}
+
+# metal3 riser joining one net's tracks in several channels
+proc riser {net x chs} {
+    set ys {}
+    foreach ch $chs {
+        set y [track $ch $net $x]
+        via2 $x $y
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    m3v $x [lindex $ys 0] [lindex $ys end]
+}
+
+# via stack on a s/d stripe, for a metal3 wire over the device
+proc stack {inst side} {
+    lassign [stripe $inst $side] x end mid
+    via1 $x $mid
+    via2 $x $mid
+    list $x $mid
+}
+
+# vertical tap stripe (psd for the substrate, nsd for a well), tied down to a track
+proc tap {kind x y1 y2 net ch} {
+    rect $kind [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+    rect [expr {$kind eq "psd" ? "psc" : "nsc"}] [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] [expr {$y2 + 0.06}]
+    if {$ch ne ""} {
+        set y [track $ch $net $x]
+        m1v $x [expr {($y1 + $y2) / 2.0}] $y
+        via1 $x $y
+    }
+}
+
+# a drawn instance is named after its schematic instance, with a suffix after the dot
+proc part {inst} {
+    lassign $::size([lindex [split $inst .] 0]) w l n
+    list [format %g [expr {double($w) / $n}]] $l $n
+}
+
+proc wof {inst} { lindex [part $inst] 0 }
+proc lof {inst} { lindex [part $inst] 1 }
+
+# row placement by the edge on the s/d side
+proc up {inst model x edge args} {
+    lassign [part $inst] w l
+    place $inst $model $w $l $x [expr {$edge + $w / 2.0}] 0 {*}$args
+}
+
+proc down {inst model x edge args} {
+    lassign [part $inst] w l
+    place $inst $model $w $l $x [expr {$edge - $w / 2.0}] 1 {*}$args
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
+units internal
+snap internal
+load $top
+box values 0 0 0 0
+
+# loads
+# dummy, reference, signal, reference, dummy, the gates facing down into their own channel;
+# the dummies match the reference loads
+set size(XLD) $size(XLR1)
+set y [channel g0 0 {VDD}]
+set wl [wof XLR1]
+set pl [expr {[lof XLR1] + 1.0}]
+set edge [expr {$y + $wl + 0.44}]
+set x -2
+foreach inst {XLD.1 XLR1 XLS XLR2 XLD.2} {
+    down $inst $nfet [expr {$x * $pl}] $edge
+    incr x
+}
+set y [channel c1 [expr {$edge + 0.13}] {VSS REF SIG VDD}]
+
+tie XLD.1 left
+sd XLD.1 left VSS c1
+sd XLD.1 right VSS c1
+gate XLR1 VDD g0
+sd XLR1 left REF c1
+sd XLR1 right VSS c1
+gate XLS VDD g0
+sd XLS left SIG c1
+sd XLS right VSS c1
+gate XLR2 VDD g0
+sd XLR2 left VSS c1
+sd XLR2 right REF c1
+tie XLD.2 right
+sd XLD.2 left VSS c1
+sd XLD.2 right VSS c1
+
+set tapload [expr {2 * $pl + ([lof XLR1] + 0.58) / 2.0 + 0.4}]
+foreach s {-1 1} {
+    tap psd [expr {$s * $tapload}] [expr {$edge - $wl}] $edge VSS c1
+}
+
+# input quad, tail and kickback cancellers
+# quad halves on a diagonal, with the gates facing out and the sources and drains facing into one
+# channel. The lower row's sources take the bottom track and the upper row's the top one, because
+# a drain stripe from each row lands at the same x.
+set wq [expr {max([wof XMIS], [wof XMT])}]
+set aq [expr {([lof XMIS] + 0.58 + 0.6) / 2.0}]
+set tq [expr {$aq + ([lof XMIS] + 0.58) / 2.0 + 0.45 + ([lof XMT] + 0.58) / 2.0}]
+set tk [expr {$tq + ([lof XMT] + 0.58) / 2.0 + 0.45 + ([lof XMKS] + 0.58) / 2.0}]
+set tapquad [expr {$tk + ([lof XMKS] + 0.58) / 2.0 + 0.4}]
+set edge [expr {$y + 0.32 + 0.165 + $wq}]
+set wellbottom [expr {$edge - $wq - 0.5}]
+down XMIS.1 $plvt [expr {-$aq}] $edge
+down XMIR.1 $plvt $aq $edge
+set y [channel cm [expr {$edge + 0.13}] {TAILB INTS INTR TAIL}]
+set edge [expr {$y + 0.13}]
+up XMT.1 $pfet [expr {-$tq}] $edge
+up XMIR.2 $plvt [expr {-$aq}] $edge
+up XMIS.2 $plvt $aq $edge
+up XMT.2 $pfet $tq $edge
+set top2 [expr {$edge + $wq}]
+up XMKR $plvt [expr {-$tk}] [expr {$top2 - [wof XMKR]}]
+up XMKS $plvt $tk [expr {$top2 - [wof XMKS]}]
+set welltop [expr {$top2 + 0.5}]
+
+sd XMIS.1 left TAILB cm
+sd XMIS.1 right INTS cm
+sd XMIR.1 left INTR cm
+sd XMIR.1 right TAILB cm
+sd XMT.1 right TAIL cm
+sd XMIR.2 left INTR cm
+sd XMIR.2 right TAIL cm
+sd XMIS.2 left TAIL cm
+sd XMIS.2 right INTS cm
+sd XMT.2 left TAIL cm
+m1v 0 [track cm TAILB 0] [track cm TAIL 0]
+via1 0 $ty(cm,TAILB)
+via1 0 $ty(cm,TAIL)
+
+set y [channel c3 [expr {$top2 + 0.32 + 0.165}] {{SIG REF} CLKB VDD {INTS INTR} {OUTN OUTP}}]
+gate XMIS.1 SIG c1 -0.22
+gate XMIR.1 REF c1 0.22
+gate XMIR.2 REF c3
+gate XMIS.2 SIG c3
+gate XMT.1 CLKB c3
+gate XMT.2 CLKB c3
+
+# cancellers, source and drain joined over the channel and taken straight up to the clock track
+foreach {inst net} {XMKR REF XMKS SIG} {
+    gate $inst $net c3
+    lassign $dev($inst) model w l x yc
+    rect m1 [lindex [stripe $inst left] 0] [expr {$yc - 0.13}] [lindex [stripe $inst right] 0] [expr {$yc + 0.13}]
+    via1 $x $yc
+    via2 $x $yc
+    set yt [track c3 CLKB $x]
+    m3v $x $yc $yt
+    via2 $x $yt
+}
+
+# tail sources strapped out to the well taps in metal1, under the cancellers
+foreach {s inst side} {-1 XMT.1 left 1 XMT.2 right} {
+    set x [expr {$s * $tapquad}]
+    tap nsd $x [expr {$wellbottom + 0.5}] [expr {$welltop - 0.5}] VDD c1
+    lassign $dev($inst) model w l xt yt
+    rect m1 [lindex [stripe $inst $side] 0] [expr {$yt - 0.13}] $x [expr {$yt + 0.13}]
+    m1v $x [expr {$welltop - 0.5}] [track c3 VDD $x]
+    via1 $x $ty(c3,VDD)
+}
+rect nwell [expr {-$tapquad - 0.3}] $wellbottom [expr {$tapquad + 0.3}] $welltop
+
+# cross-coupled pairs and clock inverter
+# each cross pfet sits in a well of its own, tied to its source on the outer side
+set xx 3.2
+set edge [expr {$y + 0.13}]
+set wx [expr {max([wof XMXS], [wof XMCP])}]
+up XMXS $plvt [expr {-$xx}] $edge
+up XMCP $pfet 0 $edge
+up XMXR $plvt $xx $edge
+
+# integrating-node resets beside the cross pfets, so that INTS and INTR stay below the outputs
+up XMRS $nfet -5.1 $edge
+up XMRR $nfet 5.1 $edge
+
+# clock pfet well joined to the quad well
+rect nwell -0.6 [expr {$welltop - 0.1}] 0.6 [expr {$edge + 0.2}]
+set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
+set wn [expr {max([wof XMNS], [wof XMCN], [wof XMRS])}]
+set edge [expr {$y + $wn + 0.275 + 0.165}]
+down XMNS $nfet [expr {-$xx}] $edge
+down XMRN $nfet -1.6 $edge
+down XMCN $nfet 0 $edge
+down XMRP $nfet 1.6 $edge
+down XMNR $nfet $xx $edge
+
+sd XMXS left INTS c3
+sd XMXS right OUTN c3
+sd XMCP left CLKB c3
+sd XMCP right VDD c3
+sd XMXR left OUTP c3
+sd XMXR right INTR c3
+sd XMRS right INTS c3
+sd XMRR left INTR c3
+
+foreach {inst s} {XMXS -1 XMXR 1} {
+    lassign $dev($inst) model w l x yc
+    set half [expr {($l + 0.58) / 2.0}]
+    set xt [expr {$x + $s * ($half + 0.4)}]
+    tap nsd $xt [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] {} {}
+    lassign [stripe $inst [expr {$s < 0 ? "left" : "right"}]] xs
+    rect m1 $xt [expr {$yc - 0.13}] $xs [expr {$yc + 0.13}]
+    rect nwell [expr {$xt + $s * 0.3}] [expr {$yc - $w / 2.0 - 0.3}] [expr {$x - $s * ($half + 0.2)}] [expr {$yc + $w / 2.0 + 0.3}]
+}
+
+pair XMXS XMNS
+pair XMCP XMCN
+pair XMXR XMNR
+foreach {inst net} {XMXS OUTP XMXR OUTN} {
+    set x [lindex [pad $inst] 0]
+    via1 $x [track c4 $net $x]
+}
+foreach inst {XMRS XMRN XMRP XMRR} { gate $inst CLKB c4 }
+
+# inverter output: both drains and the reset track joined by one metal1 column
+set xc -0.75
+foreach inst {XMCP XMCN} {
+    set yc [lindex $dev($inst) 4]
+    rect m1 [lindex [stripe $inst left] 0] [expr {$yc - 0.13}] $xc [expr {$yc + 0.13}]
+}
+m1v $xc [lindex $dev(XMCP) 4] [lindex $dev(XMCN) 4]
+via1 $xc [track c4 CLKB $xc]
+
+set y [channel c5 [expr {$edge + 0.13}] {{OUTN CLKB OUTP} VSS}]
+sd XMNS left VSS c5
+sd XMNS right OUTN c5
+sd XMRN left VSS c5
+sd XMRN right OUTN c5
+sd XMCN right VSS c5
+sd XMRP left OUTP c5
+sd XMRP right VSS c5
+sd XMNR left OUTP c5
+sd XMNR right VSS c5
+foreach {s inst} {-1 XMRS 1 XMRR} {
+    set x [expr {$s * 5.8}]
+    tap psd $x [expr {$edge - $wn}] $edge VSS c5
+    set yc [lindex $dev($inst) 4]
+    rect m1 [lindex [stripe $inst [expr {$s < 0 ? "left" : "right"}]] 0] [expr {$yc - 0.13}] $x [expr {$yc + 0.13}]
+    m1v $x $yc [expr {$edge - $wn}]
+}
+
+riser SIG [expr {$aq + ([lof XMIS] + 0.58) / 2.0 + 0.225}] {c1 c3}
+riser REF [expr {-$aq - ([lof XMIS] + 0.58) / 2.0 - 0.225}] {c1 c3}
+riser OUTN -4.0 {c3 c4 c5}
+riser OUTP 4.0 {c3 c4 c5}
+
+# trim arrays
+# drawn once for each side as mirror images (s = -1 for INTS, 1 for INTR), u runs outward from the axis.
+# The unit rows sit level with the INTS track of the quad channel.
+set units 0
+foreach {bit count} $groups { incr units $count }
+set bits {BH B0 B1 B2 B3 B4}
+set wu [wof XU]
+# finger pitch of the generator: gate length plus one contact row
+set ustep [expr {[lof XU] + 0.29}]
+set uriser [expr {$tk + 0.7}]
+set uhalf [expr {$tapquad + 1.3}]
+set uinner [expr {$uhalf + 1.55}]
+set ucentre [expr {$uinner + ($units - 1) / 2.0 * $ustep}]
+set uouter [expr {$uinner + ($units - 1) * $ustep}]
+set wd 0
+foreach bit $bits { set wd [expr {max($wd, [wof XON$bit], [wof XIN$bit])}] }
+
+set yu $ty(cm,INTS)
+foreach side {S R} {
+    set ty(un$side,[expr {$side eq "S" ? "INTS" : "INTR"}]) $yu
+    channel bch$side [expr {$yu - $wu / 2.0 - 0.44 - 0.2 - $pitch * 5}] {GB0 GB1 GB2 GB3 GB4}
+    set y [channel nl$side [expr {$yu + $wu / 2.0 + 0.44}] {GBH GB1 GB2 GB3 GB4}]
+    set y [channel nh$side $y {GB0 GB1 GB2 GB3 GB4 GBH VSS}]
+    set nedge [expr {$y + 0.13}]
+    set y [channel dg$side [expr {$nedge + $wd + 0.275 + 0.165}] {{BHN B0N B1N B2N B3N B4N} VSS VDD}]
+    set pedge [expr {$y + $wd + 0.32 + 0.165}]
+    set y [channel pch$side [expr {$pedge + 0.13}] {{GBH GB0 GB1 GB2 GB3 GB4} VDD}]
+}
+
+# drivers: for every bit an input inverter and the output inverter, n row below the p row
+set dstep 1.2
+set utap [expr {$uhalf + 0.4}]
+set u [expr {$utap + 0.8}]
+foreach bit $bits {
+    set at($bit) $u
+    set u [expr {$u + $dstep * (1 + [lindex [part XON$bit] 2]) + 0.3}]
+}
+set utapout [expr {max($u, $uouter + 3.5)}]
+set utrunk [expr {$utapout + 1.0}]
+
+set inputs {B4 TRIM4 B3 TRIM3 B2 TRIM2 B1 TRIM1 B0 TRIM0 BH HALF}
+set ties {B4 VDD B3 VSS B2 VSS B1 VSS B0 VSS BH VSS}
+
+foreach s {-1 1} {
+    set side [expr {$s < 0 ? "S" : "R"}]
+    set out [expr {$s < 0 ? "right" : "left"}]
+    set in [expr {$s < 0 ? "left" : "right"}]
+    set node [expr {$s < 0 ? "INTS" : "INTR"}]
+
+    # units: one shared diffusion, gate contacts alternate below (even fingers) and above (odd);
+    # every finger keeps a gate wire of its own, so each unit extracts as a device of its own
+    place XU.$side $nfet $wu [lof XU] [expr {$s * $ucentre}] $yu 0 $units
+    set finger 0
+    set d [expr {$wu / 2.0 + 0.275}]
+    foreach {bit count} $groups {
+        for {set k 0} {$k < $count} {incr k} {
+            set xg [expr {$s * ($uouter - $finger * $ustep)}]
+            if {$finger % 2 == 0} {
+                set yt [track bch$side G$bit $xg]
+                m1v $xg [expr {$yu - $d}] $yt
+            } else {
+                set yt [track nl$side G$bit $xg]
+                m1v $xg [expr {$yu + $d}] $yt
+            }
+            via1 $xg $yt
+            incr finger
+        }
+    }
+    set xs [expr {$s * ($uinner - $ustep / 2.0)}]
+    rect m1 $xs [expr {$yu - 0.13}] [expr {$s * ($uouter + $ustep / 2.0)}] [expr {$yu + 0.13}]
+    track un$side $node $xs
+    via1 $xs $yu
+    up XUH.$side $nfet [expr {$s * $uhalf}] [expr {$yu - [wof XUH] / 2.0}]
+    gate XUH.$side GBH nl$side
+    foreach k {left right} {
+        set xs [lindex [stripe XUH.$side $k] 0]
+        track un$side $node $xs
+        via1 $xs $yu
+    }
+    riser $node [expr {$s * $uriser}] [list un$side cm c3]
+
+    # bit lines from the contacts below the units to the tracks above, outside the diffusion
+    set k 0
+    foreach bit {B1 B2 B3 B4} {
+        set x [expr {$s * ($uouter + 1.2 + 0.6 * $k)}]
+        foreach ch {bch nl nh} { via1 $x [track $ch$side G$bit $x] }
+        m1v $x $ty(bch$side,G$bit) $ty(nh$side,G$bit)
+        incr k
+    }
+    foreach {x net chs} [list [expr {$s * ($uhalf + 0.765)}] GB0 {bch nh} [expr {$s * ($uhalf - 0.75)}] GBH {nl nh}] {
+        foreach ch $chs { via1 $x [track $ch$side $net $x] }
+        m1v $x $ty([lindex $chs 0]$side,$net) $ty([lindex $chs 1]$side,$net)
+    }
+
+    foreach bit $bits {
+        set u $at($bit)
+        set n [lindex [part XON$bit] 2]
+        set a XIN$bit.$side
+        set b XIP$bit.$side
+        up $a $nfet [expr {$s * $u}] $nedge
+        down $b $pfet [expr {$s * $u}] $pedge
+        pair $a $b
+        sd $a $in VSS nh$side
+        sd $b $in VDD pch$side
+        set lower [stack $a $out]
+        set upper [stack $b $out]
+        set x [lindex $lower 0]
+        m3v $x [lindex $lower 1] [lindex $upper 1]
+        via2 $x [track dg$side ${bit}N $x]
+
+        if {$s > 0} {
+            set x [lindex [pad $a] 0]
+            set net [dict get $ties $bit]
+            via1 $x [track dg$side $net $x]
+        }
+
+        for {set k 1} {$k <= $n} {incr k} {
+            set x [expr {$s * ($u + $k * $dstep)}]
+            set a XON$bit.$side$k
+            set b XOP$bit.$side$k
+            up $a $nfet $x $nedge
+            down $b $pfet $x $pedge
+            pair $a $b
+            gate $a ${bit}N dg$side
+            sd $a $in VSS nh$side
+            sd $b $in VDD pch$side
+            sd $a $out G$bit nh$side
+            sd $b $out G$bit pch$side
+        }
+        riser G$bit [lindex [stripe XON$bit.${side}1 $out] 0] [list nh$side pch$side]
+    }
+
+    foreach u [list $utap $utapout] {
+        tap psd [expr {$s * $u}] $nedge [expr {$nedge + $wd}] VSS nh$side
+        tap nsd [expr {$s * $u}] [expr {$pedge - $wd}] $pedge VDD pch$side
+    }
+    rect nwell [expr {$s * ($utap - 0.4)}] [expr {$pedge - $wd - 0.7}] [expr {$s * ($utapout + 0.4)}] [expr {$pedge + 0.5}]
+
+    # supply trunks, metal3
+    riser VSS [expr {$s * $utrunk}] [list c1 c5 nh$side dg$side]
+    riser VDD [expr {$s * ($utrunk + 0.8)}] [list g0 c1 dg$side pch$side]
+}
+
+tracks
+
+# ports and probe labels
+proc pin {name layer x y {number 0}} {
+    box values [i [expr {$x - 0.05}]] [i [expr {$y - 0.05}]] [i [expr {$x + 0.05}]] [i [expr {$y + 0.05}]]
+    label $name FreeSans 0 0 0 0 c $layer
+    if {$number} { port make $number }
+}
+
+set number 0
+pin SIG metal2 -1.1 $ty(c1,SIG) [incr number]
+pin REF metal2 1.1 $ty(c1,REF) [incr number]
+pin CLK metal1 0 [expr {($ty(c4,CLKB) + $ty(c4,OUTP)) / 2.0}] [incr number]
+pin OUTP metal2 2 $ty(c4,OUTP) [incr number]
+pin OUTN metal2 -2 $ty(c4,OUTN) [incr number]
+foreach bit {B4 B3 B2 B1 B0 BH} {
+    pin [dict get $inputs $bit] metal1 [lindex [pad XIN$bit.S] 0] [expr {($ty(dgS,VSS) + $ty(dgS,VDD)) / 2.0}] [incr number]
+}
+pin VDD metal3 [expr {-$utrunk - 0.8}] $ty(c1,VDD) [incr number]
+pin VSS metal3 [expr {-$utrunk}] $ty(c1,VSS) [incr number]
+pin INTS metal2 -2.0 $ty(cm,INTS)
+pin INTR metal2 2.0 $ty(cm,INTR)
+pin TAIL metal2 0 $ty(cm,TAIL)
+pin CLKB metal2 1.0 $ty(c3,CLKB)
+
+gds write $gds
+quit -noprompt
