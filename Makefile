@@ -34,19 +34,19 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # records too long for CI
-trim-sweep:
+trim-sweep: layout
 	@mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) tripsweep --corner ss_n40C_1v62,ff_n40C_1v98 --schematic > $(RECORDS)/trim_sweep_summary.txt
+	signoff sim $(CONFIG) tripsweep --corner ss_n40C_1v62,ff_n40C_1v98 > $(RECORDS)/trim_sweep_summary.txt
 	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
 		echo "$$corner"; grep -hE '^(trip_mv_code|lsb_)' $(BUILD)/signoff/gaylux.sim.tripsweep/spec/tripsweep/$$corner/run.log; \
 	done | tee $(RECORDS)/trim_sweep.txt
 
-clock-shift: rtl
+clock-shift: rtl layout
 	@mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) prbs --corner tt_025C_1v80,ff_n40C_1v98 --at iph=50e-6 --at rate=250e6 \
 		--at shift=-0.5e-9,0,0.5e-9 | tee $(RECORDS)/clock_shift.txt
 
-bench-times: rtl
+bench-times: rtl layout
 	@mkdir -p $(RECORDS)
 	{ /usr/bin/time -f "offset, two samples side by side: %e s" \
 		signoff sim $(CONFIG) offset --corner ss_105C_1v62 --samples 2; \
@@ -56,7 +56,7 @@ bench-times: rtl
 # trips against the clock cycles run at each new setting before the judged edges,
 # with the largest move of any trip from the row above
 .PHONY: warmup
-warmup:
+warmup: layout
 	@mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) offset --corner ss_105C_1v62,ss_n40C_1v62 --samples 0 -j 3 \
 		--at warmup=1,2,4,8 --at bracket=0.1e-3 --out $(BUILD)/signoff/warmup > $(RECORDS)/warmup_runs.txt
@@ -103,3 +103,16 @@ $(CORE_GDS): layout/gaylux_core.tcl
 
 layout-png: $(CORE_GDS)
 	$(KLAYOUT) -zz -r layout/gaylux_core_png.py -rd gds=$(CORE_GDS) -rd png=doc/gaylux_core_layout.png
+
+# decision time of the latch against its input, on the extracted core
+.PHONY: decision-time crossings
+decision-time: layout
+	@mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) decision --corner ss_n40C_1v62,ss_105C_1v62 --out $(BUILD)/signoff/decision \
+		| tee $(RECORDS)/decision_time.txt
+
+# the crossings that the sign-off corners leave out, each block's shortest bench once
+crossings: rtl layout
+	@mkdir -p $(RECORDS)
+	signoff run records/crossings.toml --out $(BUILD)/signoff/crossings | tee $(RECORDS)/crossings.txt
+	cp $(BUILD)/signoff/crossings/spec/table.md $(RECORDS)/crossings_table.md

@@ -28,10 +28,10 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * kickback cancellers
 * the pair's channel forms as TAIL rises and lifts SIG and REF; these channels vanish as CLKB
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
-* as -15 to -27 mV of offset. w of 1.5 um cancels about three quarters at ss_n40C_1v62 and
-* ff_n40C_1v98 for 12 uW; full cancellation costs twice that
-XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* as -15 to -27 mV of offset. w of 2 um brings the lit trip at code 16 to within 10 mV of
+* zero on the extracted core for about 15 uW
+XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switches
 * small, since their drains load the integrating nodes

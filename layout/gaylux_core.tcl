@@ -12,8 +12,8 @@ array set size {
     XMXR  {2 0.35 1}
     XMNS  {1.5 0.15 1}
     XMNR  {1.5 0.15 1}
-    XMKS  {1.5 0.8 1}
-    XMKR  {1.5 0.8 1}
+    XMKS  {2 0.8 1}
+    XMKR  {2 0.8 1}
     XMRS  {0.5 0.15 1}
     XMRR  {0.5 0.15 1}
     XMRN  {0.5 0.15 1}
@@ -425,6 +425,11 @@ foreach inst {XMCP XMCN} {
 }
 m1v $xc [lindex $dev(XMCP) 4] [lindex $dev(XMCN) 4]
 via1 $xc [track c4 CLKB $xc]
+
+# a mirror of that column on the other side, because the outputs must couple to the clock
+# alike: 0.4 fF of difference reads as 45 mV of offset
+m1v [expr {-$xc}] [lindex $dev(XMCP) 4] [lindex $dev(XMCN) 4]
+via1 [expr {-$xc}] [track c4 CLKB [expr {-$xc}]]
 
 set y [channel c5 [expr {$edge + 0.13}] {{OUTN CLKB OUTP} VSS}]
 sd XMNS left VSS c5
