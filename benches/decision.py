@@ -20,6 +20,10 @@ def deck(setting):
     stop = (cycles + 0.5) * period
     judged = (WARMUP + 0.5) * period
     lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+
+    # an extracted core is flat, so the replica takes the load from its own cell file
+    if ".subckt gaylux_load" not in setting.netlist.read_text().lower():
+        lines.append(f'.include "{lanebench.ROOT}/cells/gaylux_load.spice"')
     lines += [f"vdd vdd 0 {setting.vdd}", f"vpd vpd 0 {setting.vpd}"]
 
     # the lit reference level, from a replica of the two reference loads

@@ -118,3 +118,92 @@ Three changes to the plan came out of the first simulations, and were reviewed i
      - power_typ, trim_range_up and trim_range_down.
 
 The reviewer also worked the following cases, which held: the bit lines weigh 16, 8, 4, 2 and 1 within 0.2 % with no lag at the carry at ff_n40C_1v98 and ss_n40C_1v62, the half unit weighs 0.51 of a unit, a bit line rises at most 6 mV above VDD during the ramp, the drivers add no static current, no drain-to-well junction of the cross-coupled devices forward-biases by more than 60 mV in steady clocking or on a 100 ns supply ramp, and the integrating nodes sit at 0.33 to 0.58 V when an output reaches 0.2 V.
+
+Review of the first landed lane
+-------------------------------
+
+The first landed lane was reviewed as a whole, and the findings were repaired in the work that drew the core. The figures below come from the sign-off run named in the README unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every decision of the offset bench started from a DC operating point and one edge. At ss_105C_1v62 the untrimmed offset read -22.0 mV that way and -9.1 mV after four clock cycles, so the offset rows were not the lane's figures.
+     - serious
+     - The offset bench runs each sample in one transient on a clock at the row's rate, changing the code or the currents between cycles. One warm-up cycle after each change is enough, and each search step judges two consecutive edges, because at ss_105C_1v62 the decision alternates over about 1 mV (the note "Offset moved by the clock's own kick at slow and hot" gives the cause).
+     - Every offset row, and the warm-up record (``make warmup``) at ss_105C_1v62 and ss_n40C_1v62.
+   * - L2
+     - The lane drew 195.2 uW at tt_025C_1v80 with estimated wiring, leaving nothing for the drawn core's wires.
+     - serious
+     - The latch was re-budgeted (minimum-length tail, minimum-width trim units of longer channel) and the core drawn. The extracted lane draws 188.9 uW, which includes about 15 uW for the kickback cancellers.
+     - power_typ on the extracted core, with the shortfall of the well junctions written beside it in the README.
+   * - L3
+     - The mid-scale trim step was 2.5 mV at ss_n40C_1v62 and 5.1 mV at ff_n40C_1v98, a spread of 2.0, and the up range missed 40 mV at ss_n40C_1v62.
+     - serious
+     - The re-budget made the units 0.42 um wide with a 0.24 um channel, so overlap and junction are small against the switched area, and moved the tail to minimum length. The up range is met at every corner over 20 samples. The spread is 1.72 on the extracted core, short of the aim of 1.6, and stands on the pending list.
+     - trim_range_up, trim_range_down and offset_trimmed over 20 samples at every corner, and the trim sweep (``make trim-sweep``).
+   * - L4
+     - Clocked decisions before each of 70 decisions would take the offset rows past the CI budget.
+     - serious
+     - One transient a sample with stop, alter and resume, and no LSB searches in the row bench. Two samples side by side take 32.5 s at ss_105C_1v62 on the extracted core, against a budget of 45 s for one.
+     - The bench-time record (``make bench-times``) and the CI time in the README.
+   * - L5
+     - A check of no gated clock edge from one cycle after cal_done fails on a correct design while cal_start is held.
+     - serious
+     - Belongs to the calibration logic's bench, which is not built yet.
+     - Pending with the logic bench.
+   * - L6
+     - Eleven halvings of 300 uA left a 1.7 mV grid at ss_105C_1v62, and the last point tested was reported as the trip.
+     - moderate
+     - A trip is the midpoint of its final bracket, whose width is checked in V(SIG) minus V(REF) and must be at most 0.3 mV, or the run fails. The warm-up record searches to 0.1 mV.
+     - Every offset row, and the warm-up record.
+   * - L7
+     - Kickback through the unequal detector impedances put the untrimmed offset at -10 to -27 mV, and calibration spent 4 to 6 codes on it.
+     - moderate
+     - A kickback canceller on each input, driven by CLKB. The untrimmed offset over 20 samples a corner now runs from -24.2 to 16.7 mV on the extracted core, with means of -6.7 to 1.5 mV over the corners.
+     - offset_untrimmed at every corner over 20 samples.
+
+Latch re-budget
+---------------
+
+The re-budget changed the trim units, added the kickback cancellers and enlarged the clock inverter. A reviewer with no part in it read the specification, the plan and the netlists, and simulated the schematic at the four corners. The tail's length and the cancellers' final width were set after the review, from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The first re-budget missed the plan's trim budget without mismatch: 3.46 mV at ss_n40C_1v62 against at least 3.5, 6.17 mV at ff_n40C_1v98 against at most 6, and a spread of 1.78 against 1.7. Half a step of rounding at 5.7 to 7.7 mV leaves 3.0 to 4.0 mV at ff_n40C_1v98.
+     - serious
+     - The tail went to minimum length, which lowered the pair's I/gm at the fast corner, and the units to a 0.24 um channel. The mid-scale step is 5.55 mV at ff_n40C_1v98 (5.5 to 5.9 mV near the held codes) and 3.22 mV at ss_n40C_1v62 on the extracted core. The budget of the spread is still missed and stands on the pending list.
+     - offset_trimmed over 20 samples at every corner, and the trim sweep.
+   * - R4
+     - The trim units were nfet_01v8_lvt, while the specification names nfet_01v8 units.
+     - serious
+     - The units are nfet_01v8 again (note "Trim units drawn in the wrong device").
+     - The netlists, and LVS of the drawn core.
+   * - R5
+     - With the cancellers, V(SIG) minus V(REF) at the clock edge still sits 16 mV low at ss_105C_1v62, dark and lit, so a bench that read the input at the edge would fail offset_trimmed with no mismatch.
+     - moderate
+     - The offset bench reads the input as the DC difference that the photocurrents set, so the residue counts as offset and is trimmed with it.
+     - offset_trimmed at ss_105C_1v62 and tt_025C_1v80.
+   * - R6
+     - Two ramp methods put the same trip 1.2 to 2.2 mV apart, so step figures from ramps were not good to 1 mV.
+     - moderate
+     - Steps are taken from the clocked trip sweep, which brackets each trip to 0.3 mV with two judged edges a step.
+     - The trim sweep.
+
+The reviewer also worked these cases, which held: the half unit weighs 0.49 to 0.52 of its neighbouring step, the bit-4 carry is monotonic at ss_n40C_1v62 and ff_n40C_1v98, dark calibration lands within 0.5 mV of the lit trip at those two corners with no mismatch, the cancellers add 4 % to the detector node's rise and fall with the ratio unchanged, CLKB swings 38 mV below ground at most at tt_025C_1v80, and the worst decision over the PRBS7 run at tt_025C_1v80 took 0.66 ns.
+
+The extraction of the drawn core found one more fault, the unequal coupling of the latch outputs to CLKB, described in the note "Offset from unequal clock coupling on the latch outputs".

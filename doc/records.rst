@@ -1,12 +1,188 @@
 Records
 =======
 
-These runs are too long for CI, or answer a question of the design review once. Each is a make target that writes its output under build/records/. Every figure below comes from the schematic, in the run of that target on commit b980499.
+These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted unless a row says otherwise. The SR latch, the output buffer and the kit cells of the benches are always simulated from their schematics.
+
+Warm-up cycles
+--------------
+
+``make warmup`` runs the offset bench on the nominal sample at ss_105C_1v62 and ss_n40C_1v62 with 1, 2, 4 and 8 clock cycles at each new code or current before the judged edges, each trip searched to a final bracket of 0.1 mV. Trips are V(SIG) minus V(REF) in mV, and the last column is the largest move of any trip from the row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles
+     - Code
+     - Untrimmed
+     - Trimmed
+     - Code 16
+     - Code 31
+     - Code 0
+     - Move
+   * - ss_105C_1v62
+     - 1
+     - 16
+     - 1.847
+     - -0.698
+     - -0.650
+     - -58.597
+     - 76.229
+     -
+   * - ss_105C_1v62
+     - 2
+     - 16
+     - 1.784
+     - -0.761
+     - -0.587
+     - -58.576
+     - 76.135
+     - 0.094
+   * - ss_105C_1v62
+     - 4
+     - 16
+     - 1.814
+     - -0.603
+     - -0.682
+     - -58.588
+     - 76.135
+     - 0.158
+   * - ss_105C_1v62
+     - 8
+     - 16
+     - 1.723
+     - -0.635
+     - -0.587
+     - -58.616
+     - 76.166
+     - 0.095
+   * - ss_n40C_1v62
+     - 1
+     - 14
+     - -5.413
+     - -0.548
+     - -7.160
+     - -50.369
+     - 50.185
+     -
+   * - ss_n40C_1v62
+     - 2
+     - 14
+     - -5.412
+     - -0.561
+     - -7.160
+     - -50.400
+     - 50.185
+     - 0.031
+   * - ss_n40C_1v62
+     - 4
+     - 14
+     - -5.411
+     - -0.540
+     - -7.144
+     - -50.444
+     - 50.216
+     - 0.044
+   * - ss_n40C_1v62
+     - 8
+     - 14
+     - -5.413
+     - -0.530
+     - -7.144
+     - -50.385
+     - 50.200
+     - 0.059
+
+No trip moves by more than 0.16 mV once one cycle has run, so the offset bench uses one warm-up cycle. Each search step judges two consecutive edges, because at ss_105C_1v62 the decision alternates from edge to edge over about 1 mV of input.
+
+Latch re-budget
+---------------
+
+The latch was re-budgeted before the core was drawn: the tail went from w = 8 um, l = 0.35 um to w = 3.5 um, l = 0.15 um, the trim units from w = 0.84 um, l = 0.15 um to w = 0.42 um, l = 0.24 um, a kickback canceller (pfet_01v8_lvt, w = 2 um, l = 0.8 um, gate on the input, source and drain on CLKB) went on each input, and the clock inverter grew from 1.5/0.75 um to 2.5/1.25 um. The input pair and the cross-coupled pairs are unchanged. Before: commit 0c00413 on the schematic with estimated wiring, the offset figures from the clocked offset bench. After: commit 3a83cbe on the extracted core, the offset figures over 20 samples a corner from the sign-off run named in the README, and the steps from ``make trim-sweep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - power at tt_025C_1v80, 50 uA, 250 Mb/s
+     - 195.2 uW
+     - 188.9 uW
+   * - mid-scale lit step, codes 12 to 20, ss_n40C_1v62 / ff_n40C_1v98
+     - 2.44 / 5.05 mV
+     - 3.22 / 5.55 mV
+   * - spread of the step between those corners
+     - 2.07
+     - 1.72
+   * - step near the held code at ff_n40C_1v98 (codes 13 to 16)
+     - 5.1 to 5.5 mV
+     - 5.5 to 5.9 mV
+   * - trim up at ss_n40C_1v62, least of 20 samples
+     - 32.4 mV
+     - 42.2 mV
+   * - trim down at ss_n40C_1v62, least of 20 samples
+     - 42.9 mV (nominal sample)
+     - 56.4 mV
+   * - trimmed offset over the four corners
+     - -2.3 to 3.5 mV
+     - -3.0 to 3.2 mV
+   * - untrimmed offset, mean over 20 samples (before: nominal sample), tt / ss_105C / ss_n40C / ff_n40C
+     - -22.5 / -9.7 / -12.0 / -26.5 mV
+     - -6.7 / 1.5 / -5.2 / -6.5 mV
+
+The spread stays above the aim of 1.6. The input pair's I/gm alone spreads 1.6 between ss_n40C_1v62 and ff_n40C_1v98 with any tail that decides within the high phase at ss_n40C_1v62 (a DC sweep of the pair at INTS = INTR = 0.3 V), and a regular-threshold unit loses part of its channel at ss_n40C_1v62 late in the ramp, which adds the rest. A narrower pair of the same area, tried at w = 4 um, l = 1.6 um and w = 2.83 um, l = 2.26 um, left no decision within the high phase at ss_n40C_1v62.
+
+Decision time
+-------------
+
+``make decision-time`` drives the latch inputs from stiff sources at the lit reference level, finds the balance point to within nanovolts on a running clock, and times each decision from the rising edge at CLK until OUTP minus OUTN reaches half the supply, the worse of the two signs. The high phase at 250 Mb/s is 1.95 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and netlist
+     - 10 mV
+     - 1 mV
+     - 100 uV
+     - 10 uV
+   * - ss_n40C_1v62, before, schematic
+     - 1.507 ns
+     - 1.689 ns
+     - 1.846 ns
+     - 1.958 ns
+   * - ss_n40C_1v62, after, schematic
+     - 1.093 ns
+     - 1.243 ns
+     - 1.371 ns
+     - 1.485 ns
+   * - ss_n40C_1v62, after, extracted
+     - 1.323 ns
+     - 1.570 ns
+     - 1.756 ns
+     - 1.924 ns
+   * - ss_105C_1v62, before, schematic
+     - 1.353 ns
+     - 1.577 ns
+     - 1.613 ns
+     - 1.721 ns
+   * - ss_105C_1v62, after, schematic
+     - 1.026 ns
+     - 1.153 ns
+     - 1.304 ns
+     - 1.375 ns
+   * - ss_105C_1v62, after, extracted
+     - 1.298 ns
+     - 1.482 ns
+     - 1.628 ns
+     - 1.777 ns
+
+Every decision down to 10 uV resolves within the high phase at 250 Mb/s, so the input at which the latch runs out of time lies below 10 uV, against half a step of 1.6 mV at ss_n40C_1v62. Before the re-budget, 10 uV at ss_n40C_1v62 already took longer than the high phase. The extracted core is 0.2 to 0.45 ns slower than its schematic, mostly from the wiring on the integrating nodes and the outputs, so ss_n40C_1v62 keeps only 26 ps of margin at 10 uV.
 
 Trim sweep
 ----------
 
-``make trim-sweep`` finds the lit trip of the lane, V(SIG) minus V(REF) in mV, at each of the 32 codes with the half unit on, with no mismatch. Codes above 16 hold the signal current at the code-16 trip and raise the reference current.
+``make trim-sweep`` finds the lit trip at each of the 32 codes with the half unit on, with no mismatch. Codes above 16 hold the signal current at the code-16 trip and raise the reference current.
 
 .. list-table::
    :header-rows: 1
@@ -15,40 +191,126 @@ Trim sweep
      - ss_n40C_1v62
      - ff_n40C_1v98
    * - 0
-     - 29.4
-     - 59.9
+     - 50.2
+     - 90.0
    * - 4
-     - 17.9
-     - 35.8
+     - 34.7
+     - 62.9
    * - 8
-     - 7.1
-     - 13.1
+     - 20.1
+     - 37.2
    * - 12
-     - -3.6
-     - -8.8
+     - 6.1
+     - 13.1
    * - 15
-     - -11.1
-     - -24.3
+     - -3.8
+     - -3.9
    * - 16
-     - -14.0
-     - -29.4
+     - -7.1
+     - -9.8
    * - 17
-     - -16.2
-     - -34.8
+     - -10.3
+     - -15.1
    * - 20
-     - -23.5
-     - -49.4
+     - -19.6
+     - -31.3
    * - 24
-     - -32.8
-     - -68.0
+     - -31.4
+     - -51.5
    * - 28
-     - -41.6
-     - -85.5
+     - -42.5
+     - -70.4
    * - 31
-     - -47.9
-     - -98.1
+     - -50.5
+     - -83.8
 
-The sweep is monotonic at both corners. The mid-scale LSB, taken from code 12 to code 20, is 2.5 mV at ss_n40C_1v62 and 5.1 mV at ff_n40C_1v98, a spread of 2.0 against the plan's 1.7. Codes 16 to 31 span 33.9 mV at ss_n40C_1v62, short of the specification's 40 mV, and 68.6 mV at ff_n40C_1v98. Codes 0 to 16 span 43.4 mV and 89.3 mV.
+The sweep is monotonic at both corners, with steps of 3.1 to 3.6 mV at ss_n40C_1v62 and 5.3 to 6.1 mV at ff_n40C_1v98 from code 10 to code 19. The dark and lit steps (codes 12 and 20) are 3.31 and 3.22 mV at ss_n40C_1v62 and 5.59 and 5.55 mV at ff_n40C_1v98.
+
+Drawn core
+----------
+
+``make layout`` draws gaylux_core with Magic's device generators, 61.2 um by 26.8 um, 1640.5 um2 by the sign-off tool. ``make layout-png`` writes doc/gaylux_core_layout.png from the GDS. Magic extracts capacitance only. The table gives each net's wiring and coupling capacitance in the extracted netlist (device junctions and gates are in the models) against the estimates that the schematic carried before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted, total
+     - Of which to VSS
+     - Schematic estimate
+   * - SIG
+     - 5.63 fF
+     - 1.11 fF
+     - 5 fF
+   * - REF
+     - 6.55 fF
+     - 2.09 fF
+     - 5 fF
+   * - INTS
+     - 10.11 fF
+     - 2.72 fF
+     - 3 fF wiring, 4 fF well
+   * - INTR
+     - 10.21 fF
+     - 2.74 fF
+     - 3 fF wiring, 4 fF well
+   * - TAIL
+     - 6.23 fF
+     - 0.00 fF
+     - 2 fF
+   * - OUTP
+     - 4.72 fF
+     - 2.13 fF
+     - none in the core
+   * - OUTN
+     - 4.71 fF
+     - 2.11 fF
+     - none in the core
+   * - CLKB
+     - 10.90 fF
+     - 2.64 fF
+     - 3 fF
+
+The extraction carries each cross-coupled pfet's well only as an area capacitance of about 0.6 fF to the substrate (0.12 fF/um2 on 5.3 um2), with no sidewall term and no dependence on bias, where the schematic had estimated 4 fF averaged over the swing. The extracted core therefore lacks about 3.4 fF on each integrating node. At 0.8 uW a femtofarad that is about 5 uW of power at tt_025C_1v80, so power_typ would read near 194 uW with the junctions, and the trim steps would be a few percent smaller, which moves trim_range_up at ss_n40C_1v62 towards its limit.
+
+Crossings
+---------
+
+``make crossings`` runs records/crossings.toml, a configuration outside signoff/ with the corners that the sign-off leaves out: ff at 105 C and 1.62 V (passives low), ss at -40 C and 1.62 V with low resistance and capacitance, and ff at -40 C and 1.98 V with high resistance and capacitance. Each block's shortest bench runs once on the nominal sample: rise for the load, offset for the latch and trim, decision for the latch's speed, and prbs at 50 uA for the SR latch, the buffer and the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_105C_1v62
+     - ss_n40C_1v62, passives low
+     - ff_n40C_1v98, passives high
+   * - errors in 127 bits of PRBS7, 50 uA, 250 Mb/s
+     - 0
+     - 0
+     - 0
+   * - detector-node fall time over rise time
+     - 0.845
+     - 0.886
+     - 0.943
+   * - trimmed offset, nominal sample
+     - 2.87 mV
+     - -0.54 mV
+     - 1.55 mV
+   * - trim up
+     - 67.5 mV
+     - 43.2 mV
+     - 74.2 mV
+   * - trim down
+     - 89.9 mV
+     - 57.4 mV
+     - 100.0 mV
+   * - decision time at 10 uV
+     - 1.308 ns
+     - 1.924 ns
+     - 0.854 ns
+
+Every block works at the crossings and every row holds its limit, so no row was added. The lane has no resistor or capacitor of the kit, so the passives' corner moves only the extracted wiring, and the ss and ff figures at -40 C equal those of the sign-off corners to the digits shown. ff_105C_1v62 gives the largest trimmed offset of the nominal samples (2.87 mV), because its step of about 5 mV is large while its supply is low.
 
 Clock placement
 ---------------
@@ -62,18 +324,18 @@ Clock placement
      - Clock edge after the bit start
      - Errors in 127 bits
    * - tt_025C_1v80
-     - 1.71 ns, 2.21 ns (placed), 2.71 ns
+     - 1.77 ns, 2.27 ns (placed), 2.77 ns
      - 0, 0, 0
    * - ff_n40C_1v98
-     - 1.52 ns, 2.02 ns (placed), 2.52 ns
+     - 1.57 ns, 2.07 ns (placed), 2.57 ns
      - 0, 0, 0
 
-The 90 % eye window is 2.98 ns wide at tt_025C_1v80 and 3.36 ns at ff_n40C_1v98, with openings of 69.4 mV and 43.8 mV. The lane draws 195.2 uW at tt_025C_1v80 and 233.4 uW at ff_n40C_1v98 in these runs.
+The 90 % eye window is 2.86 ns wide at tt_025C_1v80 and 3.28 ns at ff_n40C_1v98, with openings of 69.4 mV and 43.8 mV. Calibration holds code 14 at both corners, and the lane draws 188.9 uW at tt_025C_1v80 and 229.7 uW at ff_n40C_1v98.
 
 Bench times
 -----------
 
-``make bench-times`` times two mismatch samples run side by side at ss_105C_1v62, on the schematic, since no extracted netlist exists yet.
+``make bench-times`` times two mismatch samples run side by side at ss_105C_1v62 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +344,10 @@ Bench times
      - Wall time for two samples in parallel
      - Latch decisions a sample
    * - offset
-     - 38 s
-     - 114 (15 for the search, 99 for nine trip searches)
+     - 32.5 s
+     - 15 votes of the dark search and two judged edges for each trip step, about 100 in all, over about 150 clock cycles
    * - cal
-     - 81 s
-     - 134 (38 clock cycles of search, 96 for the sweep)
+     - 104.1 s
+     - 38 clock cycles of search, 96 for the sweep
 
-The sign-off run of ``signoff/gaylux.toml`` on commit 874255e took 778 s of wall time on 8 cores for its specification rows.
+The sign-off run of ``signoff/gaylux.toml`` on commit 3a83cbe took 790 s of wall time on 8 cores, its two planted faults included.

@@ -19,4 +19,6 @@ Attempts, each run in the offset bench or the latch's trip deck at ss_n40C_1v62:
    * - unit width from 0.84 um to 1 um (19 % more area)
      - trim_up_mv from 34.1 to 35.2 mV up to 35.1 to 36.0 mV over 4 samples, while the LSB at ff_n40C_1v98 rose from 5.4 to 5.6 mV
 
-None of the three was kept. The row stays on the pending list with its best figure. A tail that limits the current at the fast corner without slowing the slow one, or a smaller fixed bank on INTR, are the next candidates, and both change the plan.
+None of the three was kept.
+
+Fix, the fourth attempt: the latch re-budget. Most of a unit's capacitance was overlap and junction, present whether the unit is on or off, so the units went to the minimum width of 0.42 um with a 0.24 um channel, which raised the switched share at every corner. The tail went to minimum length, which cut the pair's I/gm at the fast corner more than at the slow one. On the extracted core trim_range_up now reads 42.2 to 43.9 mV at ss_n40C_1v62 over 20 samples, and the row is met at every corner. The margin is small, and the missing well junctions of the cross-coupled pfets, which the extraction carries only as area capacitance, would take about a millivolt of it.

@@ -1,6 +1,6 @@
 # gaylux
 
-gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark and holds the code.
+gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark and holds the code. A small pfet on each latch input, switched by the inverted clock, cancels most of the charge that the input pair kicks back onto the detector nodes, whose impedances differ by two.
 
 ```
  vpd ──┬─────────────┐                vpd ──┬─────────────┐
@@ -27,27 +27,27 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | CLK | in | sample clock, placed by the system at the centre of the eye; high evaluates, low resets |
 | TRIM4..TRIM0 | in | offset-binary trim code; a high bit adds gate capacitance on INTS |
 | HALF | in | the INTS half unit, low during the search and high once the code is held |
-| DOUT | out | retimed bit, high for light, valid 1.05 to 1.11 ns after the rising clock edge at typical (prbs bench, commit b980499) |
+| DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
 The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 clock cycles. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs or cal_start is still high.
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 874255e, with every figure from the schematic (no block is drawn yet). Mismatch rows use the tool's fixed seeds.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 3a83cbe, which ended SIGNOFF OPEN. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each status "on the schematic". Mismatch rows use the tool's fixed seeds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 195.24 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 195.24 | 195.24 | met on the schematic |
-| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8095 |  | ss_105C_1v62 | 0.8095 | 0.9431 | met on the schematic |
-| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured on the schematic (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | -2.9065 | mV | tt_025C_1v80 sample 17 | -2.9065 | 2.5474 | met on the schematic |
-| offset shift from mid-code to the highest code | at least 40 | 33.166 | mV | ss_n40C_1v62 sample 2 | 33.166 | 70.256 | missed on the schematic |
-| offset shift from mid-code to the lowest code | at least 40 | 42.29 | mV | ss_n40C_1v62 sample 2 | 42.29 | 90.366 | met on the schematic |
-| input-referred offset before trim (reported, not judged) | no limit | -23.293 | mV | tt_025C_1v80 sample 1 | -45.465 | 0.31279 | measured on the schematic (stretch) |
-| calibration code against an exhaustive 32-code sweep | at most 1 | 1 | LSB | ss_105C_1v62 sample 2 | 0 | 1 | met on the schematic |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
+| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 188.94 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 188.94 | 188.94 | met |
+| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met |
+| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.1933 | mV | ss_105C_1v62 sample 9 | -3.0107 | 3.1933 | met |
+| offset shift from mid-code to the highest code | at least 40 | 42.181 | mV | ss_n40C_1v62 sample 12 | 42.181 | 75.361 | met |
+| offset shift from mid-code to the lowest code | at least 40 | 56.381 | mV | ss_n40C_1v62 sample 3 | 56.381 | 100.75 | met |
+| input-referred offset before trim (reported, not judged) | no limit | -5.4667 | mV | tt_025C_1v80 sample 1 | -24.223 | 16.723 | measured (stretch) |
+| calibration code against an exhaustive 32-code sweep | at most 1 | 1 | LSB | tt_025C_1v80 sample 4 | 0 | 1 | met |
 | model detector-node rise time against the extracted value | at least -15, at most 15 |  | % |  |  |  | not measured |
 | failed checks in the calibration logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -56,8 +56,14 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 | hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met on the schematic (stretch) |
-| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met on the schematic (stretch) |
+| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
+| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
+
+The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF. power_typ lacks about 5 uW for it (near 194 uW with the junctions), and the trim steps read a few percent large, so trim_range_up at ss_n40C_1v62 (42.2 mV) would sit closer to its limit.
+
+The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full rules, an LVS match of 151 devices, an area of 1640.5 um2, and core_fall_rise_ratio from 0.81 (ss_105C_1v62) to 0.94 (ff_n40C_1v98) on the extracted core. Its layout is below (`make layout-png`).
+
+![gaylux_core layout](doc/gaylux_core_layout.png)
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
@@ -67,7 +73,7 @@ Rows not met yet and parts not built yet stand in `signoff/pending`, which CI pr
 
 `signoff` is a required tool. It runs the benches of `signoff/gaylux.toml` at the corners and mismatch samples of the specification and holds every figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, and is not a sign-off.
 
-The project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make and the SKY130 PDK (sky130A) under `$PDK_ROOT`. Python packages are pinned in `requirements.txt`.
+The project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and KLayout (for the core's layout), GNU make and the SKY130 PDK (sky130A) under `$PDK_ROOT`. Python packages are pinned in `requirements.txt`.
 
 ## Use
 
@@ -83,6 +89,11 @@ Run the tests:
 
 | Make target | Record |
 |---|---|
+| `make layout` | the core's GDS in build/gds/, drawn by layout/gaylux_core.tcl |
+| `make layout-png` | doc/gaylux_core_layout.png from that GDS |
+| `make warmup` | offset trips against the number of warm-up clock cycles at ss_105C_1v62 and ss_n40C_1v62 |
+| `make decision-time` | the latch's decision time from 10 mV down to 10 uV at ss_n40C_1v62 and ss_105C_1v62 |
+| `make crossings` | each block's shortest bench at the corners that the sign-off leaves out |
 | `make trim-sweep` | lit trip at each of the 32 codes at ss_n40C_1v62 and ff_n40C_1v98 |
 | `make clock-shift` | the prbs bench with the clock moved 0.5 ns either way at tt_025C_1v80 and ff_n40C_1v98 |
 | `make bench-times` | the time of one offset sample and one cal run at ss_105C_1v62 |
