@@ -1,5 +1,6 @@
 """Latch decision time against its input, from 10 mV down to 10 uV about the balance point."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -84,6 +85,10 @@ def main():
     setting = lanebench.Setting.from_environment()
     lines, judged = deck(setting)
     log = lanebench.run(setting, "decision", lines)
+
+    # a failed measure keeps its old value, which would steer the search silently
+    if re.search(r"(?im)^.*\bmeas\w*\b.*\bfail", log):
+        raise SystemExit("decision: a measure failed during the balance search")
     values = {}
     for line in log.splitlines():
         words = line.split()
