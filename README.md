@@ -61,7 +61,7 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 
 The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF. power_typ lacks about 5 uW for it (near 194 uW with the junctions), and the trim steps read a few percent large, so trim_range_up at ss_n40C_1v62 (42.2 mV) would sit closer to its limit.
 
-The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full rules, an LVS match of 151 devices, an area of 1640.5 um2, and core_fall_rise_ratio from 0.81 (ss_105C_1v62) to 0.94 (ff_n40C_1v98) on the extracted core. Its layout is below (`make layout-png`).
+The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full rules, an LVS match (130 devices once parallel devices are merged, and 13 ports), an area of 1640.5 um2, and core_fall_rise_ratio from 0.81 (ss_105C_1v62) to 0.94 (ff_n40C_1v98) on the extracted core. Its layout is below (`make layout-png`).
 
 ![gaylux_core layout](doc/gaylux_core_layout.png)
 
