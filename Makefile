@@ -30,8 +30,9 @@ typical: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/gaylux_core.toml
 
 # records too long for CI
 trim-sweep: layout

@@ -85,7 +85,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit 6339740 a clean-clone run of `.ci/run` took 691 s on 8 cores and ended SIGNOFF OPEN with all 55 tests passing.
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit b317650 a clean-clone run of `.ci/run` with an empty HOME took 1007 s on 8 cores: signoff/gaylux.toml ended SIGNOFF OPEN, signoff/gaylux_core.toml SIGNOFF PASS, and all 59 tests passed.
 
 | Make target | Record |
 |---|---|
