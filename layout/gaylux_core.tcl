@@ -380,6 +380,8 @@ up XMRR $nfet 5.1 $edge
 
 # clock pfet well joined to the quad well
 rect nwell -0.6 [expr {$welltop - 0.1}] 0.6 [expr {$edge + 0.2}]
+# the clock track runs between the two outputs, since a track beside one of them alone
+# left 0.43 fF more coupling on it
 set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
 set wn [expr {max([wof XMNS], [wof XMCN], [wof XMRS])}]
 set edge [expr {$y + $wn + 0.275 + 0.165}]
