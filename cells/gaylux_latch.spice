@@ -5,8 +5,8 @@ XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.72
 XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
 
 * tail
-* minimum length: the same strength as 8/0.35 with a fifth of the gate on CLKB, which cut the
-* core's power by 13 uW and narrowed the trim step's spread over corners
+* minimum length: against 8/0.35 it puts a fifth of the gate area on CLKB, which cut the
+* core's power by 13 uW, decided faster at ss_n40C_1v62 and narrowed the trim step's spread
 XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
 
 * input pair
@@ -28,8 +28,8 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * kickback cancellers
 * the pair's channel forms as TAIL rises and lifts SIG and REF; these channels vanish as CLKB
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
-* as -15 to -27 mV of offset. w of 2 um brings the lit trip at code 16 to within 10 mV of
-* zero on the extracted core for about 15 uW
+* as -15 to -27 mV of offset. at w = 2 um the mean untrimmed offset of 20 samples lies
+* within 7 mV of zero at every corner on the extracted core
 XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
