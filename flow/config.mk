@@ -1,0 +1,23 @@
+# make lvs is never run, because the flow's lvs target fails as installed
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = gaylux_cal
+export DESIGN_NICKNAME = gaylux_cal
+export PLATFORM = sky130hd
+
+# the kit clock gate is instantiated by name and stays a Liberty cell
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/gaylux_cal.sv $(PROJECT_DIR)/rtl/gaylux_cal_search.sv
+export SDC_FILE = $(FLOW_DIR)constraint.sdc
+
+# repair at both corners, synthesis on the platform's typical Liberty
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# floorplan
+# 30 % before repair is about 40 % after, and routes clean in four iterations
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6

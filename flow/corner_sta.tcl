@@ -1,0 +1,34 @@
+# the stock flow reports only the worst of its two corners, so each corner is timed
+# again here alone, on the flow's final database, SDC and extraction
+read_liberty $::env(CORNER_LIB)
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(RESULTS_DIR)/6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+set report $::env(REPORT)
+set stage $::env(CORNER)
+proc heading {title} {
+  set out [open $::report a]
+  puts $out "\n=========================================================================="
+  puts $out "$::stage $title"
+  puts $out "--------------------------------------------------------------------------"
+  close $out
+}
+close [open $report w]
+
+heading "report_worst_slack"
+report_worst_slack -max -digits 4 >> $report
+report_worst_slack -min -digits 4 >> $report
+
+heading "report_tns"
+report_tns -digits 4 >> $report
+
+heading "report_parasitic_annotation"
+report_parasitic_annotation -report_unannotated >> $report
+
+heading "report_checks -path_delay max"
+report_checks -path_delay max -fields {slew cap input net fanout} -format full_clock_expanded -digits 4 >> $report
+
+heading "report_checks -path_delay min"
+report_checks -path_delay min -fields {slew cap input net fanout} -format full_clock_expanded -digits 4 >> $report
