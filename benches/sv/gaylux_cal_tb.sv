@@ -1,0 +1,361 @@
+`timescale 1ns/1ps
+
+module gaylux_cal_tb;
+
+  localparam real PERIOD = 4.0;
+  localparam integer SEARCH_CYCLES = 38;
+  localparam integer SEARCH_LIMIT = 60;
+  localparam integer GATE_WINDOW = 40;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       cal_start = 1'b0;
+  real        offset_shift = 0.0;
+  wire        dout;
+  wire  [4:0] trim;
+  wire        half;
+  wire        cal_done;
+  real        v_sig;
+  real        v_ref;
+
+  integer failures = 0;
+  integer clock_edges = 0;
+  integer gated_edges = 0;
+  integer done_rises = 0;
+  integer done_falls = 0;
+
+  gaylux_cal dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .cal_start(cal_start),
+    .dout(dout),
+    .trim(trim),
+    .half(half),
+    .cal_done(cal_done)
+  );
+
+  // the dark nodes barely move, so a coarse step serves
+  gaylux_lane_model #(.STEP(50e-12)) lane (
+    .iph_sig(0.0),
+    .iph_ref(0.0),
+    .clk(clk),
+    .trim(trim),
+    .half(half),
+    .offset_shift(offset_shift),
+    .dout(dout),
+    .v_sig(v_sig),
+    .v_ref(v_ref)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  // edge counters
+  always @(posedge clk) clock_edges++;
+  always @(posedge dut.gated_clock) gated_edges++;
+  always @(posedge cal_done) done_rises++;
+  always @(negedge cal_done) done_falls++;
+
+  // watchdog in simulated time
+  initial begin : watchdog
+    integer limit_us;
+    limit_us = 400;
+    void'($value$plusargs("timeout_us=%d", limit_us));
+    #(limit_us * 1000.0);
+    $fatal(1, "watchdog: no verdict after %0d us of simulated time", limit_us);
+  end
+
+  task automatic fail(input string name, input string seen);
+    $display("FAIL %s: %s", name, seen);
+    failures++;
+  endtask
+
+  // trip law of the model
+  function automatic real lsb_at(input integer code);
+    return lane.trim_shift(code + 1, 1'b0) - lane.trim_shift(code, 1'b0);
+  endfunction
+
+  function automatic real residual(input integer code);
+    return (v_sig - v_ref) - lane.trip(code, 1'b1, v_ref);
+  endfunction
+
+  // offset_shift that leaves the input steps LSB above the held trip of code
+  function automatic real offset_at(input integer code, input real steps);
+    real bare;
+    bare = lane.trip(code, 1'b1, v_ref) - offset_shift;
+    return (v_sig - v_ref) - steps * lsb_at(code) - bare;
+  endfunction
+
+  task automatic check_code(input string name);
+    real lsb;
+    real remaining;
+    // reduction rather than $isunknown, which Icarus 13 gets wrong on a concatenation
+    if ((^{trim, half, cal_done}) === 1'bx) begin
+      fail(name, $sformatf("unknown outputs, trim %b half %b cal_done %b", trim, half, cal_done));
+      return;
+    end
+    if (half !== 1'b1 || cal_done !== 1'b1)
+      fail(name, $sformatf("half %b cal_done %b after the search", half, cal_done));
+    lsb = lsb_at(trim);
+    remaining = residual(trim);
+    if (remaining > lsb / 2.0 || remaining < -lsb / 2.0)
+      fail(name, $sformatf("held code %0d leaves %.3f LSB (%.3f mV, LSB %.3f mV)",
+                           trim, remaining / lsb, remaining * 1e3, lsb * 1e3));
+  endtask
+
+  task automatic check_reset_state(input string name);
+    if (trim !== 5'b10000 || half !== 1'b0 || cal_done !== 1'b0)
+      fail(name, $sformatf("trim %b half %b cal_done %b, expected 10000 0 0", trim, half, cal_done));
+  endtask
+
+  // cal_start must have risen 1 ns after an edge; drop is the edge after which it falls, 0 for never
+  task automatic await_done(input string name, input integer drop);
+    integer cycles;
+    integer rises;
+    integer falls;
+    logic   was_done;
+    cycles = 0;
+    rises = done_rises;
+    falls = done_falls;
+    was_done = cal_done;
+    while (done_rises == rises && cycles < SEARCH_LIMIT) begin
+      @(posedge clk);
+      #0.5;
+      cycles++;
+      if (cycles == drop)
+        cal_start = 1'b0;
+    end
+    if (done_rises == rises)
+      fail(name, $sformatf("cal_done did not rise within %0d cycles", SEARCH_LIMIT));
+    else if (cycles != SEARCH_CYCLES)
+      fail(name, $sformatf("cal_done rose %0d cycles after cal_start, expected %0d", cycles, SEARCH_CYCLES));
+    if (was_done === 1'b1 && done_falls != falls + 1)
+      fail(name, $sformatf("cal_done fell %0d times at the start of the search, expected once", done_falls - falls));
+  endtask
+
+  task automatic search(input string name, input real offset);
+    offset_shift = offset;
+    @(posedge clk);
+    #1;
+    cal_start = 1'b1;
+    await_done(name, 1);
+  endtask
+
+  // a. offsets about several codes
+  task automatic offsets();
+    integer centres [5] = '{3, 8, 16, 24, 29};
+    real steps;
+    string name;
+    foreach (centres[i]) begin
+      for (integer k = -21; k <= 20; k++) begin
+
+        // steps fall midway between tenths of an LSB: an exact half-LSB residual
+        // leaves the check to rounding, and just inside each trip the half unit,
+        // which follows the same curved law, leaves a little over half an LSB
+        steps = 0.1 * k + 0.05;
+        name = $sformatf("offsets: code %0d %.2f LSB", centres[i], steps);
+        search(name, offset_at(centres[i], steps));
+        check_code(name);
+      end
+    end
+  endtask
+
+  // b. offsets beyond either end of the trim range
+  task automatic beyond_range();
+    real margins [2] = '{1.0, 8.0};
+    string name;
+    foreach (margins[i]) begin
+      name = $sformatf("beyond range: %.1f LSB past code 0", margins[i]);
+      search(name, offset_at(0, 0.5 + margins[i]));
+      if (trim !== 5'd0 || half !== 1'b1 || cal_done !== 1'b1)
+        fail(name, $sformatf("trim %b half %b cal_done %b, expected 00000 1 1", trim, half, cal_done));
+
+      name = $sformatf("beyond range: %.1f LSB past code 31", margins[i]);
+      search(name, offset_at(31, -0.5 - margins[i]));
+      if (trim !== 5'd31 || half !== 1'b1 || cal_done !== 1'b1)
+        fail(name, $sformatf("trim %b half %b cal_done %b, expected 11111 1 1", trim, half, cal_done));
+    end
+  endtask
+
+  // c. cal_start held through cal_done, then a second rise
+  task automatic held_start();
+    logic [4:0] held_code;
+    integer gated_before;
+    integer clocks_before;
+    integer moves;
+
+    offset_shift = offset_at(11, 0.15);
+    @(posedge clk);
+    #1;
+    cal_start = 1'b1;
+    await_done("held start: first search", 0);
+    check_code("held start: first search");
+
+    held_code = trim;
+    gated_before = gated_edges;
+    clocks_before = clock_edges;
+    moves = 0;
+    repeat (100) begin
+      @(posedge clk);
+      #0.5;
+      if (trim !== held_code || half !== 1'b1 || cal_done !== 1'b1)
+        moves++;
+    end
+    if (moves != 0)
+      fail("held start: restart", $sformatf("outputs left trim %b half 1 cal_done 1 in %0d of 100 cycles with cal_start high, now trim %b half %b cal_done %b",
+                                            held_code, moves, trim, half, cal_done));
+    if (gated_edges - gated_before != clock_edges - clocks_before)
+      fail("held start: gate", $sformatf("%0d gated edges in %0d clock edges with cal_start high",
+                                         gated_edges - gated_before, clock_edges - clocks_before));
+
+    // the new offset is in place before the fall, so a restart there would show
+    offset_shift = offset_at(21, -0.25);
+    #1;
+    cal_start = 1'b0;
+    repeat (10) @(posedge clk);
+    #0.5;
+    if (trim !== held_code || half !== 1'b1 || cal_done !== 1'b1)
+      fail("held start: fall", $sformatf("trim %b half %b cal_done %b after cal_start fell, expected %b 1 1",
+                                         trim, half, cal_done, held_code));
+
+    #0.5;
+    cal_start = 1'b1;
+    await_done("held start: second search", 1);
+    check_code("held start: second search");
+  endtask
+
+  // d. one-period and shorter cal_start pulses at phases against the rising edge
+  task automatic pulse(input string name, input real width, input real phase, input logic whole_period);
+    logic [4:0] before_code;
+    logic       before_half;
+    integer     rises;
+    integer     falls;
+    integer     started;
+
+    // the target lies away from the held code, so that a search that starts moves it
+    offset_shift = offset_at(trim < 5'd16 ? 22 : 9, 0.2);
+    before_code = trim;
+    before_half = half;
+    rises = done_rises;
+    falls = done_falls;
+    @(posedge clk);
+    #(phase);
+    cal_start = 1'b1;
+    #(width);
+    cal_start = 1'b0;
+    repeat (SEARCH_LIMIT) @(posedge clk);
+    #0.5;
+
+    started = done_falls - falls;
+    if (whole_period && started != 1)
+      fail(name, $sformatf("%0d searches started, expected one", started));
+    else if (started > 1)
+      fail(name, $sformatf("%0d searches started", started));
+    if (done_rises - rises != started)
+      fail(name, $sformatf("cal_done fell %0d and rose %0d times", started, done_rises - rises));
+    if (started == 0 && (trim !== before_code || half !== before_half))
+      fail(name, $sformatf("no search started, yet trim %b half %b became %b %b", before_code, before_half, trim, half));
+    if (started > 0 && done_rises - rises == started)
+      check_code(name);
+  endtask
+
+  task automatic pulses();
+    real whole_phases [6] = '{0.25, 1.0, 1.9, 2.1, 3.0, 3.75};
+    real short_phases [7] = '{0.5, 1.5, 2.5, 3.2, 3.6, 3.75, 3.9};
+    real short_widths [2] = '{1.0, 0.3};
+
+    // a held code to start from, with cal_done high
+    search("pulses: first search", offset_at(9, 0.2));
+    check_code("pulses: first search");
+
+    foreach (whole_phases[i])
+      pulse($sformatf("pulses: %.1f ns at %.2f ns past the edge", PERIOD, whole_phases[i]),
+            PERIOD, whole_phases[i], 1'b1);
+    foreach (short_widths[w])
+      foreach (short_phases[i])
+        pulse($sformatf("pulses: %.1f ns at %.2f ns past the edge", short_widths[w], short_phases[i]),
+              short_widths[w], short_phases[i], 1'b0);
+  endtask
+
+  // e. reset in mid-search
+  task automatic reset_mid_search();
+    integer stops [5] = '{2, 6, 13, 24, 37};
+    string name;
+    foreach (stops[i]) begin
+      name = $sformatf("reset: %0d cycles into the search", stops[i]);
+      offset_shift = offset_at(14, 0.3);
+      @(posedge clk);
+      #1;
+      cal_start = 1'b1;
+      repeat (stops[i]) begin
+        @(posedge clk);
+        #1;
+        cal_start = 1'b0;
+      end
+      rst_n = 1'b0;
+      #0.5;
+      check_reset_state({name, ", at assertion"});
+      repeat (3) @(posedge clk);
+      #1;
+      check_reset_state({name, ", held"});
+      rst_n = 1'b1;
+      repeat (5) @(posedge clk);
+      #0.5;
+      check_reset_state({name, ", after release"});
+
+      search({name, ", next search"}, offset_at(19, -0.3));
+      check_code({name, ", next search"});
+    end
+  endtask
+
+  // f. gate closed once the search is over and cal_start is low, up to the next rise
+  task automatic quiet_gate(input string name, input string next_name, input real next_offset);
+    integer start_count;
+    #(3.0 * PERIOD);
+    start_count = gated_edges;
+    offset_shift = next_offset;
+    repeat (GATE_WINDOW) @(posedge clk);
+    #1;
+    if (gated_edges != start_count)
+      fail(name, $sformatf("%0d gated clock edges in %0d cycles", gated_edges - start_count, GATE_WINDOW));
+    cal_start = 1'b1;
+    await_done(next_name, 1);
+    check_code(next_name);
+  endtask
+
+  task automatic gate_closes();
+    search("gate: after a pulse", offset_at(6, -0.1));
+    check_code("gate: after a pulse");
+    quiet_gate("gate: after a pulse", "gate: reopens", offset_at(26, 0.1));
+
+    offset_shift = offset_at(17, 0.35);
+    @(posedge clk);
+    #1;
+    cal_start = 1'b1;
+    await_done("gate: cal_start held", 0);
+    check_code("gate: cal_start held");
+    repeat (5) @(posedge clk);
+    #1.7;
+    cal_start = 1'b0;
+    quiet_gate("gate: cal_start held", "gate: reopens after the hold", offset_at(12, -0.15));
+  endtask
+
+  initial begin
+    #1;
+    rst_n = 1'b0;
+    repeat (5) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+
+    offsets();
+    beyond_range();
+    held_start();
+    pulses();
+    reset_mid_search();
+    gate_closes();
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
