@@ -318,7 +318,7 @@ def detector_node(setting, frontend):
     print(f"load_beta_ua_v2 = {load_sig.beta * 1e6:.2f}")
     print(f"load_vov_v = {load_sig.vov:.4f}")
     print(f"load_vc_v = {load_sig.vc:.3f}")
-    print(f"load_fit_error_pct = {fit_error * 100:.3f}", flush=True)
+    print(f"load_fit_error_pct = {fit_error * 100:.3g}", flush=True)
     return parameters
 
 
