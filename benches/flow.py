@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from gaylux import flowreport  # noqa: E402
 
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 # the flow's steps race under make -j, so each step runs alone on two threads
 THREADS = 2
 
@@ -47,11 +46,13 @@ def main():
 
     place = Path("sky130hd") / "gaylux_cal" / "base"
     reports, logs, results = work / "reports" / place, work / "logs" / place, work / "results" / place
-    for corner, lib in CORNER_LIBS.items():
-        env = dict(os.environ, CORNER=corner, CORNER_LIB=str(pdk_root / LIBRARY / lib), RESULTS_DIR=str(results),
-                   REPORT=str(reports / f"flow_sta_{corner}.rpt"))
-        run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", str(ROOT / "flow/corner_sta.tcl")],
-            folder / f"sta_{corner}.log", env)
+    for libraries in flowreport.LIBRARIES.values():
+        for library in libraries:
+            env = dict(os.environ, CORNER=library, RESULTS_DIR=str(results),
+                       CORNER_LIB=str(pdk_root / LIBRARY / f"sky130_fd_sc_hd__{library}.lib"),
+                       REPORT=str(reports / f"flow_sta_{library}.rpt"))
+            run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+                 str(ROOT / "flow/corner_sta.tcl")], folder / f"sta_{library}.log", env)
 
     try:
         found = flowreport.figures(reports, logs, results)

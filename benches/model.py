@@ -25,9 +25,11 @@ BIAS_POINTS = 6
 AC_FREQUENCY = 1e9
 WARMUP = 2
 BALANCE_HALVINGS = 10
-APERTURE_HALVINGS = 9
-STEP_INPUT = 5e-3
-DELAY_INPUT = 10e-3
+APERTURE_HALVINGS = 8
+SIGNAL_RANGE = (0.25, 0.75)
+STEP_CURRENT = 0.05
+DELAY_CURRENT = 0.1
+SEARCH_WINDOW = (-2.0e-9, 0.8e-9)
 # mid-ramp of the integrating nodes, which end integration near 0.5 to 0.6 V
 HOLD_LEVEL = 0.3
 PREAMBLE = [1, 0] * 8
@@ -108,25 +110,28 @@ def frontend_deck(setting):
 
 
 def sampler_deck(setting):
-    """Balance point, aperture, DOUT delay and integration time of the latch on a running clock."""
+    """Balance, sampling instant, DOUT delay and integration time of the latch on a running clock.
+
+    Both detector nodes are driven as in operation, by photocurrents into the photodiode model, so
+    the kickback stays in every run. A step of signal current moves the nodes with their own time
+    constant, and the sampling instant is read later from the node waveforms.
+    """
     period = setting.period
     vdd = setting.vdd
+    iph = setting.photocurrent
     judged = (WARMUP + 0.5) * period
     stop = judged + period - 0.05e-9
     read = judged + period / 2 - 0.05e-9
     lines = includes(setting) + [f'.include "{ROOT}/cells/gaylux_lane.spice"']
-    lines += [f"vdd vdd 0 {vdd}", f"vpd vpd 0 {setting.vpd}"]
-    lines += [f"irep vpd rep dc {setting.photocurrent}", "xrep1 rep vdd 0 gaylux_load", "xrep2 rep vdd 0 gaylux_load"]
-
-    # stiff inputs about the lit reference level; vstep adds a timed step to the signal side
-    lines += ["vsig sigbase 0 dc 0", "vstep sig sigbase pulse(0 0 0 20p 20p 1 2)", "vref ref 0 dc 0",
+    lines += [f"vdd vdd 0 {vdd}", f"vpd vpd 0 {setting.vpd}",
+              "isig vpd sig dc 0", "istep vpd sig pulse(0 0 0 50p 50p 1 2)", "csig vpd sig 100f", "rsig vpd sig 10meg",
+              f"iref vpd ref dc {iph}", "cref vpd ref 100f", "rref vpd ref 10meg",
               f"vclk clkd 0 pulse(0 {vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               "rclk clkd clk 200"]
     lines += held_code(vdd, 16, 1)
     lines += ["xlane sig ref clk t4 t3 t2 t1 t0 th dout vdd 0 gaylux_lane", "cdout dout 0 20f",
-              ".save v(clk) v(dout) v(xlane.outp) v(xlane.outn) v(rep)",
-              ".control", "set noaskquit", "op", "let common = v(rep)", 'set level = "$&common"',
-              'echo "sampler_reference = $&common"', "setplot const"]
+              ".save v(clk) v(dout) v(xlane.outp) v(xlane.outn) v(sig) v(ref)",
+              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit", "setplot const"]
 
     def judge(result):
         return [f"tran 5p {stop:.6e}",
@@ -135,51 +140,67 @@ def sampler_deck(setting):
                 "let difference = final - finaln",
                 f'set {result} = "$&difference"']
 
-    # balance: a high decision means the signal side is above it
-    lines += ["let lo = -0.02", "let hi = 0.02", "let k = 0", "alter vref dc = $level",
-              f"while k lt {BALANCE_HALVINGS}", "  let mid = (lo + hi)/2", "  let vs = $level + mid",
-              '  set sigv = "$&vs"', "  alter vsig dc = $sigv"]
-    lines += ["  " + line for line in judge("result")]
-    lines += ["  destroy all", "  setplot const", "  if $result gt 0", "    let hi = mid", "  else", "    let lo = mid",
-              "  end", "  let k = k + 1", "end", "let balance = (lo + hi)/2", 'echo "balance_v = $&balance"']
+    def both_ways(what):
+        return ["if highs eq 0 or lows eq 0",
+                f'  echo "Error: the decision never went both ways in the {what} search"',
+                "end"]
 
-    # aperture: the step time, against the judged edge, at which the decision turns
+    # balance: the signal current at which the decision turns, a high decision meaning too much
+    lines += [f"let lo = {SIGNAL_RANGE[0] * iph:.6e}", f"let hi = {SIGNAL_RANGE[1] * iph:.6e}",
+              "let k = 0", "let highs = 0", "let lows = 0",
+              f"while k lt {BALANCE_HALVINGS}", "  let mid = (lo + hi)/2", '  set current = "$&mid"',
+              "  alter isig dc = $current"]
+    lines += ["  " + line for line in judge("result")]
+    lines += ["  destroy all", "  setplot const", "  if $result gt 0", "    let hi = mid", "    let highs = highs + 1",
+              "  else", "    let lo = mid", "    let lows = lows + 1", "  end", "  let k = k + 1", "end"]
+    lines += both_ways("balance")
+    lines += ["let balance = (lo + hi)/2", 'set current = "$&balance"', "alter isig dc = $current",
+              'echo "balance_current = $&balance"',
+              f"tran 5p {stop:.6e}", "wrdata sampler_still.txt v(sig) v(ref)", "destroy all", "setplot const"]
+
+    # sampling instant: the step time, against the judged edge, at which the decision turns
+    step = STEP_CURRENT * iph
     for direction, sign in (("rising", 1), ("falling", -1)):
-        low_level = -sign * STEP_INPUT
-        high_level = sign * STEP_INPUT
-        lines += ["setplot const", "let vs = $level + balance", 'set sigv = "$&vs"', "alter vsig dc = $sigv",
-                  f"let early = {judged - 0.6e-9:.6e}", f"let late = {judged + 1.0e-9:.6e}", "let k = 0",
+        pulse = f"{-sign * step:.6e} {sign * step:.6e} $stepat 50p 50p 1 2"
+        lines += [f"let early = {judged + SEARCH_WINDOW[0]:.6e}", f"let late = {judged + SEARCH_WINDOW[1]:.6e}",
+                  "let k = 0", "let highs = 0", "let lows = 0",
                   f"while k lt {APERTURE_HALVINGS}", "  let when = (early + late)/2", '  set stepat = "$&when"',
-                  f"  alter @vstep[pulse] = [ {low_level:.6e} {high_level:.6e} $stepat 20p 20p 1 2 ]"]
+                  f"  alter @istep[pulse] = [ {pulse} ]"]
         lines += ["  " + line for line in judge("result")]
-        # a rising step decides high when it came before the sampling instant
+        # a step that came before the sampling instant decides its own way
         test = "gt" if sign > 0 else "lt"
-        lines += ["  destroy all", "  setplot const", f"  if $result {test} 0", "    let early = when", "  else",
-                  "    let late = when", "  end", "  let k = k + 1", "end",
-                  f"let instant_{direction} = (early + late)/2",
-                  f'echo "instant_{direction} = $&instant_{direction}"']
+        lines += ["  destroy all", "  setplot const", f"  if $result {test} 0", "    let early = when",
+                  "    let highs = highs + 1", "  else", "    let late = when", "    let lows = lows + 1", "  end",
+                  "  let k = k + 1", "end"]
+        lines += both_ways(f"{direction} step")
+        lines += ["let when = (early + late)/2", 'set stepat = "$&when"', f"alter @istep[pulse] = [ {pulse} ]",
+                  f'echo "step_{direction} = $&when"',
+                  f"tran 5p {stop:.6e}", f"wrdata sampler_{direction}.txt v(sig) v(ref)",
+                  f"meas tran edge_{direction} when v(clk)={vdd / 2} rise={WARMUP + 1}",
+                  "destroy all", "setplot const"]
 
     # dout delay and integration time from the judged edge, both ways
+    step = DELAY_CURRENT * iph
     for direction, sign in (("rise", 1), ("fall", -1)):
-        lines += ["setplot const", "let vs = $level + balance", 'set sigv = "$&vs"', "alter vsig dc = $sigv",
-                  f"alter @vstep[pulse] = [ {-sign * DELAY_INPUT:.6e} {sign * DELAY_INPUT:.6e} "
-                  f"{judged - 1e-9:.6e} 20p 20p 1 2 ]",
+        lines += [f"alter @istep[pulse] = [ {-sign * step:.6e} {sign * step:.6e} {judged - 1.5e-9:.6e} 50p 50p 1 2 ]",
                   f"tran 5p {stop:.6e}",
-                  f"meas tran edge_{direction} when v(clk)={vdd / 2} rise={WARMUP + 1}",
+                  f"meas tran clock_{direction} when v(clk)={vdd / 2} rise={WARMUP + 1}",
                   f"meas tran dout_{direction} when v(dout)={vdd / 2} {direction}=last",
-                  f"meas tran out_{direction} when v(xlane.{'outp' if sign > 0 else 'outn'})={0.1 * vdd} "
-                  f"rise=last",
-                  f"let delay_{direction} = dout_{direction} - edge_{direction}",
-                  f"let window_{direction} = out_{direction} - edge_{direction}",
+                  f"meas tran out_{direction} when v(xlane.{'outp' if sign > 0 else 'outn'})={0.1 * vdd} rise=last",
+                  f"let delay_{direction} = dout_{direction} - clock_{direction}",
+                  f"let window_{direction} = out_{direction} - clock_{direction}",
                   f'echo "delay_{direction} = $&delay_{direction}"',
                   f'echo "window_{direction} = $&window_{direction}"',
-                  "destroy all"]
+                  "destroy all", "setplot const"]
     lines += [".endc"]
     return lines
 
 
 def latch_noise_deck(setting, level):
-    """The latch held mid-integration: clock high, inputs at the lit reference, integrating nodes held."""
+    """The latch held mid-integration: clock high, inputs at the lit reference, integrating nodes held.
+
+    The integrating nodes are internal to the drawn core, so this deck holds the latch's schematic.
+    """
     vdd = setting.vdd
     lines = [f'.include "{setting.header}"', f'.include "{ROOT}/cells/gaylux_latch.spice"']
     lines += [f"vdd vdd 0 {vdd}", f"vclk clk 0 {vdd}",
@@ -194,13 +215,13 @@ def latch_noise_deck(setting, level):
 
 
 def offset_deck(setting):
-    """The offset bench's own deck at this corner, nominal, for the latch's trips and trim law."""
+    """The offset bench's own deck at this corner, nominal, with its dark trip as well."""
     text = (ROOT / "benches" / "offset.sp").read_text().splitlines()
     lines = includes(setting, load=False) + text[1:]
     # the deck's own defaults follow the corner's, so the corner is stated again after them
     body_end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
     lines = lines[:body_end]
-    lines += [f".param vdd={setting.vdd} vpd={setting.vpd} iph={setting.photocurrent} rate={setting.rate}"]
+    lines += [f".param vdd={setting.vdd} vpd={setting.vpd} iph={setting.photocurrent} rate={setting.rate} darktrip=1"]
     return lines
 
 
@@ -243,7 +264,7 @@ def main():
     offset_run = launch(setting, "offset", offset_deck(setting))
     frontend = lanebench.run(setting, "frontend", frontend_deck(setting))
     sampler = lanebench.run(setting, "sampler", sampler_deck(setting))
-    lanebench.run(setting, "latchnoise", latch_noise_deck(setting, value(sampler, "sampler_reference")))
+    lanebench.run(setting, "latchnoise", latch_noise_deck(setting, value(frontend, "reference_level")))
 
     # the detector node is printed before the latch's trips are read, so that a load
     # that leaves the offset search without a trip still shows in the model's figures
@@ -336,18 +357,25 @@ def lane(setting, parameters, sampler, offset):
                               trips["trip_mv_code0"] - trips["trip_mv_code16"])
     trim_check = trips["vos_untrimmed_mv"] - float(trim.shift(16.5)) - trips["trip_mv_code16"]
 
-    # the dark trip sits midway between the dark code and the next, where the search holds the dark code
-    offset_dark = float(trim.shift(dark_code + 0.5))
+    offset_dark = value(offset, "vos_dark_mv") * 1e-3
 
     # sampling instant, dout delay and the window over which the latch integrates its input
-    clock_edge = 0.5 * (value(sampler, "edge_rise") + value(sampler, "edge_fall"))
-    aperture = 0.5 * (value(sampler, "instant_rising") + value(sampler, "instant_falling")) - clock_edge
+    still = measure.read_wrdata(folder / "sampler_still.txt")
+    instants = []
+    for direction in ("rising", "falling"):
+        stepped = measure.read_wrdata(folder / f"sampler_{direction}.txt")
+        step_time = value(sampler, f"step_{direction}")
+        edge = value(sampler, f"edge_{direction}")
+        instants.append(lanemodel.step_crossing(
+            stepped.time, stepped["v(sig)"] - stepped["v(ref)"], still.time, still["v(sig)"] - still["v(ref)"],
+            step_time, edge + 1.5e-9) - edge)
+    aperture = sum(instants) / 2
     delay = max(value(sampler, "delay_rise"), value(sampler, "delay_fall"))
     window = max(value(sampler, "window_rise"), value(sampler, "window_fall")) - aperture
     if not 0 < aperture < period / 2 or not window > 0:
         raise ValueError(f"aperture {aperture:.3e} s or window {window:.3e} s out of range")
 
-    # noise estimate from .noise, both spectra seen through the window
+    # noise estimate from .noise, both spectra seen through the window; the latch part is from its schematic
     frequency, density = noise_table(folder / "latch_noise.txt", "inoise_spectrum")
     latch_sigma = lanemodel.window_noise(frequency, density, window)
     frequency, density = noise_table(folder / "frontend_noise.txt", "onoise_spectrum")
@@ -395,9 +423,9 @@ def lane(setting, parameters, sampler, offset):
     print(f"aperture_ps = {aperture * 1e12:.1f}")
     print(f"dout_delay_ns = {delay * 1e9:.4f}")
     print(f"window_ps = {window * 1e12:.1f}")
-    print(f"noise_latch_uv = {latch_sigma * 1e6:.1f}")
-    print(f"noise_frontend_uv = {frontend_sigma * 1e6:.1f}")
-    print(f"noise_uv = {noise * 1e6:.1f}")
+    print(f"noise_latch_estimate_uv = {latch_sigma * 1e6:.1f}")
+    print(f"noise_frontend_estimate_uv = {frontend_sigma * 1e6:.1f}")
+    print(f"noise_estimate_uv = {noise * 1e6:.1f}")
     print(f"dark_code = {dark_code}")
     print(f"model_code = {decisions.code}")
     print(f"model_eye_mv = {eye.opening * 1e3:.2f}")

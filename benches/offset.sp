@@ -1,6 +1,6 @@
 * offset: trip points of the lane's decision on a running clock, dark calibration and lit use
 
-.param vdd=1.8 vpd=1.8 iph=50u rate=250e6 warmup=1 bracket=0.3m
+.param vdd=1.8 vpd=1.8 iph=50u rate=250e6 warmup=1 bracket=0.3m darktrip=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -44,6 +44,7 @@ xsr outp outn q vdd 0 gaylux_srlatch
 .csparam period={1/rate}
 .csparam warmup={warmup}
 .csparam bracket={bracket}
+.csparam darktrip={darktrip}
 
 .control
 set noaskquit
@@ -83,7 +84,8 @@ let lastedge = -1
 let decisions = 0
 let failed = 0
 let started = 0
-let maxedges = 20 + 5*40*(warmup + 2)
+let lastjob = 5 + darktrip
+let maxedges = 20 + lastjob*40*(warmup + 2)
 let tstop = delay + maxedges*period
 save v(outp) v(outn) v(sig) v(ref)
 
@@ -133,20 +135,21 @@ while bit ge 1
 end
 
 * trip searches
-* 1 code 16, 2 code 0, 3 code 31, 4 untrimmed, 5 trimmed, all lit
+* 1 code 16, 2 code 0, 3 code 31, 4 untrimmed, 5 trimmed, all lit, and 6 untrimmed with
+* both detectors dark when darktrip is set
 * each starts from a guess built on the trips before it, steps out by a doubling
 * spread until the decisions change, then halves the bracket
 * near the trip the decisions can alternate from edge to edge (over about 2 mV at
 * ss_105C_1v62), so a step judges two edges and the trip is the centre of that range,
 * from a bracket on its lower edge (both low below) and one on its upper edge (both high above)
-let trips = vector(6)*0
-let sides = vector(6)*0
-let bases = vector(6)*0
-let references = vector(6)*0
-let ends = vector(24)*0
-let splits = vector(6)*0
+let trips = vector(7)*0
+let sides = vector(7)*0
+let bases = vector(7)*0
+let references = vector(7)*0
+let ends = vector(28)*0
+let splits = vector(7)*0
 let job = 1
-while job le 5 and failed eq 0
+while job le lastjob and failed eq 0
   let jcode = 16
   let jhalf = 1
   let side = 0
@@ -182,6 +185,13 @@ while job le 5 and failed eq 0
   end
   if job eq 4
     let jhalf = 0
+  end
+  if job eq 6
+    let jhalf = 0
+    let base = 0
+    let iref0 = 0
+    let guess = trips[4]
+    let spread = 2e-3
   end
   * codes above 16 hold the signal at the code 16 trip and raise the reference
   if jcode gt 16
@@ -355,7 +365,7 @@ let widest = 0
 let alternation = 0
 let endvolts = vector(4)*0
 let job = 1
-while job le 5 and failed eq 0
+while job le lastjob and failed eq 0
   let point = 0
   while point lt 4
     if point eq 0 or point eq 3 or splits[job]
@@ -413,6 +423,10 @@ if failed eq 0
   echo "decisions = $&decisions"
   let cycles = lastedge + 1
   echo "cycles = $&cycles"
+  if darktrip
+    let vos_dark_mv = trips[6]
+    echo "vos_dark_mv = $&vos_dark_mv"
+  end
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before design work began, and a second review of the plan followed. Each finding is listed with the case that fails, its severity, the fix and the test or run that covers it. Findings whose covering part is not built yet are on the pending list.
+The plan of the lane was reviewed before design work began, and a second review of the plan followed. Each finding is listed with the case that fails, its severity, the fix and the test or run that covers it. Findings that stay open are on the pending list.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - A half unit that is present during the search and after it shifts every code alike, so a sample with 4.6 mV at code 16 keeps that residual while the code error reads zero.
      - serious
      - The INTS half unit (HALF) is low during the search and high once the code is held, so the held setting is rounded. The INTR bank is tied at 10000 with its half unit off.
-     - offset_trimmed over 20 samples at every corner. The logic-bench case that steps the offset by 0.1 LSB over two LSB of either sign is pending with the logic bench.
+     - offset_trimmed over 20 samples at every corner, and logic_bench, whose first case steps the offset by 0.1 LSB over two LSB of either sign about codes 3, 8, 16, 24 and 29 and holds every residual to half the local LSB.
    * - DR2
      - With a regular-threshold tail in triode, the pair's I/gm changes between dark calibration and lit use, and a large sample regains 1.5 to 2.3 mV once lit.
      - serious
@@ -39,7 +39,7 @@ First review
      - About 15 flops clocked at 250 MHz draw 150 uW, and the logic in d_cosim draws nothing from VDD.
      - serious
      - The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, open only from cal_start until the search is done and cal_start is low. The prbs bench runs that cell as transistors on VDD and measures power with the code held.
-     - power_typ. The logic-bench check that no flop is clocked after cal_done is pending with the logic bench.
+     - power_typ, and the logic_bench case that counts gated clock edges from three cycles after cal_done while cal_start is low.
    * - DR6
      - The argmax of the worst-case difference lands at the end of the bit, where a 0-then-1 at ff_n40C_1v98 has a margin from 18 mV to -3 mV.
      - moderate
@@ -67,7 +67,7 @@ Second review
      - A cal_start held high through cal_done either restarts the search on lit detectors (level start) or is missed on its next rise, because the gated clock stops before the edge detector sees it low.
      - serious
      - One search starts on each rise of cal_start, seen through a two-flop synchroniser. The clock enable stays open until cal_start has been sampled low, and cal_done is cleared when a search starts.
-     - The held cal_start and the second search belong to the logic bench, which is pending.
+     - logic_bench holds cal_start high for 100 cycles after cal_done, checks that nothing restarts and that the gate stays open, then checks a second search on the next rise.
    * - 2
      - A signed code error passes a search that ends three codes low.
      - serious
@@ -156,8 +156,8 @@ The first landed lane was reviewed as a whole, and the findings were repaired in
    * - L5
      - A check of no gated clock edge from one cycle after cal_done fails on a correct design while cal_start is held.
      - serious
-     - Belongs to the calibration logic's bench, which is not built yet.
-     - Pending with the logic bench.
+     - The check counts gated edges from three cycles after cal_done is high and cal_start is low, until the next rise of cal_start. The held case expects the gate open while cal_start is high. The datasheet states the rule.
+     - logic_bench, after a short pulse and after a held cal_start.
    * - L6
      - Eleven halvings of 300 uA left a 1.7 mV grid at ss_105C_1v62, and the last point tested was reported as the trip.
      - moderate
@@ -207,3 +207,52 @@ The re-budget changed the trim units, added the kickback cancellers and enlarged
 The reviewer also worked these cases, which held: the half unit weighs 0.49 to 0.52 of its neighbouring step, the bit-4 carry is monotonic at ss_n40C_1v62 and ff_n40C_1v98, dark calibration lands within 0.5 mV of the lit trip at those two corners with no mismatch, the cancellers add 4 % to the detector node's rise and fall with the ratio unchanged, CLKB swings 38 mV below ground at most at tt_025C_1v80, and the worst decision over the PRBS7 run at tt_025C_1v80 took 0.66 ns.
 
 The extraction of the drawn core found one more fault, the unequal coupling of the latch outputs to CLKB, described in the note "Offset from unequal clock coupling on the latch outputs".
+
+Model, logic benches and flow
+-----------------------------
+
+The real-number model and its bench, the logic's self-checking bench and reset test, the flow bench and the planted faults were reviewed before they landed, by a reviewer given the specification, the plan and the netlists. The reviewer ran the benches at tt_025C_1v80 and replayed the flow's final layout with other Liberty files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The flow's slow corner was the kit's ss_100C_1v60 alone. At ss_n40C_1v60 the clock gate's enable path (a synchroniser flop, an or4 of 1.46 ns and an o21a into GATE) missed setup by 0.172 ns with the 5 % derate.
+     - serious
+     - The flow repairs at ss_n40C_1v60, and the bench times each corner at both ends of the temperature range and reports the worse. The enable's or of the synchroniser stages and the search state moved into one flop (awake), which holds the same value after every edge, so GATE sees one gate. Setup slack at the slow corner is now 0.244 ns.
+     - flow_setup_slow and flow_hold_slow over ss_n40C_1v60 and ss_100C_1v60, flow_setup_fast and flow_hold_fast over ff_n40C_1v95 and ff_100C_1v95. logic_bench and logic_reset on the changed RTL.
+   * - M2
+     - The model's dark offset was the middle of the dark code's step, not a measured trip. At ff_n40C_1v98 it read -8.41 mV against a dark trip of -6.49 mV, so a sample shifted by -14.5 mV calibrated to code 11 and left 4.71 mV in the model against 1.19 mV.
+     - moderate
+     - The model bench runs the offset deck with a sixth search, the untrimmed trip with both detectors dark, and uses it as the dark offset.
+     - The model bench at every corner, which prints the transistors' dark code and the model's.
+   * - M3
+     - The reset test and the logic bench both passed RTL that left the searching register out of reset, which then ran an uncommanded search with the clock gate open.
+     - moderate
+     - The reset test also counts the search's clock enable as an output, and the reset case waits a whole search after release with cal_start low and requires no gated edge and the reset code.
+     - logic_reset and logic_bench, both run on that slip, which they now fail.
+   * - M4
+     - The diode-connected load was listed as a fault of model_rise, but the model bench stops on it because the offset search finds no trip, so the row would fail on any broken comparison.
+     - moderate
+     - The entry was dropped. The fault stays a fault of fall_rise_ratio, and ``make model-fault`` records how it moves the model's detector-node figures.
+     - The model fault record.
+   * - M5
+     - The sampler run fed SIG and REF from ideal sources, which removes the kickback on the detector nodes.
+     - moderate
+     - The nodes are driven by photocurrents into the photodiode model, and the sampling instant is read where the step's own response (the run with the step less the run without it) crosses zero, which leaves the kickback out of the timing.
+     - The model bench, and the tests of the step-crossing measurement.
+   * - M6
+     - The balance and step searches never checked that the decision went both ways, so a trip outside the search range gave a plausible aperture.
+     - minor
+     - Each search fails the run when every decision went the same way.
+     - The model bench.
+
+The reviewer also found the noise figure not named as an estimate, so the model bench prints noise_estimate_uv, and its latch part names the schematic it comes from. The plan lists the flow's power report of the held logic under DR5. That report was not made: OpenSTA keeps the gated clock toggling when the clock gate's enable is held at 0 by case analysis, and reports 216 uW of clock and register power for logic that draws 3.2 uW as transistors in the prbs bench. DR5 is covered by power_typ, with the clock gate simulated as transistors, and by the logic bench.
+
+These cases held: the model's code equals the transistors' dark code at the four corners, its trim law agrees with the 32-code trip sweep within 0.63 mV, its load law fits the DC curve to a relative error of 3e-8, its rise is within 0.8 % of the extracted core's, the AC capacitance and the noise bandwidth are computed correctly (the window overstates sigma by about 1.2 times), the SDC carries the 4 ns clock and the 5 % derate, and the logic bench holds DR1, L5 and the held cal_start case.

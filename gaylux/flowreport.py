@@ -9,6 +9,10 @@ import re
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+
+# each corner is judged at both ends of the kit's temperature range; the flow itself repairs
+# the first of each pair, which is the slower for setup at 1.60 V and the faster for hold
+LIBRARIES = {"slow": ("ss_n40C_1v60", "ss_100C_1v60"), "fast": ("ff_n40C_1v95", "ff_100C_1v95")}
 KIT_CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 
 # the flow's tolerance against a replay of one corner: several corners in one session mix a little
@@ -166,6 +170,18 @@ def check_combined(per_corner, setup, hold, tolerance=COMBINED_TOLERANCE_NS):
                               f"combined slack ({flow_value:.4f} ns) within {tolerance * 1e3:.0f} ps")
 
 
+def corner_slacks(per_library, libraries=None):
+    """{corner: (setup, hold)}, each the worst over the corner's libraries."""
+    libraries = LIBRARIES if libraries is None else libraries
+    found = {}
+    for corner, names in libraries.items():
+        missing = [name for name in names if name not in per_library]
+        if missing:
+            raise ReportError(f"no timing of {', '.join(missing)}")
+        found[corner] = (min(per_library[name][0] for name in names), min(per_library[name][1] for name in names))
+    return found
+
+
 def kit_gate_kept(netlist, cell=KIT_CLOCK_GATE):
     if not re.search(rf"^\s*{re.escape(cell)}\s", read_text(netlist), re.M):
         raise ReportError(f"{netlist}: the kit clock gate {cell} is missing from the final netlist")
@@ -184,17 +200,23 @@ def figures(reports, logs, results):
     violations += count_metric(route, "detailedroute__antenna__violating__nets", logs / "5_2_route.json")
     violations += sum(drv_counts(reports / "6_finish.rpt").values())
 
-    # per corner: the flow times both corners in one session and reports only their worst; each corner is
-    # replayed alone on its final layout (flow/corner_sta.tcl) and must agree with that worst
-    per_corner = {corner: worst_slacks(reports / f"flow_sta_{corner}.rpt") for corner in CORNERS}
+    # per corner: the flow times its two libraries in one session and reports only their worst, so each
+    # library is timed again alone on the final layout (flow/corner_sta.tcl); the flow's own pair must
+    # agree with that worst
+    per_library = {library: worst_slacks(reports / f"flow_sta_{library}.rpt")
+                   for corner in CORNERS for library in LIBRARIES[corner]}
     finish = metrics(logs / "6_report.json")
-    check_combined(per_corner,
+    check_combined({corner: per_library[LIBRARIES[corner][0]] for corner in CORNERS},
                    metric(finish, "finish__timing__setup__ws", logs / "6_report.json"),
                    metric(finish, "finish__timing__hold__ws", logs / "6_report.json"))
 
     found = {"violations": violations}
-    for corner in CORNERS:
-        found[f"setup_slack_{corner}_ns"], found[f"hold_slack_{corner}_ns"] = per_corner[corner]
+    for corner, (setup, hold) in corner_slacks(per_library).items():
+        found[f"setup_slack_{corner}_ns"] = setup
+        found[f"hold_slack_{corner}_ns"] = hold
+    for library, (setup, hold) in per_library.items():
+        found[f"setup_slack_{library}_ns"] = setup
+        found[f"hold_slack_{library}_ns"] = hold
     found["area_um2"] = metric(finish, "finish__design__instance__area__stdcell", logs / "6_report.json")
     found["cells"] = count_metric(finish, "finish__design__instance__count__stdcell", logs / "6_report.json")
     return found

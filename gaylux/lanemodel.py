@@ -155,6 +155,48 @@ def window_noise(frequency, density, window):
     return float(math.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
 
 
+def step_crossing(time, stepped, still_time, still, start, stop):
+    """Time at which a step's own response crosses zero, between start and stop.
+
+    stepped and still are a node difference with and without the step, each
+    on its own time grid; their difference leaves out what both carry (the
+    latch's kickback). The response may cross either way.
+    """
+    time = np.asarray(time, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    still_time = np.asarray(still_time, dtype=float)
+    still = np.asarray(still, dtype=float)
+    if time.shape != stepped.shape or still_time.shape != still.shape:
+        raise ValueError("waveform and time differ in length")
+    if np.any(np.diff(time) < 0) or np.any(np.diff(still_time) < 0):
+        raise ValueError("time must not decrease")
+    if still_time[0] > start or still_time[-1] < stop:
+        raise ValueError("the run without the step does not cover the window")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no samples of the step's response in its window")
+    time = time[inside]
+    response = stepped[inside] - np.interp(time, still_time, still)
+
+    # the last zero crossing before the response reaches half its swing on the far side, since
+    # two runs on their own time grids leave ripple of a few microvolts about zero
+    side = np.sign(response[0])
+    if side == 0:
+        raise ValueError("the step's response starts at zero")
+    past = np.flatnonzero(side * response <= -abs(response[0]) / 2)
+    if len(past) == 0:
+        raise ValueError("the step's response never reaches half its swing on the far side")
+    sign = np.sign(response[:past[0] + 1])
+    turns = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    turns = turns[sign[turns] != 0]
+    if len(turns) == 0:
+        raise ValueError("the step's response never crosses zero")
+    index = turns[-1]
+    t0, t1 = time[index], time[index + 1]
+    r0, r1 = response[index], response[index + 1]
+    return float(t0 - r0 * (t1 - t0) / (r1 - r0))
+
+
 def error_rate_bound(errors, bits, confidence=0.95):
     """Upper bound on the BER from errors in bits, by the Poisson limit for no errors."""
     if bits <= 0 or errors < 0:

@@ -24,15 +24,27 @@ module gaylux_cal_search (
   logic [2:0] bit_index;
   logic [2:0] wait_count;
   logic [1:0] ones;
+  logic       awake;
 
   wire start_rise = start_sync[1] & ~start_prev;
   wire decision = dout_sync[1];
   wire majority_high = ones[1] | (ones[0] & decision);
 
+  wire search_ends = searching & (wait_count == LAST_VOTE) & (bit_index == 3'd0);
+  wire searching_next = start_rise | (searching & ~search_ends);
+
   // cal_start opens the gate before the synchroniser can see it, because
   // the synchroniser itself only runs on the gated clock
-  assign clock_enable = rst_n & (cal_start | start_sync[0] | start_sync[1]
-                                 | start_prev | searching);
+  assign clock_enable = rst_n & (cal_start | awake);
+
+  // awake is the or of the synchroniser stages and searching after each edge, kept
+  // in one flop so that the clock gate's setup sees a single gate at the slow corner
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      awake <= 1'b0;
+    else
+      awake <= cal_start | start_sync[0] | start_sync[1] | searching_next;
+  end
 
   // synchronisers
   always_ff @(posedge clk or negedge rst_n) begin

@@ -8,16 +8,19 @@ from gaylux import flowreport
 CASES = Path(__file__).parent / "cases"
 
 
-def tree(tmp_path, slow="flow_sta_slow_known.rpt", fast="flow_sta_fast_known.rpt", finish="flow_metrics_finish.json",
-         drc="flow_drc_four.rpt", netlist="flow_final_netlist.v"):
+def tree(tmp_path, slow="flow_sta_slow_known.rpt", fast="flow_sta_fast_known.rpt", slow_hot="flow_sta_slow_hot_known.rpt",
+         fast_hot="flow_sta_fast_hot_known.rpt", finish="flow_metrics_finish.json", drc="flow_drc_four.rpt",
+         netlist="flow_final_netlist.v"):
     """A flow's report, log and result folders, from the excerpts."""
     reports, logs, results = (tmp_path / name for name in ("reports", "logs", "results"))
     for folder in (reports, logs, results):
         folder.mkdir()
     shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
     shutil.copy(CASES / "flow_finish_known.rpt", reports / "6_finish.rpt")
-    shutil.copy(CASES / slow, reports / "flow_sta_slow.rpt")
-    shutil.copy(CASES / fast, reports / "flow_sta_fast.rpt")
+    shutil.copy(CASES / slow, reports / "flow_sta_ss_n40C_1v60.rpt")
+    shutil.copy(CASES / slow_hot, reports / "flow_sta_ss_100C_1v60.rpt")
+    shutil.copy(CASES / fast, reports / "flow_sta_ff_n40C_1v95.rpt")
+    shutil.copy(CASES / fast_hot, reports / "flow_sta_ff_100C_1v95.rpt")
     shutil.copy(CASES / "flow_metrics_route.json", logs / "5_2_route.json")
     shutil.copy(CASES / finish, logs / "6_report.json")
     shutil.copy(CASES / netlist, results / "6_final.v")
@@ -110,13 +113,45 @@ def test_figures_known_answer(tmp_path):
         "hold_slack_slow_ns": pytest.approx(0.3871),
         "setup_slack_fast_ns": pytest.approx(1.9034),
         "hold_slack_fast_ns": pytest.approx(0.0627),
+        "setup_slack_ss_n40C_1v60_ns": pytest.approx(-0.0412),
+        "hold_slack_ss_n40C_1v60_ns": pytest.approx(0.3871),
+        "setup_slack_ss_100C_1v60_ns": pytest.approx(0.2500),
+        "hold_slack_ss_100C_1v60_ns": pytest.approx(0.4500),
+        "setup_slack_ff_n40C_1v95_ns": pytest.approx(1.9034),
+        "hold_slack_ff_n40C_1v95_ns": pytest.approx(0.0627),
+        "setup_slack_ff_100C_1v95_ns": pytest.approx(2.1000),
+        "hold_slack_ff_100C_1v95_ns": pytest.approx(0.0950),
         "area_um2": pytest.approx(1254.95),
         "cells": 151,
     }
 
 
+# each corner's worst over its two libraries, in both orders
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_corner_slacks_take_the_worse_library(swap):
+    cold, hot = (-0.10, 0.40), (0.20, 0.30)
+    if swap:
+        cold, hot = hot, cold
+    libraries = {"slow": ("cold", "hot")}
+    assert flowreport.corner_slacks({"cold": cold, "hot": hot}, libraries) == {"slow": (pytest.approx(-0.10),
+                                                                                       pytest.approx(0.30))}
+
+
+def test_corner_slacks_fail_without_a_library():
+    with pytest.raises(flowreport.ReportError, match="hot"):
+        flowreport.corner_slacks({"cold": (0.1, 0.1)}, {"slow": ("cold", "hot")})
+
+
+def test_figures_take_the_hot_library_when_it_is_worse(tmp_path):
+    found = flowreport.figures(*tree(tmp_path, slow_hot="flow_sta_slow_known.rpt", fast_hot="flow_sta_fast_known.rpt",
+                                     slow="flow_sta_slow_known.rpt", fast="flow_sta_fast_known.rpt"))
+    assert found["setup_slack_slow_ns"] == pytest.approx(-0.0412)
+
+
 def test_figures_follow_the_corner_files(tmp_path):
-    found = flowreport.figures(*tree(tmp_path, slow="flow_sta_fast_known.rpt", fast="flow_sta_slow_known.rpt"))
+    found = flowreport.figures(*tree(tmp_path, slow="flow_sta_fast_known.rpt", fast="flow_sta_slow_known.rpt",
+                                     slow_hot="flow_sta_fast_hot_known.rpt", fast_hot="flow_sta_slow_hot_known.rpt"))
     assert found["setup_slack_slow_ns"] == pytest.approx(1.9034)
     assert found["hold_slack_fast_ns"] == pytest.approx(0.3871)
 

@@ -61,17 +61,20 @@ module gaylux_cal_reset_tb;
     end
   endtask
 
-  task automatic count_outputs(input string name, input logic [4:0] trim, input logic half, input logic cal_done);
+  // the search's clock enable is counted too, since an unreset state bit shows there first
+  task automatic count_outputs(input string name, input logic [4:0] trim, input logic half, input logic cal_done,
+                               input logic clock_enable);
     for (integer i = 4; i >= 0; i--)
       count_bit(name, $sformatf("trim[%0d]", i), trim[i]);
     count_bit(name, "half", half);
     count_bit(name, "cal_done", cal_done);
+    count_bit(name, "clock_enable", clock_enable);
   endtask
 
   task automatic count_all(input string moment);
-    count_outputs({"running clock, ", moment}, running_trim, running_half, running_done);
-    count_outputs({"clock held low, ", moment}, low_trim, low_half, low_done);
-    count_outputs({"clock held high, ", moment}, high_trim, high_half, high_done);
+    count_outputs({"running clock, ", moment}, running_trim, running_half, running_done, running.search.clock_enable);
+    count_outputs({"clock held low, ", moment}, low_trim, low_half, low_done, held_low.search.clock_enable);
+    count_outputs({"clock held high, ", moment}, high_trim, high_half, high_done, held_high.search.clock_enable);
   endtask
 
   // rst_n is x until it falls, so the fall is an edge that the flops see

@@ -279,6 +279,7 @@ module gaylux_cal_tb;
   // e. reset in mid-search
   task automatic reset_mid_search();
     integer stops [5] = '{2, 6, 13, 24, 37};
+    integer start_count;
     string name;
     foreach (stops[i]) begin
       name = $sformatf("reset: %0d cycles into the search", stops[i]);
@@ -301,6 +302,15 @@ module gaylux_cal_tb;
       repeat (5) @(posedge clk);
       #0.5;
       check_reset_state({name, ", after release"});
+
+      // nothing may run on its own after release, longer than a whole search
+      start_count = gated_edges;
+      repeat (SEARCH_CYCLES + 7) @(posedge clk);
+      #0.5;
+      check_reset_state({name, ", idle after release"});
+      if (gated_edges != start_count)
+        fail({name, ", idle after release"}, $sformatf("%0d gated clock edges with cal_start low",
+                                                       gated_edges - start_count));
 
       search({name, ", next search"}, offset_at(19, -0.3));
       check_code({name, ", next search"});
