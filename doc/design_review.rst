@@ -109,7 +109,7 @@ Three changes to the plan came out of the first simulations, and were reviewed i
    * - R1
      - The pair's threshold mismatch between the two sides is 10.89 mV um times the square root of 2 over 6.4 um2, or 6.1 mV (4.3 mV a device), against the plan's 4 mV. The largest of 20 samples grows to about 13 mV, and the allowance of 1 mV for the change of trim gain between dark and lit was sized for 10 mV.
      - moderate
-     - None yet. A 7.4 um2 pair (4.0 mV a device) cost 3 uW and the down range at ss_n40C_1v62, and 15 um2 is out of the power budget in this topology. The item stands on the pending list.
+     - None. Three recorded attempts (note "Input pair above its mismatch budget") show that a 7.4 um2 pair, 4.0 mV a device, takes the extracted lane past 200 uW and the up range at ss_n40C_1v62 under 40 mV. The item stands on the pending list as out of reach in this topology.
      - offset_trimmed, and lsb_dark_mv against lsb_lit_mv, over 20 samples at every corner.
    * - R2
      - Each cross-coupled well adds a well-to-substrate junction to its integrating node that the transistor models do not carry, about 6.5 fF at zero bias, so the schematic overstated the trim gain and understated the power.
