@@ -37,8 +37,8 @@ signoff: rtl layout
 # records too long for CI
 trim-sweep: layout
 	@mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) tripsweep --corner ss_n40C_1v62,ff_n40C_1v98 > $(RECORDS)/trim_sweep_summary.txt
-	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
+	signoff sim $(CONFIG) tripsweep --corner tt_025C_1v80,ss_n40C_1v62,ff_n40C_1v98 > $(RECORDS)/trim_sweep_summary.txt
+	for corner in tt_025C_1v80 ss_n40C_1v62 ff_n40C_1v98; do \
 		echo "$$corner"; grep -hE '^(trip_mv_code|lsb_)' $(BUILD)/signoff/gaylux.sim.tripsweep/spec/tripsweep/$$corner/run.log; \
 	done | tee $(RECORDS)/trim_sweep.txt
 
@@ -117,3 +117,44 @@ crossings: rtl layout
 	@mkdir -p $(RECORDS)
 	signoff run records/crossings.toml --out $(BUILD)/signoff/crossings | tee $(RECORDS)/crossings.txt
 	cp $(BUILD)/signoff/crossings/spec/table.md $(RECORDS)/crossings_table.md
+
+# the calibration logic through the stock OpenROAD flow, as the bench 'flow' runs it
+.PHONY: flow
+flow:
+	@mkdir -p $(BUILD)/flow && SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) benches/flow.py
+
+# the model at the four sign-off corners with its noise on: long PRBS runs, bathtubs and
+# calibration over the offset samples of a sign-off run; too slow for CI
+.PHONY: model-runs plots
+model-runs: rtl layout
+	signoff sim $(CONFIG) model --corner tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98 \
+		--out $(BUILD)/signoff/modelruns
+	$(PYTHON) benches/model_runs.py --runs $(BUILD)/signoff/modelruns/spec/model \
+		--values $(BUILD)/signoff/gaylux/spec/values.csv --out $(BUILD)/model_runs --records $(RECORDS)
+
+# the datasheet's plots from the model runs, the trim sweep and a sign-off run's values
+plots:
+	$(PYTHON) doc/plots.py
+
+# the model's detector-node figures with the diode-connected signal load, against the design's;
+# the model bench stops after them, since the offset search finds no trip with that load
+FAULT_COPY := $(BUILD)/fault/diode_load
+FAULT_CORNERS := tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98
+
+.PHONY: model-fault
+model-fault: rtl layout
+	@mkdir -p $(RECORDS)
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -s -p1 < tests/faults/diode_load.patch && $(MAKE) -s rtl layout
+	-cd $(FAULT_COPY) && signoff sim $(CONFIG) model --corner $(FAULT_CORNERS) \
+		--out build/signoff/model > /dev/null
+	-signoff sim $(CONFIG) model --corner $(FAULT_CORNERS) \
+		--out $(BUILD)/signoff/model > /dev/null
+	for corner in $$(echo $(FAULT_CORNERS) | tr , ' '); do \
+		for run in $(BUILD)/signoff/model $(FAULT_COPY)/build/signoff/model; do \
+			printf '%-14s %-9s' $$corner $$(case $$run in $(FAULT_COPY)*) echo diode;; *) echo design;; esac); \
+			grep -hE '^(rise_ns|model_rise_ns|rise_error_pct|fall_ns|model_fall_ns|voh_mv|model_voh_mv) ' \
+				$$run/spec/model/$$corner/command.log | awk '{ printf " %s=%s", $$1, $$3 } END { print "" }'; \
+		done; \
+	done | tee $(RECORDS)/model_fault.txt

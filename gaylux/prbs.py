@@ -1,6 +1,7 @@
-"""PRBS7 patterns and the PWL text of a photocurrent source."""
+"""PRBS7 and PRBS15 patterns and the PWL text of a photocurrent source."""
 
 PRBS7_PERIOD = 127
+PRBS15_PERIOD = 32767
 
 
 def prbs7(count=PRBS7_PERIOD, seed=0x7F):
@@ -13,6 +14,19 @@ def prbs7(count=PRBS7_PERIOD, seed=0x7F):
         feedback = ((state >> 6) ^ (state >> 5)) & 1
         bits.append((state >> 6) & 1)
         state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def prbs15(count=PRBS15_PERIOD, seed=0x7FFF):
+    """Bits of x^15 + x^14 + 1, oldest stage first, so the seed leads."""
+    if not 0 < seed < 1 << 15:
+        raise ValueError(f"seed must be a nonzero 15-bit value, got {seed}")
+    state = seed
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> 14) ^ (state >> 13)) & 1
+        bits.append((state >> 14) & 1)
+        state = ((state << 1) | feedback) & 0x7FFF
     return bits
 
 

@@ -1,0 +1,585 @@
+"""Long runs of the lane's real-number model at the sign-off corners, with the .noise-based noise switched on."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gaylux import lanebench, lanemodel, measure, modelrun  # noqa: E402
+from gaylux.prbs import prbs7, prbs15, pwl_points  # noqa: E402
+
+ROOT = lanebench.ROOT
+CORNERS = ("tt_025C_1v80", "ss_105C_1v62", "ss_n40C_1v62", "ff_n40C_1v98")
+CURRENTS = (50e-6, 30e-6, 20e-6)
+BATHTUB_CURRENTS = (50e-6, 20e-6)
+PHASES = 32
+RATE = 250e6
+STEP = 20e-12
+SEED = 1
+EDGE = 50e-12
+PREAMBLE = [1, 0] * 8
+CALIBRATION_CYCLES = 60
+CONFIDENCE = 0.95
+WORKERS = 2
+EYE_CORNER = "tt_025C_1v80"
+EYE_CURRENT = 50e-6
+EYE_PATTERN = "prbs7x8"
+# the asymptotic series of Q(x) below is good to a few parts in 1e9 from here on
+SERIES_FROM = 20.0
+
+
+def patterns():
+    return {"prbs7x8": prbs7() * 8, "prbs15": prbs15()}
+
+
+def phase_offsets(count, period):
+    """Sampling instants about the eye centre, evenly over one bit, the centre itself included."""
+    if count < 2 or count % 2:
+        raise ValueError(f"need an even phase count of at least 2, got {count}")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+    return [(index / count - 0.5) * period for index in range(count)]
+
+
+def zero_error_width(errors, period):
+    """Longest run of error-free phases, wrapping round the bit, each phase standing for one step."""
+    errors = np.asarray(errors)
+    if errors.ndim != 1 or len(errors) < 2:
+        raise ValueError("need the errors at two or more phases")
+    if not (np.all(np.isfinite(errors)) and np.all(errors >= 0) and np.all(errors == np.round(errors))):
+        raise ValueError("error counts must be whole and non-negative")
+    step = period / len(errors)
+    free = errors == 0
+    if free.all():
+        return period
+    if not free.any():
+        return 0.0
+    rolled = np.roll(free, -int(np.flatnonzero(~free)[0]))
+    longest = run = 0
+    for clear in rolled:
+        run = run + 1 if clear else 0
+        longest = max(longest, run)
+    return longest * step
+
+
+def log10_gaussian_error_rate(margins, sigma):
+    """log10 of lanemodel.gaussian_error_rate, which underflows to zero beyond about 37 sigma."""
+    margins = np.asarray(margins, dtype=float)
+    if len(margins) == 0 or not np.all(np.isfinite(margins)):
+        raise ValueError("need finite margins")
+    if not sigma > 0:
+        raise ValueError(f"sigma must be positive, got {sigma}")
+    logs = []
+    for x in margins / sigma:
+        if x < SERIES_FROM:
+            logs.append(math.log(0.5 * math.erfc(x / math.sqrt(2))))
+        else:
+            series = 1 - 1 / x ** 2 + 3 / x ** 4 - 15 / x ** 6 + 105 / x ** 8
+            logs.append(-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series))
+    logs = np.array(logs)
+    top = logs.max()
+    return float((top + math.log(np.mean(np.exp(logs - top)))) / math.log(10))
+
+
+def read_noise(path):
+    """The bench's input-referred noise estimate, noise_uv in command.log, in volts."""
+    text = Path(path).read_text()
+    found = re.findall(r"(?m)^noise_uv\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one 'noise_uv = value', found {len(found)}")
+    try:
+        noise = float(found[0]) * 1e-6
+    except ValueError:
+        raise ValueError(f"{path}: noise_uv is not a number: {found[0]}") from None
+    if not (math.isfinite(noise) and noise > 0):
+        raise ValueError(f"{path}: noise_uv must be positive, got {found[0]}")
+    return noise
+
+
+def read_offsets(path):
+    """Untrimmed and trimmed offsets in volts of each corner's mismatch samples, from a sign-off values.csv."""
+    offsets = {}
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:4] != ["row", "where", "value", "unit"]:
+        raise ValueError(f"{path}: not a sign-off values.csv")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) < 4:
+            raise ValueError(f"{path}:{number}: {len(row)} fields")
+        name, where, text, unit = row[:4]
+        if name not in ("offset_untrimmed", "offset_trimmed"):
+            continue
+        found = re.fullmatch(r"(\S+) sample (\d+)", where)
+        if not found or unit != "mV":
+            raise ValueError(f"{path}:{number}: unreadable offset row")
+        try:
+            millivolts = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: offset is not a number: {text}") from None
+        if not math.isfinite(millivolts):
+            raise ValueError(f"{path}:{number}: offset is not finite")
+        corner, sample = found.group(1), int(found.group(2))
+        kind = name.removeprefix("offset_")
+        entry = offsets.setdefault(corner, {}).setdefault(sample, {})
+        if kind in entry:
+            raise ValueError(f"{path}:{number}: {name} of {where} given twice")
+        entry[kind] = millivolts * 1e-3
+    if not offsets:
+        raise ValueError(f"{path}: no offset rows")
+    for corner, samples in offsets.items():
+        for sample, entry in samples.items():
+            if set(entry) != {"untrimmed", "trimmed"}:
+                raise ValueError(f"{path}: {corner} sample {sample} lacks an untrimmed or a trimmed offset")
+    return offsets
+
+
+def read_offset_code(path):
+    """The code that an offset run of the transistors held, 'code = N' in its run.log."""
+    text = Path(path).read_text()
+    found = re.findall(r"(?m)^code\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one 'code = value', found {len(found)}")
+    try:
+        code = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: code is not a number: {found[0]}") from None
+    if not (code == round(code) and 0 <= code <= 31):
+        raise ValueError(f"{path}: code {found[0]} is not one of 0 to 31")
+    return int(code)
+
+
+def held_code(path):
+    """Code held at the end of a calibration run, from the testbench's decisions file."""
+    decisions = measure.read_wrdata(path)
+    for name in ("trim", "half", "cal_done"):
+        if name not in decisions.vectors:
+            raise ValueError(f"{path}: no {name} column")
+    done = np.flatnonzero(decisions["cal_done"] == 1)
+    if len(done) == 0:
+        raise ValueError(f"{path}: cal_done never rose")
+    if decisions["half"][-1] != 1 or decisions["cal_done"][-1] != 1:
+        raise ValueError(f"{path}: the last decision has half or cal_done low")
+    return int(decisions["trim"][-1])
+
+
+def held_trip(parameters, code, shift=0.0):
+    """The model's lit trip at a held code, half unit on: trip(code, 1, REF_LIT)."""
+    return (parameters["OFFSET_LIT"] + shift
+            - float(lanemodel.trim_shift(code + 0.5, parameters["TRIM_SCALE"], parameters["TRIM_UNIT"])))
+
+
+def margins_at_code(margins, bits, parameters, run_code, code):
+    """Signed margins of a run held at run_code moved to another held code.
+
+    Noise enters only the decisions, so a quiet run's detector nodes are the
+    noisy run's, and only the trip differs when the searches ended apart.
+    """
+    sign = np.where(np.asarray(bits) == 1, 1.0, -1.0)
+    return np.asarray(margins) + sign * (held_trip(parameters, run_code) - held_trip(parameters, code))
+
+
+def largest_apart(model, transistors):
+    """The model's value less the transistors' of the pair furthest apart, with its sign."""
+    if len(model) != len(transistors) or not model:
+        raise ValueError("need pairs of model and transistor values")
+    return max((a - b for a, b in zip(model, transistors)), key=abs)
+
+
+def ber_text(log10_rate):
+    exponent = math.floor(log10_rate)
+    return f"{10 ** (log10_rate - exponent):.1f}e{exponent}"
+
+
+class Corner:
+    """The fitted parameters of one corner, with noise on and with noise off."""
+
+    def __init__(self, name, runs, out):
+        self.name = name
+        folder = Path(runs) / name
+        self.parameters = modelrun.read_parameters(folder / "model_parameters.svh")
+        self.noise = read_noise(folder / "command.log")
+        self.parameters.update(NOISE=self.noise, SEED=SEED, STEP=STEP)
+        self.period = 1 / RATE
+        self.aperture = self.parameters["APERTURE"]
+        self.eye = {}
+        (out / name / "quiet").mkdir(parents=True, exist_ok=True)
+        self.noisy = modelrun.ModelRun(out / name, self.parameters)
+        self.quiet = modelrun.ModelRun(out / name / "quiet", {**self.parameters, "NOISE": 0.0})
+
+    def timing(self):
+        light = lanebench.CAL_START + CALIBRATION_CYCLES * self.period
+        data_start = light + 4 * self.period
+        return light, data_start, data_start + len(PREAMBLE) * self.period
+
+    def calibration(self):
+        return [f"+period={self.period:.9e}", f"+release={lanebench.RESET_RELEASE:.6e}",
+                f"+start_rise={lanebench.CAL_START:.6e}",
+                f"+start_fall={lanebench.CAL_START + 20 * self.period:.6e}"]
+
+    def eye_centre(self, current):
+        """Sampling instant after the bit start at the centre of the model's eye, from an unclocked PRBS7 run."""
+        pattern = prbs7()
+        first = 5e-9
+        name = f"eye_{current * 1e6:.0f}ua"
+        signal = pwl_points(pattern, RATE, current, 0.0, first, edge=EDGE, preamble=PREAMBLE)
+        stop = first + (len(PREAMBLE) + len(pattern) + 2) * self.period
+        self.quiet.run(name, signal, [(0.0, current)], stop, [f"+dump_step={STEP:.3e}", f"+wave={name}_wave.txt"])
+        wave = measure.read_wrdata(self.quiet.folder / f"{name}_wave.txt")
+        eye = measure.eye_window(wave.time, wave["v(sig)"], wave["v(ref)"], pattern, RATE,
+                                 first + len(PREAMBLE) * self.period)
+        return {"centre_s": eye.centre, "opening_v": eye.opening}
+
+    def lane(self, model, name, bits, current, instant, extra=()):
+        """A run from reset through dark calibration into the pattern, clock placed for the given instant."""
+        light, data_start, first_bit = self.timing()
+        first_edge = first_bit + instant - self.aperture
+        signal = pwl_points(bits, RATE, current, 0.0, data_start, edge=EDGE, preamble=PREAMBLE)
+        reference = [(0.0, 0.0), (light - EDGE / 2, 0.0), (light + EDGE / 2, current)]
+        stop = first_bit + (len(bits) + 2) * self.period
+        model.run(name, signal, reference, stop,
+                  [*self.calibration(), f"+phase={first_edge % self.period:.9e}", f"+decisions={name}_decisions.txt",
+                   *extra], timeout=120 + 10 * stop * 1e6)
+        decisions = measure.read_wrdata(model.folder / f"{name}_decisions.txt")
+        return modelrun.decision_errors(decisions, bits, first_edge, self.period, light)
+
+    def dark_calibration(self, name, shift):
+        stop = lanebench.CAL_START + CALIBRATION_CYCLES * self.period
+        self.noisy.run(name, [(0.0, 0.0)], [(0.0, 0.0)], stop,
+                       [*self.calibration(), f"+phase={self.period / 2:.9e}", f"+offset={shift:.9e}",
+                        f"+decisions={name}_decisions.txt"])
+        return held_code(self.noisy.folder / f"{name}_decisions.txt")
+
+
+def summary(corner, bits, noisy, quiet):
+    """Errors with noise on; margins from the quiet run, moved to the noisy run's held code."""
+    margins = margins_at_code(quiet.margins, bits, corner.parameters, quiet.code, noisy.code)
+    bound = lanemodel.error_rate_bound(noisy.errors, len(bits), CONFIDENCE)
+    return {
+        "status": "done", "bits": len(bits), "errors": noisy.errors, "code": noisy.code, "quiet_code": quiet.code,
+        "ber_bound": bound,
+        "gaussian_ber": lanemodel.gaussian_error_rate(margins, corner.noise),
+        "log10_gaussian_ber": log10_gaussian_error_rate(margins, corner.noise),
+        "least_margin_v": float(margins.min()),
+        "least_margin_sigma": float(margins.min() / corner.noise),
+        "least_noisy_margin_v": noisy.margin,
+    }
+
+
+def attempt(work):
+    try:
+        return work()
+    except Exception as error:
+        return RuntimeError(f"{type(error).__name__}: {error}")
+
+
+def run_all(pool, works):
+    """Each work's result or its exception, in order."""
+    return [future.result() for future in [pool.submit(attempt, work) for work in works]]
+
+
+def failure(entry, reason):
+    return {**entry, "status": "failed", "reason": str(reason)}
+
+
+def long_runs(pool, corners, failed):
+    table = patterns()
+    keys = [(name, current, pattern) for name in CORNERS for current in CURRENTS for pattern in ("prbs15", "prbs7x8")]
+    works = []
+    for name, current, pattern in keys:
+        corner = corners[name]
+        if isinstance(corner, Exception) or isinstance(corner.eye.get(current), Exception):
+            continue
+        tag = f"{pattern}_{current * 1e6:.0f}ua"
+        instant = corner.eye[current]["centre_s"]
+        extra = ()
+        if (name, current, pattern) == (EYE_CORNER, EYE_CURRENT, EYE_PATTERN):
+            extra = (f"+dump_step={STEP:.3e}", f"+wave={tag}_wave.txt")
+        for model, more in ((corner.noisy, extra), (corner.quiet, ())):
+            works.append(((name, current, pattern, model is corner.noisy),
+                          lambda c=corner, m=model, t=tag, b=table[pattern], i=current, s=instant, e=more:
+                          c.lane(m, t, b, i, s, e)))
+    results = dict(zip([key for key, _ in works], run_all(pool, [work for _, work in works])))
+
+    entries = []
+    for name, current, pattern in keys:
+        entry = {"corner": name, "current_a": current, "pattern": pattern}
+        corner = corners[name]
+        if isinstance(corner, Exception):
+            entries.append(failure(entry, corner))
+        elif isinstance(corner.eye.get(current), Exception):
+            entries.append(failure(entry, corner.eye[current]))
+        else:
+            noisy = results[(name, current, pattern, True)]
+            quiet = results[(name, current, pattern, False)]
+            problem = next((result for result in (noisy, quiet) if isinstance(result, Exception)), None)
+            entries.append(failure(entry, problem) if problem else
+                           {**entry, "instant_s": corner.eye[current]["centre_s"],
+                            **summary(corner, table[pattern], noisy, quiet)})
+        if entries[-1]["status"] == "failed":
+            failed.append(f"{pattern} at {name}, {current * 1e6:.0f} uA: {entries[-1]['reason']}")
+    return entries
+
+
+def bathtubs(pool, corners, failed):
+    bits = prbs7() * 4
+    period = 1 / RATE
+    offsets = phase_offsets(PHASES, period)
+    keys = [(name, current) for name in CORNERS for current in BATHTUB_CURRENTS]
+    works = []
+    for name, current in keys:
+        corner = corners[name]
+        if isinstance(corner, Exception) or isinstance(corner.eye.get(current), Exception):
+            continue
+        for index, offset in enumerate(offsets):
+            instant = corner.eye[current]["centre_s"] + offset
+            for model in (corner.noisy, corner.quiet):
+                works.append(((name, current, index, model is corner.noisy),
+                              lambda c=corner, m=model, i=current, s=instant, k=index:
+                              c.lane(m, f"tub_{i * 1e6:.0f}ua_{k:02d}", bits, i, s)))
+    results = dict(zip([key for key, _ in works], run_all(pool, [work for _, work in works])))
+
+    entries = []
+    for name, current in keys:
+        entry = {"corner": name, "current_a": current, "bits": len(bits), "offsets_s": offsets}
+        corner = corners[name]
+        problem = corner if isinstance(corner, Exception) else corner.eye.get(current)
+        if not isinstance(problem, Exception):
+            runs = [(results[(name, current, index, True)], results[(name, current, index, False)])
+                    for index in range(PHASES)]
+            problem = next((result for pair in runs for result in pair if isinstance(result, Exception)), None)
+        if isinstance(problem, Exception):
+            entries.append(failure(entry, problem))
+            failed.append(f"bathtub at {name}, {current * 1e6:.0f} uA: {problem}")
+            continue
+        phases = [summary(corner, bits, noisy, quiet) for noisy, quiet in runs]
+        errors = [phase["errors"] for phase in phases]
+        entries.append({**entry, "status": "done", "centre_s": corner.eye[current]["centre_s"], "errors": errors,
+                        "codes": [phase["code"] for phase in phases],
+                        "gaussian_ber": [phase["gaussian_ber"] for phase in phases],
+                        "log10_gaussian_ber": [phase["log10_gaussian_ber"] for phase in phases],
+                        "least_margin_v": [phase["least_margin_v"] for phase in phases],
+                        "zero_error_width_s": zero_error_width(errors, period)})
+    return entries
+
+
+def calibrations(pool, corners, offsets, values, failed):
+    keys = [(name, sample) for name in CORNERS for sample in sorted(offsets.get(name, {}))]
+    works = []
+    for name, sample in keys:
+        corner = corners[name]
+        if isinstance(corner, Exception):
+            continue
+        shift = offsets[name][sample]["untrimmed"] - corner.parameters["OFFSET_LIT"]
+        works.append(((name, sample), lambda c=corner, k=sample, s=shift: c.dark_calibration(f"cal_{k:02d}", s)))
+    results = dict(zip([key for key, _ in works], run_all(pool, [work for _, work in works])))
+
+    entries = []
+    for name in CORNERS:
+        if name not in offsets:
+            failed.append(f"calibration at {name}: no offset samples in the values file")
+    for name, sample in keys:
+        corner = corners[name]
+        untrimmed = offsets[name][sample]["untrimmed"]
+        entry = {"corner": name, "sample": sample, "untrimmed_v": untrimmed,
+                 "transistor_trimmed_v": offsets[name][sample]["trimmed"]}
+        code = corner if isinstance(corner, Exception) else results[(name, sample)]
+        try:
+            transistor_code = read_offset_code(Path(values).parent / "offset" / f"{name}_sample_{sample}" / "run.log")
+        except (OSError, ValueError) as error:
+            transistor_code = error
+        problem = next((item for item in (code, transistor_code) if isinstance(item, Exception)), None)
+        if problem:
+            entries.append(failure(entry, problem))
+            failed.append(f"calibration at {name} sample {sample}: {problem}")
+            continue
+        shift = untrimmed - corner.parameters["OFFSET_LIT"]
+        entries.append({**entry, "status": "done", "shift_v": shift, "code": code, "transistor_code": transistor_code,
+                        "residual_v": held_trip(corner.parameters, code, shift)})
+    return entries
+
+
+def long_table(entries):
+    lines = ["| Corner | One level (uA) | Pattern | Bits | Errors | Code | BER bound (95 %) | Gaussian BER | "
+             "Least margin (mV) | Least margin (sigma) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        head = f"| {entry['corner']} | {entry['current_a'] * 1e6:.0f} | {entry['pattern']} |"
+        if entry["status"] != "done":
+            lines.append(f"{head} failed: {entry['reason']} | | | | | | |")
+            continue
+        bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
+        lines.append(f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
+                     f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
+                     f"{entry['least_margin_sigma']:.1f} |")
+    return lines
+
+
+def bathtub_tables(entries):
+    lines = ["| Corner | One level (uA) | Eye centre (ps) | Zero-error width (ps) | Gaussian BER at the centre | "
+             "Least margin at the centre (mV) |", "|---|---|---|---|---|---|"]
+    for entry in entries:
+        head = f"| {entry['corner']} | {entry['current_a'] * 1e6:.0f} |"
+        if entry["status"] != "done":
+            lines.append(f"{head} failed: {entry['reason']} | | | |")
+            continue
+        centre = entry["offsets_s"].index(0.0)
+        lines.append(f"{head} {entry['centre_s'] * 1e12:.0f} | {entry['zero_error_width_s'] * 1e12:.0f} | "
+                     f"{ber_text(entry['log10_gaussian_ber'][centre])} | {entry['least_margin_v'][centre] * 1e3:.2f} |")
+    for entry in entries:
+        if entry["status"] != "done":
+            continue
+        lines += ["", f"{entry['corner']}, {entry['current_a'] * 1e6:.0f} uA, {entry['bits']} bits a phase:", "",
+                  "| Offset from the eye centre (ps) | Errors | Code | Gaussian BER | Least margin (mV) |",
+                  "|---|---|---|---|---|"]
+        for index, offset in enumerate(entry["offsets_s"]):
+            lines.append(f"| {offset * 1e12:.0f} | {entry['errors'][index]} | {entry['codes'][index]} | "
+                         f"{ber_text(entry['log10_gaussian_ber'][index])} | "
+                         f"{entry['least_margin_v'][index] * 1e3:.2f} |")
+    return lines
+
+
+def calibration_tables(entries):
+    lines = ["| Corner | Samples | Codes | Codes off the transistors' | Model residual (mV) | "
+             "Transistors' trimmed (mV) | Largest model less transistors (mV) |", "|---|---|---|---|---|---|---|"]
+    for name in CORNERS:
+        done = [entry for entry in entries if entry["corner"] == name and entry["status"] == "done"]
+        if not done:
+            continue
+        codes = [entry["code"] for entry in done]
+        model = [entry["residual_v"] * 1e3 for entry in done]
+        transistors = [entry["transistor_trimmed_v"] * 1e3 for entry in done]
+        apart = largest_apart(model, transistors)
+        off = sum(entry["code"] != entry["transistor_code"] for entry in done)
+        lines.append(f"| {name} | {len(done)} | {min(codes)} to {max(codes)} | {off} | "
+                     f"{min(model):.2f} to {max(model):.2f} | {min(transistors):.2f} to {max(transistors):.2f} | "
+                     f"{apart:.2f} |")
+    lines += ["", "| Corner | Sample | Untrimmed (mV) | Model code | Transistors' code | Model residual (mV) | "
+              "Transistors' trimmed (mV) |", "|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        head = f"| {entry['corner']} | {entry['sample']} | {entry['untrimmed_v'] * 1e3:.2f} |"
+        if entry["status"] != "done":
+            lines.append(f"{head} failed: {entry['reason']} | | | |")
+            continue
+        lines.append(f"{head} {entry['code']} | {entry['transistor_code']} | {entry['residual_v'] * 1e3:.2f} | "
+                     f"{entry['transistor_trimmed_v'] * 1e3:.2f} |")
+    return lines
+
+
+def report(record):
+    """The human-readable tables of a record."""
+    lines = ["# Long runs of the lane model", "",
+             f"Parameters from {record['runs']}, noise from each corner's noise_uv, seed {record['seed']}, step "
+             f"{record['step_s'] * 1e12:.0f} ps, {record['rate_bps'] / 1e6:.0f} Mb/s. Errors come from the runs with "
+             "noise. Margins and the Gaussian BER come from the same runs without noise, moved to the noisy run's "
+             "held code, so that the noise is not counted twice.", "",
+             "| Corner | Noise (uV) | Aperture (ps) |", "|---|---|---|"]
+    for name, corner in record["corners"].items():
+        lines.append(f"| {name} | failed: {corner['reason']} | |" if corner["status"] != "done" else
+                     f"| {name} | {corner['noise_v'] * 1e6:.1f} | {corner['aperture_s'] * 1e12:.1f} |")
+    lines += ["", "## PRBS runs", "", *long_table(record["long_runs"])]
+    lines += ["", "## Bathtubs", "", *bathtub_tables(record["bathtubs"])]
+    lines += ["", "## Calibration over the mismatch samples", "",
+              f"Offsets from {record['values']} and the transistors' codes from the offset runs beside it. Each "
+              "sample's untrimmed offset shifts the model's, which then runs the dark calibration with its noise on. "
+              "The model's residual is its lit trip at the held code with the half unit on.", "",
+              *calibration_tables(record["calibrations"])]
+    lines += ["", "## Run times", "", "| Part | Time (s) |", "|---|---|"]
+    lines += [f"| {part} | {seconds:.0f} |" for part, seconds in record["times_s"].items()]
+    if record["failed"]:
+        lines += ["", "## Failed runs", "", *[f"- {reason}" for reason in record["failed"]]]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=ROOT / "build/signoff/modelruns/spec/model", type=Path,
+                        help="the model bench's run folder, one folder a corner")
+    parser.add_argument("--values", default=ROOT / "build/signoff/gaylux/spec/values.csv", type=Path,
+                        help="values.csv of a sign-off run, its offset runs beside it in offset/")
+    parser.add_argument("--out", default=ROOT / "build/model_runs", type=Path)
+    parser.add_argument("--records", default=ROOT / "build/records", type=Path)
+    arguments = parser.parse_args()
+
+    failed = []
+    times = {}
+    record = {"runs": str(arguments.runs), "values": str(arguments.values), "rate_bps": RATE, "step_s": STEP,
+              "seed": SEED, "confidence": CONFIDENCE}
+    arguments.records.mkdir(parents=True, exist_ok=True)
+
+    # corners and offset samples
+    corners = {}
+    for name in CORNERS:
+        try:
+            corners[name] = Corner(name, arguments.runs, arguments.out)
+        except (OSError, RuntimeError, ValueError) as error:
+            corners[name] = error
+            failed.append(f"{name}: {error}")
+    try:
+        offsets = read_offsets(arguments.values)
+    except (OSError, ValueError) as error:
+        offsets = {}
+        failed.append(f"offset samples: {error}")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        started = time.monotonic()
+        record["calibrations"] = calibrations(pool, corners, offsets, arguments.values, failed) if offsets else []
+        times["calibrations"] = time.monotonic() - started
+
+        started = time.monotonic()
+        ready = [corner for corner in corners.values() if not isinstance(corner, Exception)]
+        currents = sorted(set(CURRENTS) | set(BATHTUB_CURRENTS), reverse=True)
+        found = run_all(pool, [lambda c=corner, i=current: c.eye_centre(i) for corner in ready for current in currents])
+        for index, corner in enumerate(ready):
+            for place, current in enumerate(currents):
+                corner.eye[current] = found[index * len(currents) + place]
+                if isinstance(corner.eye[current], Exception):
+                    failed.append(f"eye centre at {corner.name}, {current * 1e6:.0f} uA: {corner.eye[current]}")
+        times["eye centres"] = time.monotonic() - started
+
+        started = time.monotonic()
+        record["bathtubs"] = bathtubs(pool, corners, failed)
+        times["bathtubs"] = time.monotonic() - started
+
+        started = time.monotonic()
+        record["long_runs"] = long_runs(pool, corners, failed)
+        times["PRBS7 x 8 and PRBS15"] = time.monotonic() - started
+
+    record["corners"] = {}
+    for name, corner in corners.items():
+        if isinstance(corner, Exception):
+            record["corners"][name] = {"status": "failed", "reason": str(corner)}
+            continue
+        record["corners"][name] = {
+            "status": "done", "noise_v": corner.noise, "aperture_s": corner.aperture, "parameters": corner.parameters,
+            "eyes": {f"{current * 1e6:.0f}": (str(eye) if isinstance(eye, Exception) else eye)
+                     for current, eye in corner.eye.items()}}
+    eye_run = next((entry for entry in record["long_runs"] if entry["status"] == "done" and
+                    (entry["corner"], entry["current_a"], entry["pattern"]) == (EYE_CORNER, EYE_CURRENT, EYE_PATTERN)),
+                   None)
+    if eye_run:
+        corner = corners[EYE_CORNER]
+        wave = arguments.out / EYE_CORNER / f"{EYE_PATTERN}_{EYE_CURRENT * 1e6:.0f}ua_wave.txt"
+        record["eye_wave"] = {"file": str(wave), "corner": EYE_CORNER, "current_a": EYE_CURRENT,
+                              "first_bit_s": corner.timing()[2], "bits": eye_run["bits"], "period_s": corner.period,
+                              "instant_s": eye_run["instant_s"], "trip_v": held_trip(corner.parameters, eye_run["code"])}
+    record["times_s"] = times
+    record["failed"] = failed
+
+    lines = report(record)
+    (arguments.records / "model_runs.txt").write_text("\n".join(lines) + "\n")
+    (arguments.records / "model_runs.json").write_text(json.dumps(record, indent=1) + "\n")
+    print("\n".join(lines))
+    if failed:
+        raise SystemExit(f"model_runs: {len(failed)} failed; see {arguments.records / 'model_runs.txt'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,288 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gaylux import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model_runs = load("model_runs", "benches/model_runs.py")
+plots = load("plots", "doc/plots.py")
+
+PARAMETERS = {"OFFSET_LIT": -6.592e-3, "TRIM_SCALE": 0.7116, "TRIM_UNIT": 0.0186}
+
+
+# prbs15
+
+def test_prbs15_period_and_weight():
+    bits = prbs.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    assert bits[:100] != bits[127:227]
+
+
+def test_prbs15_seed_leads_and_recurrence():
+    bits = prbs.prbs15(200)
+    assert bits[:15] == [1] * 15
+    assert bits[15:30] == [0] * 14 + [1]
+    for n in range(15, 200):
+        assert bits[n] == bits[n - 14] ^ bits[n - 15]
+
+
+def test_prbs15_bad_seed():
+    with pytest.raises(ValueError):
+        prbs.prbs15(seed=0)
+    with pytest.raises(ValueError):
+        prbs.prbs15(seed=1 << 15)
+
+
+# phase sweep and bathtub width
+
+def test_phase_offsets_about_the_centre():
+    assert model_runs.phase_offsets(4, 4e-9) == pytest.approx([-2e-9, -1e-9, 0.0, 1e-9], abs=1e-21)
+    offsets = model_runs.phase_offsets(32, 4e-9)
+    assert len(offsets) == 32 and 0.0 in offsets
+    assert offsets[1] - offsets[0] == pytest.approx(0.125e-9)
+
+
+def test_phase_offsets_bad():
+    for count, period in ((3, 4e-9), (0, 4e-9), (4, 0.0)):
+        with pytest.raises(ValueError):
+            model_runs.phase_offsets(count, period)
+
+
+def test_width_picks_the_longer_run_in_either_order():
+    errors = [1, 0, 0, 0, 2, 0, 0, 1]
+    assert model_runs.zero_error_width(errors, 8e-9) == pytest.approx(3e-9)
+    assert model_runs.zero_error_width(errors[::-1], 8e-9) == pytest.approx(3e-9)
+    assert model_runs.zero_error_width([1, 0, 0, 2, 0, 0, 0, 0], 8e-9) == pytest.approx(4e-9)
+    assert model_runs.zero_error_width([0, 0, 0, 0, 2, 0, 0, 1], 8e-9) == pytest.approx(4e-9)
+
+
+def test_width_wraps_round_the_bit():
+    assert model_runs.zero_error_width([0, 0, 1, 0, 0, 1, 0, 0], 8e-9) == pytest.approx(4e-9)
+
+
+def test_width_all_open_and_all_closed():
+    assert model_runs.zero_error_width([0] * 8, 4e-9) == pytest.approx(4e-9)
+    assert model_runs.zero_error_width([3] * 8, 4e-9) == 0.0
+
+
+def test_width_bad_counts():
+    for errors in ([0, -1, 0, 0], [0, 0.5, 0, 0], [0, float("nan"), 0, 0], [0]):
+        with pytest.raises(ValueError):
+            model_runs.zero_error_width(errors, 4e-9)
+
+
+# gaussian estimate past underflow
+
+def test_log_rate_known_answers():
+    assert model_runs.log10_gaussian_error_rate([3e-3], 1e-3) == pytest.approx(-2.869699, abs=1e-5)
+    assert model_runs.log10_gaussian_error_rate([-3e-3], 1e-3) == pytest.approx(math.log10(1 - 1.349898e-3),
+                                                                                 abs=1e-7)
+    assert model_runs.log10_gaussian_error_rate([40e-3], 1e-3) == pytest.approx(-349.437006, abs=1e-5)
+
+
+def test_log_rate_series_meets_erfc():
+    for x in (20.0, 25.0, 30.0, 35.0):
+        exact = math.log10(0.5 * math.erfc(x / math.sqrt(2)))
+        assert model_runs.log10_gaussian_error_rate([x * 1e-3], 1e-3) == pytest.approx(exact, abs=1e-7)
+
+
+def test_log_rate_is_a_mean_in_either_order():
+    half = math.log10(0.5 * 1.3498980e-3)
+    assert model_runs.log10_gaussian_error_rate([3e-3, 30e-3], 1e-3) == pytest.approx(half, abs=1e-6)
+    assert model_runs.log10_gaussian_error_rate([30e-3, 3e-3], 1e-3) == pytest.approx(half, abs=1e-6)
+
+
+def test_log_rate_bad_input():
+    with pytest.raises(ValueError):
+        model_runs.log10_gaussian_error_rate([], 1e-3)
+    with pytest.raises(ValueError):
+        model_runs.log10_gaussian_error_rate([float("nan")], 1e-3)
+    with pytest.raises(ValueError):
+        model_runs.log10_gaussian_error_rate([1e-3], 0.0)
+
+
+# trips and margins at a held code
+
+def test_held_trip_known_answer():
+    shift = 0.7116 * 0.0186 * 0.5 / (2 + 0.0186 * 32.5)
+    assert model_runs.held_trip(PARAMETERS, 16) == pytest.approx(-6.592e-3 - shift, rel=1e-9)
+    assert model_runs.held_trip(PARAMETERS, 16, 2e-3) == pytest.approx(-4.592e-3 - shift, rel=1e-9)
+    assert model_runs.held_trip(PARAMETERS, 0) > 75e-3 > -75e-3 > model_runs.held_trip(PARAMETERS, 31)
+
+
+def test_margins_follow_the_code_with_the_bit():
+    step = model_runs.held_trip(PARAMETERS, 16) - model_runs.held_trip(PARAMETERS, 17)
+    assert step > 0
+    moved = model_runs.margins_at_code([10e-3, 20e-3], [1, 0], PARAMETERS, 16, 17)
+    assert moved == pytest.approx([10e-3 + step, 20e-3 - step])
+    back = model_runs.margins_at_code(moved, [1, 0], PARAMETERS, 17, 16)
+    assert back == pytest.approx([10e-3, 20e-3])
+
+
+def test_ber_text():
+    assert model_runs.ber_text(-349.437) == "3.7e-350"
+    assert model_runs.ber_text(-2.0) == "1.0e-2"
+
+
+# readers
+
+def test_read_noise_known_answer():
+    assert model_runs.read_noise(CASES / "model_runs_command_known.log") == pytest.approx(431.3e-6)
+
+
+@pytest.mark.parametrize("name", ["model_runs_command_nonoise.log", "model_runs_command_twice.log",
+                                  "model_runs_command_garbled.log"])
+def test_read_noise_bad(name):
+    with pytest.raises(ValueError):
+        model_runs.read_noise(CASES / name)
+
+
+def test_read_noise_missing(tmp_path):
+    with pytest.raises(OSError):
+        model_runs.read_noise(tmp_path / "command.log")
+
+
+def test_read_offsets_known_answer():
+    offsets = model_runs.read_offsets(CASES / "model_runs_values_known.csv")
+    assert sorted(offsets) == ["ss_105C_1v62", "tt_025C_1v80"]
+    assert sorted(offsets["tt_025C_1v80"]) == [1, 2]
+    assert offsets["tt_025C_1v80"][1]["untrimmed"] == pytest.approx(-5.46666e-3)
+    assert offsets["tt_025C_1v80"][2]["trimmed"] == pytest.approx(0.154593e-3)
+    assert offsets["ss_105C_1v62"][1] == {"untrimmed": pytest.approx(16.723e-3), "trimmed": pytest.approx(-1.5e-3)}
+
+
+@pytest.mark.parametrize("name", ["model_runs_values_garbled.csv", "model_runs_values_unpaired.csv",
+                                  "model_runs_values_twice.csv", "model_runs_command_known.log"])
+def test_read_offsets_bad(name):
+    with pytest.raises(ValueError):
+        model_runs.read_offsets(CASES / name)
+
+
+def test_read_offsets_missing(tmp_path):
+    with pytest.raises(OSError):
+        model_runs.read_offsets(tmp_path / "values.csv")
+
+
+def test_read_offset_code_known_answer():
+    assert model_runs.read_offset_code(CASES / "model_runs_offset_known.log") == 15
+
+
+@pytest.mark.parametrize("name", ["model_runs_offset_twice.log", "model_runs_offset_garbled.log",
+                                  "model_runs_offset_range.log", "model_runs_command_known.log"])
+def test_read_offset_code_bad(name):
+    with pytest.raises(ValueError):
+        model_runs.read_offset_code(CASES / name)
+
+
+def test_read_offset_code_missing(tmp_path):
+    with pytest.raises(OSError):
+        model_runs.read_offset_code(tmp_path / "run.log")
+
+
+def test_largest_apart_keeps_the_sign_in_either_order():
+    assert model_runs.largest_apart([1.0, 2.0, -3.0], [0.5, 1.0, 1.0]) == pytest.approx(-4.0)
+    assert model_runs.largest_apart([-3.0, 2.0, 1.0], [1.0, 1.0, 0.5]) == pytest.approx(-4.0)
+    assert model_runs.largest_apart([5.0, 0.0], [0.0, 1.0]) == pytest.approx(5.0)
+    assert model_runs.largest_apart([0.0, 5.0], [1.0, 0.0]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        model_runs.largest_apart([1.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        model_runs.largest_apart([], [])
+
+
+def test_held_code_known_answer():
+    assert model_runs.held_code(CASES / "model_runs_cal_done.txt") == 14
+
+
+@pytest.mark.parametrize("name", ["model_runs_cal_open.txt", "model_runs_cal_garbled.txt"])
+def test_held_code_bad(name):
+    with pytest.raises(ValueError):
+        model_runs.held_code(CASES / name)
+
+
+def test_read_trip_sweep_known_answer():
+    trips = plots.read_trip_sweep(CASES / "model_runs_tripsweep_known.log")
+    assert len(trips) == 32
+    assert trips[0] == pytest.approx(50.25)
+    assert trips[31] == pytest.approx(50.25 - 3.25 * 31)
+
+
+@pytest.mark.parametrize("name", ["model_runs_tripsweep_missing.log", "model_runs_tripsweep_garbled.log",
+                                  "model_runs_tripsweep_twice.log", "model_runs_command_known.log",
+                                  "no_such_run.log"])
+def test_read_trip_sweep_bad(name):
+    with pytest.raises(plots.PlotError):
+        plots.read_trip_sweep(CASES / name)
+
+
+def test_read_pulse_known_answer():
+    height, on, off = plots.read_pulse(CASES / "model_runs_frontend_known.sp")
+    assert height == pytest.approx(50e-6)
+    assert on == pytest.approx(5e-9, abs=1e-15)
+    assert off == pytest.approx(35e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("name", ["model_runs_frontend_garbled.sp", "model_runs_frontend_nopulse.sp",
+                                  "no_such_deck.sp"])
+def test_read_pulse_bad(name):
+    with pytest.raises(plots.PlotError):
+        plots.read_pulse(CASES / name)
+
+
+# eye folding
+
+def test_fold_known_answer():
+    time = np.arange(11.0)
+    traces = plots.fold(time, 10 * time, 1.0, 2.0, 3)
+    assert len(traces) == 3
+    assert traces[0][:, 0] == pytest.approx([0, 1, 2, 3, 4])
+    assert traces[0][:, 1] == pytest.approx([10, 20, 30, 40, 50])
+    assert traces[2][:, 1] == pytest.approx([50, 60, 70, 80, 90])
+
+
+def test_fold_bad():
+    time = np.arange(11.0)
+    with pytest.raises(plots.PlotError):
+        plots.fold(time, time, 1.0, 2.0, 5)
+    with pytest.raises(plots.PlotError):
+        plots.fold(time[::-1], time, 1.0, 2.0, 2)
+    with pytest.raises(plots.PlotError):
+        plots.fold(time, time[:5], 1.0, 2.0, 2)
+
+
+# plots refuse missing inputs
+
+def test_plots_fail_on_missing_inputs(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.plot_trim(tmp_path, tmp_path / "trim.png")
+    with pytest.raises(plots.PlotError):
+        plots.plot_detector(tmp_path, tmp_path / "detector.png")
+    with pytest.raises(plots.PlotError):
+        plots.plot_offset(tmp_path / "values.csv", tmp_path / "offset.png")
+    with pytest.raises(plots.PlotError):
+        plots.plot_offset(CASES / "model_runs_values_garbled.csv", tmp_path / "offset.png")
+    (tmp_path / "runs.json").write_text(json.dumps({"long_runs": []}))
+    with pytest.raises(plots.PlotError):
+        plots.plot_eye(tmp_path / "runs.json", tmp_path / "wave.txt", tmp_path / "eye.png")
+    with pytest.raises(plots.PlotError):
+        plots.plot_ber(tmp_path / "runs.json", tmp_path / "ber.png")
+    (tmp_path / "broken.json").write_text("{")
+    with pytest.raises(plots.PlotError):
+        plots.plot_ber(tmp_path / "broken.json", tmp_path / "ber.png")
+    assert not list(tmp_path.glob("*.png"))
