@@ -182,46 +182,58 @@ Every decision down to 10 uV resolves within the high phase at 250 Mb/s, so the 
 Trim sweep
 ----------
 
-``make trim-sweep`` finds the lit trip at each of the 32 codes with the half unit on, with no mismatch. Codes above 16 hold the signal current at the code-16 trip and raise the reference current.
+``make trim-sweep`` finds the lit trip at each of the 32 codes with the half unit on, with no mismatch. The ss_n40C_1v62 and ff_n40C_1v98 columns come from commit 3a83cbe and the tt_025C_1v80 column from a run on commit 749b6d3, with the same core. Codes above 16 hold the signal current at the code-16 trip and raise the reference current.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
      - ss_n40C_1v62
+     - tt_025C_1v80
      - ff_n40C_1v98
    * - 0
      - 50.2
+     - 82.1
      - 90.0
    * - 4
      - 34.7
+     - 57.2
      - 62.9
    * - 8
      - 20.1
+     - 34.0
      - 37.2
    * - 12
      - 6.1
+     - 11.7
      - 13.1
    * - 15
      - -3.8
+     - -4.1
      - -3.9
    * - 16
      - -7.1
+     - -9.5
      - -9.8
    * - 17
      - -10.3
+     - -14.5
      - -15.1
    * - 20
      - -19.6
+     - -29.3
      - -31.3
    * - 24
      - -31.4
+     - -48.0
      - -51.5
    * - 28
      - -42.5
+     - -65.6
      - -70.4
    * - 31
      - -50.5
+     - -78.0
      - -83.8
 
 The sweep is monotonic at both corners, with steps of 3.1 to 3.6 mV at ss_n40C_1v62 and 5.3 to 6.1 mV at ff_n40C_1v98 from code 10 to code 19. The dark and lit steps (codes 12 and 20) are 3.31 and 3.22 mV at ss_n40C_1v62 and 5.59 and 5.55 mV at ff_n40C_1v98.

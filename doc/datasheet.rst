@@ -1,0 +1,478 @@
+gaylux optical receiver lane
+============================
+
+gaylux takes the current of an on-chip photodiode to a retimed bit. It is built in SKY130 for 1.62 to 1.98 V and -40 to 105 C, and is error-free at 250 Mb/s for a 50 uA one level. The detector is loaded by a low-impedance nfet_01v8 whose gate sits at VDD, so the load works in triode and the detector node swings only a few hundred millivolts. The load is sized through the maximum-current parameter m, the photocurrent over the load's saturation current, so that the node's rise and fall times are nearly equal at every corner. A replica of two loads, lit at the one level by a reference detector, sets the threshold near mid-swing. A PMOS-input StrongARM latch compares the two detector nodes once a bit, at a clock edge that the system places at the centre of the eye. A NAND SR latch holds the decision for the rest of the cycle, and an output buffer drives DOUT.
+
+The latch offset is trimmed by a 5-bit array of switched nfet_01v8 gate-capacitance units on one integrating node, against a fixed half-scale bank on the other. With both detectors dark, the calibration logic gaylux_cal runs a successive-approximation search on the trim code and holds the result.
+
+Block diagram
+-------------
+
+::
+
+    vpd ──┬─────────────┐                vpd ──┬─────────────┐
+      Iph(t) 100f 10M   │                  Iref 100f 10M     │
+          └──── SIG ────┤                      └──── REF ────┤
+             load x1    │                         load x2    │
+                        ▼                                    ▼
+                 ┌─────────── StrongARM latch ─────────────┐
+      CLK ──────►│ clock inverter, lvt pmos pair, trim     │
+                 │ array on INTS, half-scale bank on INTR  │
+                 └──────────┬───────────────┬──────────────┘
+                          OUTP            OUTN
+                   inverters + NAND SR latch ──► buffer ──► DOUT
+      TRIM[4:0], HALF ◄── gaylux_cal (SAR, kit clock gate) ◄── DOUT, CAL_START
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - IP supply, 1.62 to 1.98 V
+   * - SIG
+     - analog in
+     - anode of the signal photodiode, whose cathode is at the detector bias vpd
+   * - REF
+     - analog in
+     - anode of the reference photodiode, lit at the one-level current
+   * - CLK
+     - in
+     - sample clock, rising edge at the centre of the eye; high evaluates, low resets
+   * - TRIM4..TRIM0
+     - in
+     - offset-binary trim code from gaylux_cal; a high bit adds gate capacitance on INTS
+   * - HALF
+     - in
+     - the INTS half unit, low during the search and high once the code is held
+   * - DOUT
+     - out
+     - retimed bit, high for light
+
+The calibration logic has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the lane's CLK
+   * - rst_n
+     - in
+     - asynchronous reset, active low; sets the code to 10000, half low and cal_done low
+   * - cal_start
+     - in
+     - a rise starts one search; must be asserted with both detectors dark
+   * - dout
+     - in
+     - the lane's DOUT, through a two-flop synchroniser
+   * - trim[4:0], half
+     - out
+     - the trim code and the half unit, to TRIM4..TRIM0 and HALF
+   * - cal_done
+     - out
+     - high while a searched code is held
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - IP supply VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 25 C
+     - 105 C
+   * - One-level photocurrent
+     - 20 uA (stretch), 30 uA at typical
+     - 50 uA
+     -
+   * - Bit rate
+     -
+     - 250 Mb/s
+     - 400 Mb/s at typical (stretch)
+
+The bench's photodiode is a current source with 50 ps edges, 100 fF and 10 Mohm from the detector bias vpd to its node. vpd is a supply apart from VDD, so photocurrent never flows in the IP supply, and the corners tie it to VDD. The clock comes from two kit inverters on a supply of their own through the lane's CLK pin, with its rising edge at the centre of the eye.
+
+Calibration
+-----------
+
+After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset.
+
+The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_1. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d43f, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core extracted by Magic (capacitance only) and the SR latch, the output buffer and the logic's kit cells from their schematics. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 10 10 8 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Bit errors, 127 bits of PRBS7 after calibration
+     - 250 Mb/s, 50 uA, every corner
+     -
+     - 0
+     - 0
+     - bits
+     - 0
+   * - Bit errors, same pattern
+     - 250 Mb/s, 30 uA, typical
+     -
+     - 0
+     -
+     - bits
+     - 0
+   * - Bit errors, same pattern (stretch)
+     - 250 Mb/s, 20 uA, every corner
+     -
+     - 0
+     - 0
+     - bits
+     - 0
+   * - Bit errors, same pattern (stretch)
+     - 400 Mb/s, 50 uA, typical
+     -
+     - 0
+     -
+     - bits
+     - 0
+   * - Eye opening at the clock's phase, worst case over the pattern
+     - 250 Mb/s, 50 uA
+     - 43.8
+     - 69.4
+     - 115.1
+     - mV
+     -
+   * - Eye width within 90 % of the opening
+     - 250 Mb/s, 50 uA
+     - 2.14
+     - 2.86
+     - 3.28
+     - ns
+     -
+   * - IP supply power, code held, detector current excluded
+     - 250 Mb/s, 50 uA, typical
+     -
+     - 188.9
+     -
+     - uW
+     - 200
+   * - IP supply power, same conditions, other corners (reported)
+     - ss_n40C_1v62 to ff_n40C_1v98
+     - 135.7
+     -
+     - 229.7
+     - uW
+     -
+   * - Detector-node rise time, 0 to 90 %
+     - 50 uA pulse, clock held
+     - 0.573
+     - 0.948
+     - 1.751
+     - ns
+     -
+   * - Detector-node fall-to-rise ratio
+     - 50 uA pulse, clock held
+     - 0.810
+     - 0.901
+     - 0.943
+     -
+     - 0.75 to 1.33
+   * - Detector-node high level
+     - 50 uA
+     - 90.5
+     - 146.0
+     - 254.1
+     - mV
+     -
+   * - Input-referred offset before trim (reported)
+     - 80 samples
+     - -24.2
+     -
+     - 16.7
+     - mV
+     -
+   * - Input-referred offset after trim
+     - 80 samples
+     - -3.01
+     -
+     - 3.19
+     - mV
+     - within 4
+   * - Trim range, code 16 to code 31
+     - 80 samples
+     - 42.2
+     - 68.6
+     - 75.4
+     - mV
+     - at least 40
+   * - Trim range, code 16 to code 0
+     - 80 samples
+     - 56.4
+     - 91.4
+     - 100.7
+     - mV
+     - at least 40
+   * - Calibration code against an exhaustive 32-code sweep
+     - 20 samples
+     - 0
+     -
+     - 1
+     - LSB
+     - 1
+   * - Sampling instant after the rising edge at CLK (aperture)
+     - model bench
+     - 0.218
+     - 0.300
+     - 0.423
+     - ns
+     -
+   * - DOUT delay after the rising edge at CLK, 20 fF load
+     - model bench, 0.1 of 50 uA step
+     - 0.84
+     - 1.16
+     - 1.73
+     - ns
+     -
+   * - Input-referred noise sigma, estimate from .noise
+     - model bench
+     - 0.33
+     - 0.43
+     - 0.53
+     - mV
+     -
+   * - Model's detector-node rise against the extracted core
+     - every corner
+     - -0.79
+     - -0.52
+     - -0.30
+     - %
+     - within 15
+
+Typ is tt_025C_1v80, and Min and Max are the extremes over the four corners, or over the samples where the row says so. The eye and power rows come from the prbs bench, the detector node from the rise bench, the offsets and ranges from the offset bench, and the last four rows from the model bench. Power at ff_n40C_1v98 is above 200 uW, and the specification judges power at typical alone.
+
+The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF, so power at typical lacks about 5 uW (near 194 uW with the junctions) and the trim steps read a few percent large.
+
+Detector node and load
+----------------------
+
+The load is an nfet_01v8 of W/L = 1.49/1 um with its gate at VDD, sized by ``make sizing`` from the kit's tables for m = 0.45 at ss_105C_1v62 and 50 uA, where the load is weakest. The m-below-one closed forms of the optimised-receiver paper (Huang, "Optimised integrated CMOS optical receiver for optical interconnects", Section 3.2.1 and Appendix 8.2.1) give a fall-to-rise ratio of 0.83 there, and the ratio rises toward 1 as m falls at the stronger corners. The paper's optimum m (its equation 14) lies above one for a full swing, so the load sits well below it at every corner, which trades swing for equal edges. The rise bench measures each corner on the extracted core with a 30 ns pulse and the clock held in reset. Rise runs from the midpoint of the current edge to 90 % of the settled swing, and fall to 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - m
+     - m over the optimum
+     - VT/VDD
+     - Rise (ns)
+     - Fall (ns)
+     - Fall/rise
+     - High level (mV)
+   * - tt_025C_1v80
+     - 0.258
+     - 0.151
+     - 0.464
+     - 0.948
+     - 0.854
+     - 0.901
+     - 146.0
+   * - ss_105C_1v62
+     - 0.450
+     - 0.265
+     - 0.454
+     - 1.751
+     - 1.418
+     - 0.810
+     - 254.1
+   * - ss_n40C_1v62
+     - 0.289
+     - 0.164
+     - 0.531
+     - 0.858
+     - 0.760
+     - 0.886
+     - 130.2
+   * - ff_n40C_1v98
+     - 0.157
+     - 0.092
+     - 0.475
+     - 0.573
+     - 0.540
+     - 0.943
+     - 90.5
+
+m is the photocurrent of 50 uA over the load's current with its drain at VDD, and VT/VDD comes from a square-law fit of the load's triode curve. The rise bench prints both in the sign-off run of commit 291d43f.
+
+Real-number model
+-----------------
+
+The real-number model, model/gaylux_lane_model.sv, runs in Icarus. Each detector node follows C dV/dt = Iph + (vpd - V)/Rsh - I_load(V), stepped by Heun's method, with the load's triode law I_load = beta (Vov V - V^2/2) / (1 + V/Vc) (one load on SIG, two on REF). The latch decides at the sampling instant, an aperture after the rising clock edge: DOUT goes high when V(SIG) - V(REF) plus a Gaussian noise draw exceeds the trip of the code in force. The trip is the offset at code 16 with HALF low, moving from its dark to its lit value with the reference level, less the trim law's shift S x u / (2 + x (u + 32)), where u is the code plus half a unit when HALF is high, less 16. DOUT changes a DOUT delay after the edge and holds until the next decision, as the SR latch does.
+
+The model bench (bench model) takes every parameter from block simulations at the same corner on the extracted core: the load law from a DC sweep of each photocurrent with the clock held in reset, the node capacitance from the AC admittance at six biases over the swing, the trips from the offset bench's own deck on the nominal sample (lit trips at codes 0, 16 and 31 with HALF high and at code 16 with HALF low, and the dark code), the aperture from the time at which a 5 mV step of the input turns the decision on a running clock, and the DOUT delay. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise sigma is an estimate: the .noise spectrum of the latch held mid-integration (clock high, inputs at the lit reference level, integrating nodes held at 0.3 V) and of the detector nodes, each seen through an integration window from the sampling instant until an output reaches 10 % of VDD. The model runs its PRBS7 check with the noise off, and the long runs use the estimate.
+
+The table lists the fitted parameters and the model against the transistors, from the model bench in the sign-off run of commit 291d43f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_105C_1v62
+     - ss_n40C_1v62
+     - ff_n40C_1v98
+   * - C_SIG, C_REF (fF)
+     - 132.9, 140.6
+     - 132.9, 140.8
+     - 133.3, 140.9
+     - 132.9, 140.2
+   * - signal load beta (uA/V2), Vov (V), Vc (V)
+     - 323, 1.155, 8.0
+     - 223, 1.043, 7.7
+     - 480, 0.884, 6.7
+     - 460, 1.265, 8.2
+   * - lit and dark offset at code 16, HALF low (mV)
+     - -6.59, -6.96
+     - 1.75, 1.43
+     - -5.41, -5.77
+     - -6.62, -6.49
+   * - trim law S (mV), x
+     - 712, 0.0186
+     - 618, 0.0179
+     - 458, 0.0181
+     - 740, 0.0197
+   * - aperture (ps), DOUT delay (ns)
+     - 300, 1.16
+     - 423, 1.67
+     - 422, 1.73
+     - 218, 0.84
+   * - noise sigma estimate, latch and detector nodes (uV)
+     - 367, 230
+     - 430, 303
+     - 270, 192
+     - 311, 184
+   * - rise, model against transistors (ns)
+     - 0.943, 0.948
+     - 1.739, 1.751
+     - 0.851, 0.858
+     - 0.571, 0.573
+   * - high level, model against transistors (mV)
+     - 146.0, 146.0
+     - 254.1, 254.1
+     - 130.2, 130.2
+     - 90.5, 90.5
+   * - held code, model against the transistors' dark search
+     - 14, 14
+     - 16, 16
+     - 14, 14
+     - 14, 14
+   * - errors in 127 bits through the model
+     - 0
+     - 0
+     - 0
+     - 0
+
+The paper's m-below-one closed forms for a square-law triode load, with m from the load's saturation current and VT/VDD from the fitted Vov, read 1.03 ns rise and 160 mV high level at tt_025C_1v80, beside 0.95 ns and 146 mV on the extracted core. The closed forms ignore the node's shunt and the velocity saturation that the fitted law carries.
+
+Calibration logic implementation
+--------------------------------
+
+The calibration logic goes through the kit's stock OpenROAD flow (platform sky130hd) by ``make flow`` or the flow bench, with flow/config.mk and flow/constraint.sdc. The clock is 4 ns on clk with 0.1 ns of uncertainty, inputs and outputs carry a fifth of the period outside, and a 5 % derate applies early and late. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95. The bench then times the routed design at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each Liberty alone, and reports each corner's worse pair. The flow's make lvs target fails as installed and is not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - routing and DRC violations
+     - 0
+     - 0
+   * - setup slack, slow (ss_n40C_1v60; ss_100C_1v60 reads 0.603)
+     - 0.244 ns
+     - at least 0
+   * - hold slack, slow (ss_100C_1v60; ss_n40C_1v60 reads 0.591)
+     - 0.576 ns
+     - at least 0
+   * - setup slack, fast (ff_100C_1v95; ff_n40C_1v95 reads 2.287)
+     - 2.276 ns
+     - at least 0
+   * - hold slack, fast (ff_n40C_1v95; ff_100C_1v95 reads 0.121)
+     - 0.107 ns
+     - at least 0
+   * - standard-cell area, with tap cells
+     - 1318.8 um2
+     -
+   * - standard cells, with tap cells
+     - 154
+     -
+
+The figures come from the flow bench in the sign-off run of commit 291d43f. The worst setup path runs from a flop of the gated clock into the clock gate's enable.
+
+Layout
+------
+
+The drawn core holds the two loads, the latch and both trim arrays. It is 61.2 um by 26.8 um (1640.5 um2), drawn by ``make layout`` from layout/gaylux_core.tcl with Magic's device generators. The three load units sit in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair is a common-centroid quad in one well, the cross-coupled pfets are mirrored each in a well on its integrating node, and the two trim arrays are mirrored about the latch's axis. The clock track runs between the latch outputs so that both couple to CLKB alike. The SR latch and the buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
+
+.. image:: gaylux_core_layout.png
+   :alt: gaylux_core layout
+
+DRC (the kit's KLayout deck and Magic's full rules) reports no error, and LVS matches 130 devices, once parallel devices are merged, and 13 ports (``signoff run signoff/gaylux_core.toml`` on commit 291d43f, which ended SIGNOFF PASS).
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the runs named under each. The model's long runs come from ``make model-runs``, with the noise sigma estimated from .noise.
+
+.. image:: plot_detector.png
+   :alt: detector node at the four corners
+
+The detector node's response to a 50 uA pulse with the clock held, extracted core (solid) and model (dashed), from the model bench run by ``make model-runs``.
+
+.. image:: plot_eye.png
+   :alt: eye of the model's long run
+
+V(SIG) minus V(REF) of the model's PRBS7 run, repeated 8 times, at tt_025C_1v80 and 50 uA, folded over two bits.
+
+.. image:: plot_offset.png
+   :alt: offset before and after trim
+
+The input-referred offset of the 80 mismatch samples before and after calibration, from the offset bench in the sign-off run of commit 291d43f.
+
+.. image:: plot_trim.png
+   :alt: trim transfer
+
+The lit trip against the trim code with HALF high at three corners, no mismatch, from ``make trim-sweep``.
+
+.. image:: plot_ber.png
+   :alt: BER estimate against photocurrent
+
+The model's BER against the one-level photocurrent, an estimate from the margins of the model's decisions and the noise sigma from .noise, with the bounds that error-free noisy runs give.
