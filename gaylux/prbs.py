@@ -4,30 +4,26 @@ PRBS7_PERIOD = 127
 PRBS15_PERIOD = 32767
 
 
-def prbs7(count=PRBS7_PERIOD, seed=0x7F):
-    """Bits of x^7 + x^6 + 1, oldest stage first, so the seed leads."""
-    if not 0 < seed < 128:
-        raise ValueError(f"seed must be a nonzero 7-bit value, got {seed}")
+def lfsr(order, count, seed):
+    """Bits of x^order + x^(order-1) + 1, oldest stage first, so the seed leads."""
+    if not 0 < seed < 1 << order:
+        raise ValueError(f"seed must be a nonzero {order}-bit value, got {seed}")
+    mask = (1 << order) - 1
     state = seed
     bits = []
     for _ in range(count):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | feedback) & 0x7F
+        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | feedback) & mask
     return bits
+
+
+def prbs7(count=PRBS7_PERIOD, seed=0x7F):
+    return lfsr(7, count, seed)
 
 
 def prbs15(count=PRBS15_PERIOD, seed=0x7FFF):
-    """Bits of x^15 + x^14 + 1, oldest stage first, so the seed leads."""
-    if not 0 < seed < 1 << 15:
-        raise ValueError(f"seed must be a nonzero 15-bit value, got {seed}")
-    state = seed
-    bits = []
-    for _ in range(count):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append((state >> 14) & 1)
-        state = ((state << 1) | feedback) & 0x7FFF
-    return bits
+    return lfsr(15, count, seed)
 
 
 def pwl_points(bits, rate, one, zero, start, edge=50e-12, preamble=()):

@@ -97,6 +97,7 @@ module gaylux_model_tb;
     return v0 + (v1 - v0) * (now - t0) / (t1 - t0);
   endfunction
 
+  // Icarus takes no ref arguments, so each source keeps its own lookup
   integer signal_index = 0;
   integer reference_index = 0;
 

@@ -1,6 +1,6 @@
 # gaylux
 
-gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark and holds the code. A small pfet on each latch input, switched by the inverted clock, cancels most of the charge that the input pair kicks back onto the detector nodes, whose impedances differ by two.
+gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark and holds the code. A small pfet on each latch input, switched by the inverted clock, cancels most of the charge that the input pair kicks back onto the detector nodes, whose impedances differ by two. A real-number SystemVerilog model of the lane (model/), with its parameters fitted from block simulations at each corner, carries the long PRBS runs and the logic's self-checking bench.
 
 ```
  vpd ──┬─────────────┐                vpd ──┬─────────────┐
@@ -33,7 +33,7 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 3a83cbe, which ended SIGNOFF OPEN. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each status "on the schematic". Mismatch rows use the tool's fixed seeds.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 291d43f, which ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,14 +48,14 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 | offset shift from mid-code to the lowest code | at least 40 | 56.381 | mV | ss_n40C_1v62 sample 3 | 56.381 | 100.75 | met |
 | input-referred offset before trim (reported, not judged) | no limit | -5.4667 | mV | tt_025C_1v80 sample 1 | -24.223 | 16.723 | measured (stretch) |
 | calibration code against an exhaustive 32-code sweep | at most 1 | 1 | LSB | tt_025C_1v80 sample 4 | 0 | 1 | met |
-| model detector-node rise time against the extracted value | at least -15, at most 15 |  | % |  |  |  | not measured |
-| failed checks in the calibration logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met |
+| failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
+| routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
+| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 | 0.2443 | ns | tt_025C_1v80 | 0.2443 | 0.2443 | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.5764 | ns | tt_025C_1v80 | 0.5764 | 0.5764 | met |
+| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 2.2759 | ns | tt_025C_1v80 | 2.2759 | 2.2759 | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.1072 | ns | tt_025C_1v80 | 0.1072 | 0.1072 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
 | errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
 
@@ -67,13 +67,13 @@ The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit,
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Rows not met yet and parts not built yet stand in `signoff/pending`, which CI prints. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that three or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step, each with a note in `doc/notes/`) and one item that the sign-off tool cannot judge as the design needs (the wells' junctions above). The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
 `signoff` is a required tool. It runs the benches of `signoff/gaylux.toml` at the corners and mismatch samples of the specification and holds every figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, and is not a sign-off.
 
-The project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and KLayout (for the core's layout), GNU make and the SKY130 PDK (sky130A) under `$PDK_ROOT`. Python packages are pinned in `requirements.txt`.
+The project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and KLayout (for the core's layout), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow), GNU make and the SKY130 PDK (sky130A) under `$PDK_ROOT`. Python packages are pinned in `requirements.txt`; matplotlib serves only `make plots`.
 
 ## Use
 
@@ -94,7 +94,11 @@ Run the tests:
 | `make warmup` | offset trips against the number of warm-up clock cycles at ss_105C_1v62 and ss_n40C_1v62 |
 | `make decision-time` | the latch's decision time from 10 mV down to 10 uV at ss_n40C_1v62 and ss_105C_1v62 |
 | `make crossings` | each block's shortest bench at the corners that the sign-off leaves out |
-| `make trim-sweep` | lit trip at each of the 32 codes at ss_n40C_1v62 and ff_n40C_1v98 |
+| `make trim-sweep` | lit trip at each of the 32 codes at ss_n40C_1v62, tt_025C_1v80 and ff_n40C_1v98 |
 | `make clock-shift` | the prbs bench with the clock moved 0.5 ns either way at tt_025C_1v80 and ff_n40C_1v98 |
 | `make bench-times` | the time of one offset sample and one cal run at ss_105C_1v62 |
 | `make sizing` | the device tables and the load's W/L |
+| `make flow` | the calibration logic through the stock OpenROAD flow, as the flow bench runs it |
+| `make model-runs` | the model's long runs at the four corners: PRBS7 repeated and PRBS15 at 50, 30 and 20 uA, the BER against photocurrent, the bathtub and the calibration over the 80 offset samples |
+| `make model-fault` | the model's detector-node figures with the diode-connected signal load, against the design's |
+| `make plots` | the datasheet's plots in doc/ from the runs above |
