@@ -1,7 +1,6 @@
 """The lane's real-number model, with its parameters from block simulations at the same corner."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -16,7 +15,6 @@ from gaylux.prbs import prbs7, pwl_points  # noqa: E402
 
 ROOT = lanebench.ROOT
 SHUNT = 10e6
-PHOTODIODE = 100e-15
 EDGE = 50e-12
 PULSE_ON = 5e-9
 PULSE_OFF = 35e-9
