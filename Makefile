@@ -123,18 +123,21 @@ crossings: rtl layout
 flow:
 	@mkdir -p $(BUILD)/flow && SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) benches/flow.py
 
-# the model at the four sign-off corners with its noise on: long PRBS runs, bathtubs and
-# calibration over the offset samples of a sign-off run; too slow for CI
+# the model at the four sign-off corners with its noise on: sensitivity sweep, long PRBS runs,
+# bathtubs and calibration over the offset samples of a sign-off run; too slow for CI.
+# three corners at a time keep it to six processes, as each model bench runs two ngspice at once
 .PHONY: model-runs plots
+SIGNOFF_VALUES ?= $(BUILD)/signoff/gaylux/spec/values.csv
 model-runs: rtl layout
-	signoff sim $(CONFIG) model --corner tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98 \
+	signoff sim $(CONFIG) model --corner tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98 -j 3 \
 		--out $(BUILD)/signoff/modelruns
+	rm -rf $(BUILD)/model_runs
 	$(PYTHON) benches/model_runs.py --runs $(BUILD)/signoff/modelruns/spec/model \
-		--values $(BUILD)/signoff/gaylux/spec/values.csv --out $(BUILD)/model_runs --records $(RECORDS)
+		--values $(SIGNOFF_VALUES) --out $(BUILD)/model_runs --records $(RECORDS) --workers 6
 
 # the datasheet's plots from the model runs, the trim sweep and a sign-off run's values
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --values $(SIGNOFF_VALUES)
 
 # the model's detector-node figures with the diode-connected signal load, against the design's;
 # the model bench stops after them, since the offset search finds no trip with that load

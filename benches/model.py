@@ -258,20 +258,22 @@ def finish(setting, name, started):
 def main():
     setting = lanebench.Setting.from_environment()
 
-    # block simulations, the offset search alongside the rest
+    # block simulations, the offset search alongside the rest; the detector node is printed
+    # first, so that a load fault that stops the latch's searches still shows in its figures
     offset_run = launch(setting, "offset", offset_deck(setting))
-    frontend = lanebench.run(setting, "frontend", frontend_deck(setting))
-    sampler = lanebench.run(setting, "sampler", sampler_deck(setting))
-    lanebench.run(setting, "latchnoise", latch_noise_deck(setting, value(frontend, "reference_level")))
-
-    # the detector node is printed before the latch's trips are read, so that a load
-    # that leaves the offset search without a trip still shows in the model's figures
     try:
+        frontend = lanebench.run(setting, "frontend", frontend_deck(setting))
         detector = detector_node(setting, frontend)
+        sampler = lanebench.run(setting, "sampler", sampler_deck(setting))
+        lanebench.run(setting, "latchnoise", latch_noise_deck(setting, value(frontend, "reference_level")))
         offset = finish(setting, "offset", offset_run)
         lane(setting, detector, sampler, offset)
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"model: {error}") from None
+    finally:
+        if offset_run[0].poll() is None:
+            offset_run[0].kill()
+            offset_run[0].wait()
 
 
 def detector_node(setting, frontend):

@@ -21,6 +21,11 @@ ROOT = lanebench.ROOT
 CORNERS = ("tt_025C_1v80", "ss_105C_1v62", "ss_n40C_1v62", "ff_n40C_1v98")
 CURRENTS = (50e-6, 30e-6, 20e-6)
 BATHTUB_CURRENTS = (50e-6, 20e-6)
+SENSITIVITY_CURRENTS = (1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 10e-6, 15e-6, 20e-6)
+SENSITIVITY_PATTERN = "prbs7x8"
+TARGET_LOG10_BER = -12.0
+# the tables print estimates below this as a bound; the record keeps their log10
+FLOOR_LOG10_BER = -40
 PHASES = 32
 RATE = 250e6
 STEP = 20e-12
@@ -29,7 +34,6 @@ EDGE = 50e-12
 PREAMBLE = [1, 0] * 8
 CALIBRATION_CYCLES = 60
 CONFIDENCE = 0.95
-WORKERS = 2
 EYE_CORNER = "tt_025C_1v80"
 EYE_CURRENT = 50e-6
 EYE_PATTERN = "prbs7x8"
@@ -78,30 +82,48 @@ def log10_gaussian_error_rate(margins, sigma):
         raise ValueError("need finite margins")
     if not sigma > 0:
         raise ValueError(f"sigma must be positive, got {sigma}")
-    logs = []
-    for x in margins / sigma:
-        if x < SERIES_FROM:
-            logs.append(math.log(0.5 * math.erfc(x / math.sqrt(2))))
-        else:
-            series = 1 - 1 / x ** 2 + 3 / x ** 4 - 15 / x ** 6 + 105 / x ** 8
-            logs.append(-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series))
-    logs = np.array(logs)
+    logs = np.array([log_tail(x) for x in margins / sigma])
     top = logs.max()
     return float((top + math.log(np.mean(np.exp(logs - top)))) / math.log(10))
 
 
+def log_tail(x):
+    """Natural log of Q(x), the Gaussian tail beyond x sigma."""
+    if x < SERIES_FROM:
+        return math.log(0.5 * math.erfc(x / math.sqrt(2)))
+    series = 1 - 1 / x ** 2 + 3 / x ** 4 - 15 / x ** 6 + 105 / x ** 8
+    return -x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)
+
+
+def equivalent_q(log10_rate):
+    """The Q, in sigma, at which the Gaussian tail equals 10**log10_rate, by bisection."""
+    if not (math.isfinite(log10_rate) and log10_rate <= 0):
+        raise ValueError(f"log10 of a BER must be finite and not above zero, got {log10_rate}")
+    target = log10_rate * math.log(10)
+    low, high = -40.0, 40.0
+    while log_tail(high) > target:
+        low, high = high, 2 * high
+    for _ in range(200):
+        middle = (low + high) / 2
+        if log_tail(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def read_noise(path):
-    """The bench's input-referred noise estimate, noise_uv in command.log, in volts."""
+    """The bench's input-referred noise estimate, noise_estimate_uv in command.log, in volts."""
     text = Path(path).read_text()
-    found = re.findall(r"(?m)^noise_uv\s*=\s*(\S+)\s*$", text)
+    found = re.findall(r"(?m)^noise_estimate_uv\s*=\s*(\S+)\s*$", text)
     if len(found) != 1:
-        raise ValueError(f"{path}: expected one 'noise_uv = value', found {len(found)}")
+        raise ValueError(f"{path}: expected one 'noise_estimate_uv = value', found {len(found)}")
     try:
         noise = float(found[0]) * 1e-6
     except ValueError:
-        raise ValueError(f"{path}: noise_uv is not a number: {found[0]}") from None
+        raise ValueError(f"{path}: noise_estimate_uv is not a number: {found[0]}") from None
     if not (math.isfinite(noise) and noise > 0):
-        raise ValueError(f"{path}: noise_uv must be positive, got {found[0]}")
+        raise ValueError(f"{path}: noise_estimate_uv must be positive, got {found[0]}")
     return noise
 
 
@@ -195,8 +217,52 @@ def largest_apart(model, transistors):
 
 
 def ber_text(log10_rate):
+    """A BER from its log10, to two figures, or '< 1e-40' below the floor."""
+    if not math.isfinite(log10_rate):
+        raise ValueError(f"log10 of a BER must be finite, got {log10_rate}")
+    if log10_rate < FLOOR_LOG10_BER:
+        return f"< 1e{FLOOR_LOG10_BER}"
     exponent = math.floor(log10_rate)
-    return f"{10 ** (log10_rate - exponent):.1f}e{exponent}"
+    mantissa = round(10 ** (log10_rate - exponent), 1)
+    if mantissa >= 10:
+        mantissa, exponent = mantissa / 10, exponent + 1
+    return f"{mantissa:.1f}e{exponent}"
+
+
+def crossing_current(currents, log10_rates, target=TARGET_LOG10_BER):
+    """One-level current above which the estimate stays below 10**target, and how it was found.
+
+    Returns ('at', current), or ('below', lowest current) when no current
+    reaches the target, or ('above', highest current) when the highest one
+    still does. Between the highest current still at or above the target
+    and the next one up, the estimate's equivalent Q is taken as linear in
+    the current, since the margins grow about in proportion to it; a
+    straight line on log-log axes would put the crossing several per cent low.
+    """
+    if len(currents) != len(log10_rates) or len(currents) < 2:
+        raise ValueError("need a log10 BER at each of two or more currents")
+    points = sorted(zip(currents, log10_rates))
+    for current, rate in points:
+        if not (math.isfinite(current) and current > 0 and math.isfinite(rate)):
+            raise ValueError(f"unusable point: {current} A, log10 BER {rate}")
+    if len({current for current, _ in points}) != len(points):
+        raise ValueError("a current is given twice")
+
+    reaching = [index for index, (_, rate) in enumerate(points) if rate >= target]
+    if not reaching:
+        return "below", points[0][0]
+    last = reaching[-1]
+    if last == len(points) - 1:
+        return "above", points[-1][0]
+    (low, low_rate), (high, high_rate) = points[last], points[last + 1]
+    low_sigma, high_sigma = equivalent_q(low_rate), equivalent_q(high_rate)
+    return "at", float(low + (equivalent_q(target) - low_sigma) / (high_sigma - low_sigma) * (high - low))
+
+
+def crossing_text(crossing):
+    where, current = crossing
+    return {"at": f"{current * 1e6:.2f}", "below": f"< {current * 1e6:g}",
+            "above": f"> {current * 1e6:g}"}[where]
 
 
 class Corner:
@@ -229,7 +295,7 @@ class Corner:
         """Sampling instant after the bit start at the centre of the model's eye, from an unclocked PRBS7 run."""
         pattern = prbs7()
         first = 5e-9
-        name = f"eye_{current * 1e6:.0f}ua"
+        name = f"eye_{current * 1e9:.0f}na"
         signal = pwl_points(pattern, RATE, current, 0.0, first, edge=EDGE, preamble=PREAMBLE)
         stop = first + (len(PREAMBLE) + len(pattern) + 2) * self.period
         self.quiet.run(name, signal, [(0.0, current)], stop, [f"+dump_step={STEP:.3e}", f"+wave={name}_wave.txt"])
@@ -272,6 +338,13 @@ def summary(corner, bits, noisy, quiet):
         "least_margin_sigma": float(margins.min() / corner.noise),
         "least_noisy_margin_v": noisy.margin,
     }
+
+
+def paired_entry(entry, corner, current, bits, noisy, quiet):
+    problem = next((result for result in (noisy, quiet) if isinstance(result, Exception)), None)
+    if problem:
+        return failure(entry, problem)
+    return {**entry, "instant_s": corner.eye[current]["centre_s"], **summary(corner, bits, noisy, quiet)}
 
 
 def attempt(work):
@@ -318,15 +391,62 @@ def long_runs(pool, corners, failed):
         elif isinstance(corner.eye.get(current), Exception):
             entries.append(failure(entry, corner.eye[current]))
         else:
-            noisy = results[(name, current, pattern, True)]
-            quiet = results[(name, current, pattern, False)]
-            problem = next((result for result in (noisy, quiet) if isinstance(result, Exception)), None)
-            entries.append(failure(entry, problem) if problem else
-                           {**entry, "instant_s": corner.eye[current]["centre_s"],
-                            **summary(corner, table[pattern], noisy, quiet)})
+            entries.append(paired_entry(entry, corner, current, table[pattern],
+                                        results[(name, current, pattern, True)],
+                                        results[(name, current, pattern, False)]))
         if entries[-1]["status"] == "failed":
             failed.append(f"{pattern} at {name}, {current * 1e6:.0f} uA: {entries[-1]['reason']}")
     return entries
+
+
+def sensitivity(pool, corners, failed):
+    bits = patterns()[SENSITIVITY_PATTERN]
+    keys = [(name, current) for name in CORNERS for current in SENSITIVITY_CURRENTS]
+    works = []
+    for name, current in keys:
+        corner = corners[name]
+        if isinstance(corner, Exception) or isinstance(corner.eye.get(current), Exception):
+            continue
+        instant = corner.eye[current]["centre_s"]
+        for model in (corner.noisy, corner.quiet):
+            works.append(((name, current, model is corner.noisy),
+                          lambda c=corner, m=model, i=current, s=instant:
+                          c.lane(m, f"sweep_{i * 1e9:.0f}na", bits, i, s)))
+    results = dict(zip([key for key, _ in works], run_all(pool, [work for _, work in works])))
+
+    entries = []
+    for name, current in keys:
+        entry = {"corner": name, "current_a": current, "pattern": SENSITIVITY_PATTERN}
+        corner = corners[name]
+        if isinstance(corner, Exception):
+            entries.append(failure(entry, corner))
+        elif isinstance(corner.eye.get(current), Exception):
+            entries.append(failure(entry, corner.eye[current]))
+        else:
+            entries.append(paired_entry(entry, corner, current, bits, results[(name, current, True)],
+                                        results[(name, current, False)]))
+        if entries[-1]["status"] == "failed":
+            failed.append(f"sensitivity at {name}, {current * 1e6:g} uA: {entries[-1]['reason']}")
+    return entries
+
+
+def crossings(entries, failed):
+    """Each corner's 1e-12 crossing from its sweep, or the reason there is none."""
+    found = {}
+    for name in CORNERS:
+        points = [entry for entry in entries if entry["corner"] == name]
+        if not points or any(entry["status"] != "done" for entry in points):
+            found[name] = {"status": "failed", "reason": "the sweep is incomplete"}
+            continue
+        try:
+            where, current = crossing_current([entry["current_a"] for entry in points],
+                                              [entry["log10_gaussian_ber"] for entry in points])
+        except ValueError as error:
+            found[name] = {"status": "failed", "reason": str(error)}
+            failed.append(f"1e-12 crossing at {name}: {error}")
+            continue
+        found[name] = {"status": "done", "where": where, "current_a": current}
+    return found
 
 
 def bathtubs(pool, corners, failed):
@@ -367,6 +487,7 @@ def bathtubs(pool, corners, failed):
                         "gaussian_ber": [phase["gaussian_ber"] for phase in phases],
                         "log10_gaussian_ber": [phase["log10_gaussian_ber"] for phase in phases],
                         "least_margin_v": [phase["least_margin_v"] for phase in phases],
+                        "least_margin_sigma": [phase["least_margin_sigma"] for phase in phases],
                         "zero_error_width_s": zero_error_width(errors, period)})
     return entries
 
@@ -422,27 +543,48 @@ def long_table(entries):
     return lines
 
 
+def sensitivity_tables(entries, found):
+    lines = ["| Corner | Estimate crosses 1e-12 at (uA) |", "|---|---|"]
+    for name, crossing in found.items():
+        text = crossing_text((crossing["where"], crossing["current_a"])) if crossing["status"] == "done" else \
+            f"failed: {crossing['reason']}"
+        lines.append(f"| {name} | {text} |")
+    lines += ["", "| Corner | One level (uA) | Bits | Errors | Code | BER bound (95 %) | Gaussian BER | "
+              "Least margin (mV) | Least margin (sigma) |", "|---|---|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        head = f"| {entry['corner']} | {entry['current_a'] * 1e6:g} |"
+        if entry["status"] != "done":
+            lines.append(f"{head} failed: {entry['reason']} | | | | | | |")
+            continue
+        bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
+        lines.append(f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
+                     f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
+                     f"{entry['least_margin_sigma']:.1f} |")
+    return lines
+
+
 def bathtub_tables(entries):
     lines = ["| Corner | One level (uA) | Eye centre (ps) | Zero-error width (ps) | Gaussian BER at the centre | "
-             "Least margin at the centre (mV) |", "|---|---|---|---|---|---|"]
+             "Least margin at the centre (mV) | Least margin at the centre (sigma) |", "|---|---|---|---|---|---|---|"]
     for entry in entries:
         head = f"| {entry['corner']} | {entry['current_a'] * 1e6:.0f} |"
         if entry["status"] != "done":
-            lines.append(f"{head} failed: {entry['reason']} | | | |")
+            lines.append(f"{head} failed: {entry['reason']} | | | | |")
             continue
         centre = entry["offsets_s"].index(0.0)
         lines.append(f"{head} {entry['centre_s'] * 1e12:.0f} | {entry['zero_error_width_s'] * 1e12:.0f} | "
-                     f"{ber_text(entry['log10_gaussian_ber'][centre])} | {entry['least_margin_v'][centre] * 1e3:.2f} |")
+                     f"{ber_text(entry['log10_gaussian_ber'][centre])} | {entry['least_margin_v'][centre] * 1e3:.2f} | "
+                     f"{entry['least_margin_sigma'][centre]:.1f} |")
     for entry in entries:
         if entry["status"] != "done":
             continue
         lines += ["", f"{entry['corner']}, {entry['current_a'] * 1e6:.0f} uA, {entry['bits']} bits a phase:", "",
-                  "| Offset from the eye centre (ps) | Errors | Code | Gaussian BER | Least margin (mV) |",
-                  "|---|---|---|---|---|"]
+                  "| Offset from the eye centre (ps) | Errors | Code | Gaussian BER | Least margin (mV) | "
+                  "Least margin (sigma) |", "|---|---|---|---|---|---|"]
         for index, offset in enumerate(entry["offsets_s"]):
             lines.append(f"| {offset * 1e12:.0f} | {entry['errors'][index]} | {entry['codes'][index]} | "
                          f"{ber_text(entry['log10_gaussian_ber'][index])} | "
-                         f"{entry['least_margin_v'][index] * 1e3:.2f} |")
+                         f"{entry['least_margin_v'][index] * 1e3:.2f} | {entry['least_margin_sigma'][index]:.1f} |")
     return lines
 
 
@@ -476,14 +618,21 @@ def calibration_tables(entries):
 def report(record):
     """The human-readable tables of a record."""
     lines = ["# Long runs of the lane model", "",
-             f"Parameters from {record['runs']}, noise from each corner's noise_uv, seed {record['seed']}, step "
-             f"{record['step_s'] * 1e12:.0f} ps, {record['rate_bps'] / 1e6:.0f} Mb/s. Errors come from the runs with "
-             "noise. Margins and the Gaussian BER come from the same runs without noise, moved to the noisy run's "
-             "held code, so that the noise is not counted twice.", "",
+             f"Parameters from {record['runs']}, noise from each corner's noise_estimate_uv, seed {record['seed']}, "
+             f"step {record['step_s'] * 1e12:.0f} ps, {record['rate_bps'] / 1e6:.0f} Mb/s. Errors come from the runs "
+             "with noise. Margins and the Gaussian BER come from the same runs without noise, moved to the noisy "
+             "run's held code, so that the noise is not counted twice. A Gaussian BER below "
+             f"1e{FLOOR_LOG10_BER} is shown as such; model_runs.json keeps its log10.", "",
              "| Corner | Noise (uV) | Aperture (ps) |", "|---|---|---|"]
     for name, corner in record["corners"].items():
         lines.append(f"| {name} | failed: {corner['reason']} | |" if corner["status"] != "done" else
                      f"| {name} | {corner['noise_v'] * 1e6:.1f} | {corner['aperture_s'] * 1e12:.1f} |")
+    lines += ["", "## Sensitivity", "",
+              f"Each one level runs from reset through the dark calibration into PRBS7 eight times over, the "
+              f"reference lit at the same level and the clock at that level's eye centre. The crossing of "
+              f"1e{TARGET_LOG10_BER:.0f} lies between the sweep points either side of it, with the estimate's "
+              "equivalent Q taken as linear in the photocurrent.", "",
+              *sensitivity_tables(record["sensitivity"], record["crossings"])]
     lines += ["", "## PRBS runs", "", *long_table(record["long_runs"])]
     lines += ["", "## Bathtubs", "", *bathtub_tables(record["bathtubs"])]
     lines += ["", "## Calibration over the mismatch samples", "",
@@ -498,6 +647,16 @@ def report(record):
     return lines
 
 
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"need at least one worker, got {count}")
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=ROOT / "build/signoff/modelruns/spec/model", type=Path,
@@ -506,12 +665,13 @@ def main():
                         help="values.csv of a sign-off run, its offset runs beside it in offset/")
     parser.add_argument("--out", default=ROOT / "build/model_runs", type=Path)
     parser.add_argument("--records", default=ROOT / "build/records", type=Path)
+    parser.add_argument("--workers", default=2, type=workers, help="model runs at once (default 2)")
     arguments = parser.parse_args()
 
     failed = []
     times = {}
     record = {"runs": str(arguments.runs), "values": str(arguments.values), "rate_bps": RATE, "step_s": STEP,
-              "seed": SEED, "confidence": CONFIDENCE}
+              "seed": SEED, "confidence": CONFIDENCE, "workers": arguments.workers}
     arguments.records.mkdir(parents=True, exist_ok=True)
 
     # corners and offset samples
@@ -528,25 +688,30 @@ def main():
         offsets = {}
         failed.append(f"offset samples: {error}")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(arguments.workers) as pool:
         started = time.monotonic()
         record["calibrations"] = calibrations(pool, corners, offsets, arguments.values, failed) if offsets else []
         times["calibrations"] = time.monotonic() - started
 
         started = time.monotonic()
         ready = [corner for corner in corners.values() if not isinstance(corner, Exception)]
-        currents = sorted(set(CURRENTS) | set(BATHTUB_CURRENTS), reverse=True)
+        currents = sorted(set(CURRENTS) | set(BATHTUB_CURRENTS) | set(SENSITIVITY_CURRENTS), reverse=True)
         found = run_all(pool, [lambda c=corner, i=current: c.eye_centre(i) for corner in ready for current in currents])
         for index, corner in enumerate(ready):
             for place, current in enumerate(currents):
                 corner.eye[current] = found[index * len(currents) + place]
                 if isinstance(corner.eye[current], Exception):
-                    failed.append(f"eye centre at {corner.name}, {current * 1e6:.0f} uA: {corner.eye[current]}")
+                    failed.append(f"eye centre at {corner.name}, {current * 1e6:g} uA: {corner.eye[current]}")
         times["eye centres"] = time.monotonic() - started
 
         started = time.monotonic()
         record["bathtubs"] = bathtubs(pool, corners, failed)
         times["bathtubs"] = time.monotonic() - started
+
+        started = time.monotonic()
+        record["sensitivity"] = sensitivity(pool, corners, failed)
+        record["crossings"] = crossings(record["sensitivity"], failed)
+        times["sensitivity"] = time.monotonic() - started
 
         started = time.monotonic()
         record["long_runs"] = long_runs(pool, corners, failed)
@@ -559,7 +724,7 @@ def main():
             continue
         record["corners"][name] = {
             "status": "done", "noise_v": corner.noise, "aperture_s": corner.aperture, "parameters": corner.parameters,
-            "eyes": {f"{current * 1e6:.0f}": (str(eye) if isinstance(eye, Exception) else eye)
+            "eyes": {f"{current * 1e6:g}": (str(eye) if isinstance(eye, Exception) else eye)
                      for current, eye in corner.eye.items()}}
     eye_run = next((entry for entry in record["long_runs"] if entry["status"] == "done" and
                     (entry["corner"], entry["current_a"], entry["pattern"]) == (EYE_CORNER, EYE_CURRENT, EYE_PATTERN)),

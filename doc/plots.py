@@ -18,8 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from gaylux import measure  # noqa: E402
-from model_runs import CORNERS, read_offsets  # noqa: E402
+from gaylux import lanemodel, measure  # noqa: E402
+from model_runs import (CONFIDENCE, CORNERS, FLOOR_LOG10_BER, SENSITIVITY_PATTERN, TARGET_LOG10_BER,  # noqa: E402
+                        equivalent_q, log_tail, read_offsets)
 
 TRIM_CORNERS = ("tt_025C_1v80", "ss_n40C_1v62", "ff_n40C_1v98")
 CODES = 32
@@ -219,31 +220,112 @@ def plot_trim(folder, png):
     save(figure_handle, png)
 
 
+def floor_clip(log10_rates, floor):
+    """Rates to draw and which of them lie below the floor, drawn at it."""
+    log10_rates = np.asarray(log10_rates, dtype=float)
+    if log10_rates.ndim != 1 or len(log10_rates) == 0 or not np.all(np.isfinite(log10_rates)):
+        raise PlotError("need finite log10 BERs to draw")
+    below = log10_rates < floor
+    return 10.0 ** np.where(below, floor, log10_rates), below
+
+
+def ber_line(currents, log10_rates, steps=16):
+    """The estimate between its points with its equivalent Q linear in the current, as the 1e-12 crossing takes it."""
+    if len(currents) != len(log10_rates) or len(currents) < 2:
+        raise PlotError("need a log10 BER at each of two or more currents")
+    points = sorted(zip(currents, log10_rates))
+    try:
+        points = [(current, equivalent_q(rate)) for current, rate in points]
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+    line = []
+    for (low, low_q), (high, high_q) in zip(points, points[1:]):
+        for fraction in np.arange(steps) / steps:
+            line.append((low + fraction * (high - low), low_q + fraction * (high_q - low_q)))
+    line.append(points[-1])
+    return (np.array([current for current, _ in line]),
+            np.array([log_tail(q) / np.log(10) for _, q in line]))
+
+
+def ber_curve(record, corner):
+    """Currents, log10 estimates, errors and bits of a corner's curve: its sweep, then the PRBS7 x 8 runs above it."""
+    sweep = [entry for entry in record.get("sensitivity", []) if entry["corner"] == corner]
+    if not sweep:
+        raise PlotError(f"no sensitivity sweep at {corner}")
+    if any(entry["status"] != "done" for entry in sweep):
+        raise PlotError(f"the sensitivity sweep at {corner} has failed runs")
+    top = max(entry["current_a"] for entry in sweep)
+    above = [entry for entry in record.get("long_runs", []) if entry["corner"] == corner and
+             entry["pattern"] == SENSITIVITY_PATTERN and entry["current_a"] > top]
+    if not above or any(entry["status"] != "done" for entry in above):
+        raise PlotError(f"no finished {SENSITIVITY_PATTERN} runs above {top * 1e6:g} uA at {corner}")
+    return sorted((entry["current_a"], entry["log10_gaussian_ber"], entry["errors"], entry["bits"])
+                  for entry in sweep + above)
+
+
 def plot_ber(runs, png):
     record = read_json(runs)
+    curves = {corner: ber_curve(record, corner) for corner in CORNERS}
+    prbs15 = [entry for entry in record.get("long_runs", []) if entry["pattern"] == "prbs15"]
+    if not prbs15 or any(entry["status"] != "done" for entry in prbs15):
+        raise PlotError(f"{runs}: missing or failed PRBS15 runs")
+
     figure_handle, axes = figure()
+    floor = 10.0 ** FLOOR_LOG10_BER
     bounds = {}
-    for corner in CORNERS:
-        done = sorted((entry["current_a"], entry["log10_gaussian_ber"], entry["ber_bound"], entry["bits"])
-                      for entry in record.get("long_runs", [])
-                      if entry["corner"] == corner and entry["pattern"] == "prbs15" and entry["status"] == "done")
-        if not done:
-            raise PlotError(f"{runs}: no finished PRBS15 runs at {corner}")
+    counted = []
+    clipped = False
+    for corner, points in curves.items():
+        currents, rates, errors, bits = (np.array(column) for column in zip(*points))
+        drawn, below = floor_clip(rates, FLOOR_LOG10_BER)
         noise = record["corners"][corner]["noise_v"]
-        currents, rates, bound, bits = zip(*done)
-        axes.plot(np.array(currents) * 1e6, rates, "o-", color=COLOURS[corner], markersize=4,
-                  label=f"{corner}, sigma {noise * 1e6:.0f} uV")
-        for current, limit, count in zip(currents, bound, bits):
-            if limit is not None:
-                bounds.setdefault(count, []).append((current * 1e6, np.log10(limit)))
-    for count, points in bounds.items():
-        axes.plot(*zip(*points), "v", color="grey", markerfacecolor="none", markersize=6, linestyle="none",
-                  label=f"95 % bound from no errors in {count} bits")
+        line_currents, line_rates = ber_line(currents, rates)
+
+        # the line runs a decade past the floor, so that the axes cut it where it leaves them
+        axes.plot(line_currents * 1e6, 10.0 ** np.maximum(line_rates, FLOOR_LOG10_BER - 1), "-",
+                  color=COLOURS[corner], linewidth=1.2, label=f"{corner}, sigma {noise * 1e6:.0f} uV")
+        axes.plot(currents[~below] * 1e6, drawn[~below], "o", color=COLOURS[corner], markersize=3)
+        if below.any():
+            clipped = True
+            axes.plot(currents[below] * 1e6, drawn[below], "v", color=COLOURS[corner], markersize=5,
+                      linestyle="none", clip_on=False)
+        for current, count, total in zip(currents, errors, bits):
+            if count == 0:
+                bounds.setdefault(int(total), []).append(current * 1e6)
+            else:
+                counted.append((current * 1e6, count / total, COLOURS[corner]))
+    for entry in prbs15:
+        if entry["errors"] == 0:
+            bounds.setdefault(entry["bits"], []).append(entry["current_a"] * 1e6)
+        else:
+            counted.append((entry["current_a"] * 1e6, entry["errors"] / entry["bits"], COLOURS[entry["corner"]]))
+
+    for index, (total, currents) in enumerate(sorted(bounds.items())):
+        limit = lanemodel.error_rate_bound(0, total, CONFIDENCE)
+        axes.plot(sorted(set(currents)), [limit] * len(set(currents)), "^sD"[index % 3], color="grey",
+                  markerfacecolor="none",
+                  markersize=6, linestyle="none", label=f"{CONFIDENCE:.0%} bound, no errors in {total} bits")
+    for current, rate, colour in counted:
+        axes.plot(current, rate, "*", color=colour, markersize=8, linestyle="none")
+    if counted:
+        axes.plot([], [], "*", color="grey", linestyle="none", label="errors counted with noise on")
+    if clipped:
+        axes.plot([], [], "v", color="grey", linestyle="none", label=f"estimate below 1e{FLOOR_LOG10_BER}, at the edge")
+    axes.axhline(10.0 ** TARGET_LOG10_BER, color="black", linestyle="--", linewidth=0.8,
+                 label=f"1e{TARGET_LOG10_BER:.0f}")
+
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(0.9, 55)
+    axes.set_ylim(floor, 1)
+    ticks = [1, 2, 3, 5, 10, 20, 30, 50]
+    axes.set_xticks(ticks, [str(tick) for tick in ticks])
+    axes.set_yticks([10.0 ** exponent for exponent in range(FLOOR_LOG10_BER, 1, 5)])
     axes.set_xlabel("one-level photocurrent (uA)")
-    axes.set_ylabel("log10 of the estimated BER")
-    axes.set_title("Model BER estimate, PRBS15 margins and .noise-based sigma")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.set_ylabel("BER")
+    axes.set_title("Model BER estimate, noise sigma from .noise, PRBS7 x 8 margins", fontsize=10)
+    axes.grid(alpha=0.3, which="major")
+    axes.legend(fontsize=6.5, loc="lower right", bbox_to_anchor=(1, 0.06))
     save(figure_handle, png)
 
 

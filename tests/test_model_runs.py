@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import json
 import math
@@ -136,8 +137,118 @@ def test_margins_follow_the_code_with_the_bit():
 
 
 def test_ber_text():
-    assert model_runs.ber_text(-349.437) == "3.7e-350"
     assert model_runs.ber_text(-2.0) == "1.0e-2"
+    assert model_runs.ber_text(math.log10(3.7e-9)) == "3.7e-9"
+    assert model_runs.ber_text(-12.00001) == "1.0e-12"
+
+
+def test_ber_text_floor():
+    assert model_runs.ber_text(-39.99) == "1.0e-40"
+    assert model_runs.ber_text(-40.0) == "1.0e-40"
+    assert model_runs.ber_text(-40.01) == "< 1e-40"
+    assert model_runs.ber_text(-5791.13) == "< 1e-40"
+    for bad in (float("nan"), float("-inf")):
+        with pytest.raises(ValueError):
+            model_runs.ber_text(bad)
+
+
+# sensitivity
+
+def log10_q(x):
+    return math.log10(0.5 * math.erfc(x / math.sqrt(2)))
+
+
+def test_equivalent_q_known_answers():
+    assert model_runs.equivalent_q(-12.0) == pytest.approx(7.0345, abs=1e-4)
+    assert model_runs.equivalent_q(math.log10(0.5)) == pytest.approx(0.0, abs=1e-9)
+    assert model_runs.equivalent_q(math.log10(0.9)) == pytest.approx(-1.28155, abs=1e-5)
+    assert model_runs.equivalent_q(log10_q(30.0)) == pytest.approx(30.0, abs=1e-6)
+    assert model_runs.equivalent_q(model_runs.log10_gaussian_error_rate([163.27e-3], 1e-3)) == pytest.approx(163.27)
+    for bad in (float("nan"), 0.5):
+        with pytest.raises(ValueError):
+            model_runs.equivalent_q(bad)
+
+
+def test_crossing_known_answer_in_either_order():
+    currents = [1e-6, 2e-6, 4e-6]
+    rates = [log10_q(2.0), log10_q(6.0), log10_q(10.0)]
+    expected = 2e-6 + (7.034484 - 6.0) / 4.0 * 2e-6
+    for order in (slice(None), slice(None, None, -1)):
+        where, current = model_runs.crossing_current(currents[order], rates[order])
+        assert where == "at"
+        assert current == pytest.approx(expected, rel=1e-6)
+
+
+def test_crossing_takes_the_highest_current_still_at_the_target():
+    currents = [1e-6, 2e-6, 3e-6, 4e-6]
+    rates = [log10_q(2.0), log10_q(7.5), log10_q(6.5), log10_q(9.0)]
+    expected = 3e-6 + (7.034484 - 6.5) / 2.5 * 1e-6
+    for order in (slice(None), slice(None, None, -1)):
+        assert model_runs.crossing_current(currents[order], rates[order]) == ("at", pytest.approx(expected, rel=1e-6))
+
+
+def test_crossing_outside_the_sweep():
+    assert model_runs.crossing_current([1e-6, 2e-6], [-13.0, -20.0]) == ("below", 1e-6)
+    assert model_runs.crossing_current([1e-6, 2e-6], [-3.0, -12.0]) == ("above", 2e-6)
+    assert model_runs.crossing_current([2e-6, 1e-6], [-12.0, -3.0]) == ("above", 2e-6)
+
+
+def test_crossing_bad_input():
+    for currents, rates in (([1e-6, 2e-6], [-3.0]), ([1e-6], [-3.0]), ([1e-6, 2e-6], [-3.0, float("nan")]),
+                            ([0.0, 2e-6], [-3.0, -20.0]), ([2e-6, 2e-6], [-3.0, -20.0])):
+        with pytest.raises(ValueError):
+            model_runs.crossing_current(currents, rates)
+
+
+def test_crossing_text():
+    assert model_runs.crossing_text(("at", 2.1435e-6)) == "2.14"
+    assert model_runs.crossing_text(("below", 1e-6)) == "< 1"
+    assert model_runs.crossing_text(("above", 20e-6)) == "> 20"
+
+
+def sweep_entry(corner, current, log10_rate, margin, noise=400e-6, errors=0):
+    return {"corner": corner, "current_a": current, "pattern": "prbs7x8", "status": "done", "bits": 1016,
+            "errors": errors, "code": 14, "ber_bound": 2.949e-3 if errors == 0 else None,
+            "log10_gaussian_ber": log10_rate, "least_margin_v": margin, "least_margin_sigma": margin / noise}
+
+
+def test_crossings_need_a_whole_sweep():
+    entries = [sweep_entry("tt_025C_1v80", 1e-6, -2.0, 1e-3), sweep_entry("tt_025C_1v80", 2e-6, -10.0, 2.6e-3),
+               sweep_entry("tt_025C_1v80", 4e-6, -30.0, 4.6e-3),
+               sweep_entry("ss_105C_1v62", 1e-6, -2.0, 1e-3),
+               {"corner": "ss_105C_1v62", "current_a": 2e-6, "status": "failed", "reason": "vvp timed out"}]
+    failed = []
+    found = model_runs.crossings(entries, failed)
+    expected = model_runs.crossing_current([1e-6, 2e-6, 4e-6], [-2.0, -10.0, -30.0])[1]
+    assert 2e-6 < expected < 4e-6
+    assert found["tt_025C_1v80"] == {"status": "done", "where": "at", "current_a": pytest.approx(expected)}
+    assert found["ss_105C_1v62"]["status"] == "failed"
+    assert found["ff_n40C_1v98"]["status"] == "failed"
+    assert failed == []
+
+
+def test_sensitivity_tables_known_answer():
+    entries = [sweep_entry("tt_025C_1v80", 1e-6, math.log10(2.3e-3), 1.16e-3, errors=3),
+               sweep_entry("tt_025C_1v80", 1.5e-6, -40.01, 5.0e-3),
+               {"corner": "tt_025C_1v80", "current_a": 2e-6, "pattern": "prbs7x8", "status": "failed",
+                "reason": "vvp timed out"}]
+    found = {"tt_025C_1v80": {"status": "done", "where": "at", "current_a": 2.1435e-6},
+             "ss_105C_1v62": {"status": "done", "where": "above", "current_a": 20e-6},
+             "ff_n40C_1v98": {"status": "failed", "reason": "the sweep is incomplete"}}
+    lines = model_runs.sensitivity_tables(entries, found)
+    assert lines[2:5] == ["| tt_025C_1v80 | 2.14 |", "| ss_105C_1v62 | > 20 |",
+                          "| ff_n40C_1v98 | failed: the sweep is incomplete |"]
+    assert lines[-3] == "| tt_025C_1v80 | 1 | 1016 | 3 | 14 | - | 2.3e-3 | 1.16 | 2.9 |"
+    assert lines[-2] == "| tt_025C_1v80 | 1.5 | 1016 | 0 | 14 | 2.95e-03 | < 1e-40 | 5.00 | 12.5 |"
+    assert lines[-1].startswith("| tt_025C_1v80 | 2 | failed: vvp timed out |")
+    assert all(line.count("|") == lines[-3].count("|") for line in lines[6:])
+
+
+def test_workers_option():
+    assert model_runs.workers("6") == 6
+    for bad in ("0", "-2", "six", "2.5"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            model_runs.workers(bad)
 
 
 # readers
@@ -147,7 +258,8 @@ def test_read_noise_known_answer():
 
 
 @pytest.mark.parametrize("name", ["model_runs_command_nonoise.log", "model_runs_command_twice.log",
-                                  "model_runs_command_garbled.log"])
+                                  "model_runs_command_garbled.log", "model_runs_command_unit.log",
+                                  "model_runs_command_stale.log"])
 def test_read_noise_bad(name):
     with pytest.raises(ValueError):
         model_runs.read_noise(CASES / name)
@@ -264,6 +376,82 @@ def test_fold_bad():
         plots.fold(time[::-1], time, 1.0, 2.0, 2)
     with pytest.raises(plots.PlotError):
         plots.fold(time, time[:5], 1.0, 2.0, 2)
+
+
+# ber plot
+
+def test_floor_clip_just_either_side_in_either_order():
+    drawn, below = plots.floor_clip([-39.99, -40.01, -3.0], -40)
+    assert drawn == pytest.approx([10 ** -39.99, 1e-40, 1e-3], rel=1e-9)
+    assert below.tolist() == [False, True, False]
+    drawn, below = plots.floor_clip([-3.0, -40.01, -39.99], -40)
+    assert drawn == pytest.approx([1e-3, 1e-40, 10 ** -39.99], rel=1e-9)
+    assert below.tolist() == [False, True, False]
+
+
+def test_floor_clip_bad():
+    for rates in ([], [float("nan")], [-3.0, float("-inf")]):
+        with pytest.raises(plots.PlotError):
+            plots.floor_clip(rates, -40)
+
+
+def test_ber_line_meets_its_points_and_the_crossing():
+    currents, rates = plots.ber_line([4e-6, 2e-6], [log10_q(10.0), log10_q(6.0)])
+    assert currents[0] == pytest.approx(2e-6) and currents[-1] == pytest.approx(4e-6)
+    assert rates[0] == pytest.approx(log10_q(6.0), abs=1e-9) and rates[-1] == pytest.approx(log10_q(10.0), abs=1e-9)
+    assert rates[8] == pytest.approx(log10_q(8.0), abs=1e-9) and currents[8] == pytest.approx(3e-6)
+    assert np.all(np.diff(rates) < 0)
+    where, crossing = model_runs.crossing_current([2e-6, 4e-6], [log10_q(6.0), log10_q(10.0)])
+    assert np.interp(crossing, currents, rates) == pytest.approx(-12.0, abs=0.05)
+
+
+def test_ber_line_bad():
+    with pytest.raises(plots.PlotError):
+        plots.ber_line([1e-6], [-3.0])
+    with pytest.raises(plots.PlotError):
+        plots.ber_line([1e-6, 2e-6], [-3.0, float("nan")])
+
+
+def ber_record():
+    record = {"corners": {}, "sensitivity": [], "long_runs": []}
+    for index, corner in enumerate(model_runs.CORNERS):
+        noise = 400e-6 + 50e-6 * index
+        record["corners"][corner] = {"status": "done", "noise_v": noise}
+        for current in model_runs.SENSITIVITY_CURRENTS:
+            q = 3.2 * current * 1e6
+            rate = math.log10(0.5 * math.erfc(q / math.sqrt(2))) if q < 20 else -q * q / 2 / math.log(10)
+            record["sensitivity"].append(sweep_entry(corner, current, rate, q * noise, noise,
+                                                     errors=2 if current == 1e-6 else 0))
+        for current in model_runs.CURRENTS:
+            for pattern, bits in (("prbs7x8", 1016), ("prbs15", 32767)):
+                record["long_runs"].append({**sweep_entry(corner, current, -(3.2 * current * 1e6) ** 2 / 4.6, 0.1,
+                                                          noise), "pattern": pattern, "bits": bits})
+    return record
+
+
+def test_ber_curve_joins_the_sweep_and_the_runs_above_it():
+    curve = plots.ber_curve(ber_record(), "tt_025C_1v80")
+    assert [point[0] for point in curve] == pytest.approx([*model_runs.SENSITIVITY_CURRENTS, 30e-6, 50e-6])
+    assert all(point[3] == 1016 for point in curve)
+    assert curve[0][2] == 2
+
+
+def test_ber_curve_refuses_a_failed_sweep_point():
+    record = ber_record()
+    record["sensitivity"][3] = {"corner": "tt_025C_1v80", "current_a": 3e-6, "status": "failed", "reason": "x"}
+    with pytest.raises(plots.PlotError):
+        plots.ber_curve(record, "tt_025C_1v80")
+    record = ber_record()
+    record["long_runs"] = [entry for entry in record["long_runs"] if entry["current_a"] != 50e-6]
+    record["long_runs"] = [entry for entry in record["long_runs"] if entry["current_a"] != 30e-6]
+    with pytest.raises(plots.PlotError):
+        plots.ber_curve(record, "tt_025C_1v80")
+
+
+def test_plot_ber_draws(tmp_path):
+    (tmp_path / "runs.json").write_text(json.dumps(ber_record()))
+    plots.plot_ber(tmp_path / "runs.json", tmp_path / "ber.png")
+    assert (tmp_path / "ber.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 # plots refuse missing inputs
