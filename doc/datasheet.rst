@@ -269,6 +269,13 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d
      - 0.53
      - mV
      -
+   * - One-level photocurrent at a BER estimate of 1e-12
+     - model, PRBS7 repeated 8 times
+     - 2.19
+     - 2.64
+     - 4.90
+     - uA
+     -
    * - Model's detector-node rise against the extracted core
      - every corner
      - -0.79
@@ -277,7 +284,7 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d
      - %
      - within 15
 
-Typ is tt_025C_1v80, and Min and Max are the extremes over the four corners, or over the samples where the row says so. The eye and power rows come from the prbs bench, the detector node from the rise bench, the offsets and ranges from the offset bench, and the last four rows from the model bench. Power at ff_n40C_1v98 is above 200 uW, and the specification judges power at typical alone.
+Typ is tt_025C_1v80, and Min and Max are the extremes over the four corners, or over the samples where the row says so. The eye and power rows come from the prbs bench, the detector node from the rise bench, the offsets and ranges from the offset bench, the photocurrent at 1e-12 from ``make model-runs`` (model bench of commit 291d43f, long-run script of commit 872c3de), and the other model rows from the model bench. Power at ff_n40C_1v98 is above 200 uW, and the specification judges power at typical alone.
 
 The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF, so power at typical lacks about 5 uW (near 194 uW with the junctions) and the trim steps read a few percent large.
 
@@ -475,4 +482,4 @@ The lit trip against the trim code with HALF high at three corners, no mismatch,
 .. image:: plot_ber.png
    :alt: BER estimate against photocurrent
 
-The model's BER against the one-level photocurrent, an estimate from the margins of the model's decisions and the noise sigma from .noise, with the bounds that error-free noisy runs give.
+The model's BER against the one-level photocurrent, an estimate from the margins of the model's decisions and the noise sigma from .noise (``make model-runs``). Open markers are the 95 % bounds of noisy runs with no error, stars are runs that counted errors, and filled triangles on the lower edge are estimates below 1e-40.

@@ -363,3 +363,137 @@ Bench times
      - 38 clock cycles of search, 96 for the sweep
 
 The sign-off run of ``signoff/gaylux.toml`` on commit 3a83cbe took 790 s of wall time on 8 cores, its two planted faults included.
+
+Model long runs
+---------------
+
+``make model-runs`` fits the model at the four corners with the model bench, then runs it with the noise sigma estimated from .noise switched on (seed 1, a 20 ps step, 250 Mb/s). Every run starts from reset, calibrates with both detectors dark and then lights the reference and the pattern. Errors come from the runs with noise. Margins (each decision's input less its trip) come from the same runs without noise, and the Gaussian BER is the mean over the decisions of the chance that the noise turns each one, an estimate. The figures below are from the model bench of commit 291d43f and the long-run script of commit 872c3de.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise sigma (uV)
+     - Estimate crosses 1e-12 at
+     - PRBS15 least margin, 50 / 30 / 20 uA (mV)
+     - Bathtub zero-error width, 50 and 20 uA (ps)
+   * - tt_025C_1v80
+     - 432.6
+     - 2.64 uA
+     - 70.4 / 41.8 / 27.3
+     - 3750
+   * - ss_105C_1v62
+     - 526.2
+     - 2.19 uA
+     - 113.3 / 65.6 / 42.7
+     - 3500
+   * - ss_n40C_1v62
+     - 331.2
+     - 2.86 uA
+     - 60.9 / 35.4 / 23.0
+     - 3750
+   * - ff_n40C_1v98
+     - 361.3
+     - 4.90 uA
+     - 44.5 / 25.2 / 16.0
+     - 3875
+
+PRBS7 repeated 8 times (1016 bits) and PRBS15 (32767 bits) at 50, 30 and 20 uA gave no error at any corner, which bounds the BER at 2.95e-3 and 9.14e-5 with 95 % confidence. The Gaussian estimate lies below 1e-40 in all of those runs, with least margins of 44 to 215 sigma. The sensitivity sweep from 1 to 20 uA counted errors at 1 and 1.5 uA at tt_025C_1v80 (14 and 1 in 1016 bits, against estimates of 1.7e-2 and 1.8e-4), and up to 3 uA at ff_n40C_1v98, where the least margin without noise is already negative at 2 uA, so the residual offset after trim limits the sensitivity there rather than the noise. The bathtub sweeps the clock over one bit in 32 steps of 125 ps with 508 bits a step, and errors appear only where the sampling instant meets the next bit's edge.
+
+The calibration was repeated over the 80 mismatch samples of the sign-off run, each sample's untrimmed offset shifting the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's codes
+     - Codes one off the transistors'
+     - Model residual (mV)
+     - Transistors' trimmed offset (mV)
+   * - tt_025C_1v80
+     - 11 to 17
+     - 1 of 20
+     - -1.89 to 2.77
+     - -3.01 to 2.47
+   * - ss_105C_1v62
+     - 12 to 19
+     - 6 of 20
+     - -1.47 to 2.57
+     - -2.81 to 3.19
+   * - ss_n40C_1v62
+     - 9 to 18
+     - 4 of 20
+     - -1.02 to 2.42
+     - -1.29 to 2.86
+   * - ff_n40C_1v98
+     - 11 to 17
+     - 0 of 20
+     - -2.37 to 2.32
+     - -2.63 to 2.32
+
+Where the codes agree, the model's residual lies within about 0.9 mV of the transistors'. Where they differ it is by one code. The cause was not isolated; the model carries one trim law and one change of offset from dark to lit for every sample, where each transistor sample has its own.
+
+Model with the diode-connected load
+-----------------------------------
+
+``make model-fault`` applies the planted diode-load fault to a copy of the project and runs the model bench at the four corners there and in the project. The model's triode law fits the diode's curve only to 20 % rms, and the model bench then stops, because the offset search finds no trip with the signal node held above threshold. The detector-node figures, printed first, move as below (commit 872c3de).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Rise, transistors / model (ns)
+     - Fall, transistors / model (ns)
+     - High level, transistors / model (mV)
+     - Rise error
+   * - tt_025C_1v80
+     - design
+     - 0.948 / 0.943
+     - 0.854 / 0.850
+     - 146 / 146
+     - -0.5 %
+   * - tt_025C_1v80
+     - diode
+     - 2.31 / 6.70
+     - 20.9 / 6.72
+     - 1136 / 1093
+     - 190 %
+   * - ss_105C_1v62
+     - design
+     - 1.751 / 1.739
+     - 1.418 / 1.407
+     - 254 / 254
+     - -0.7 %
+   * - ss_105C_1v62
+     - diode
+     - 2.85 / 7.48
+     - 25.0 / 7.50
+     - 1218 / 1230
+     - 163 %
+   * - ss_n40C_1v62
+     - design
+     - 0.858 / 0.851
+     - 0.760 / 0.754
+     - 130 / 130
+     - -0.8 %
+   * - ss_n40C_1v62
+     - diode
+     - 1.93 / 6.19
+     - 21.6 / 6.20
+     - 1129 / 1034
+     - 221 %
+   * - ff_n40C_1v98
+     - design
+     - 0.573 / 0.571
+     - 0.540 / 0.539
+     - 90 / 90
+     - -0.3 %
+   * - ff_n40C_1v98
+     - diode
+     - 1.88 / 6.02
+     - 18.1 / 6.04
+     - 1069 / 979
+     - 220 %
+
+The fault stays listed against fall_rise_ratio alone, since model_rise would fail on it only through the bench's stop.
