@@ -532,15 +532,18 @@ def long_table(entries):
     lines = ["| Corner | One level (uA) | Pattern | Bits | Errors | Code | BER bound (95 %) | Gaussian BER | "
              "Least margin (mV) | Least margin (sigma) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for entry in entries:
-        head = f"| {entry['corner']} | {entry['current_a'] * 1e6:.0f} | {entry['pattern']} |"
-        if entry["status"] != "done":
-            lines.append(f"{head} failed: {entry['reason']} | | | | | | |")
-            continue
-        bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
-        lines.append(f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
-                     f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
-                     f"{entry['least_margin_sigma']:.1f} |")
+        lines.append(run_row(f"| {entry['corner']} | {entry['current_a'] * 1e6:.0f} | {entry['pattern']} |", entry))
     return lines
+
+
+def run_row(head, entry):
+    """One run's cells after its head: bits, errors, code, bound, estimate and least margin."""
+    if entry["status"] != "done":
+        return f"{head} failed: {entry['reason']} | | | | | | |"
+    bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
+    return (f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
+            f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
+            f"{entry['least_margin_sigma']:.1f} |")
 
 
 def sensitivity_tables(entries, found):
@@ -552,14 +555,7 @@ def sensitivity_tables(entries, found):
     lines += ["", "| Corner | One level (uA) | Bits | Errors | Code | BER bound (95 %) | Gaussian BER | "
               "Least margin (mV) | Least margin (sigma) |", "|---|---|---|---|---|---|---|---|---|"]
     for entry in entries:
-        head = f"| {entry['corner']} | {entry['current_a'] * 1e6:g} |"
-        if entry["status"] != "done":
-            lines.append(f"{head} failed: {entry['reason']} | | | | | | |")
-            continue
-        bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
-        lines.append(f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
-                     f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
-                     f"{entry['least_margin_sigma']:.1f} |")
+        lines.append(run_row(f"| {entry['corner']} | {entry['current_a'] * 1e6:g} |", entry))
     return lines
 
 
