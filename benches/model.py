@@ -359,7 +359,8 @@ def lane(setting, parameters, sampler, offset):
 
     offset_dark = value(offset, "vos_dark_mv") * 1e-3
 
-    # sampling instant, dout delay and the window over which the latch integrates its input
+    # sampling instant, dout delay and the integration window; the window runs from the sampling
+    # instant, not the edge, to an output at 10 % of VDD, which errs toward more noise
     still = measure.read_wrdata(folder / "sampler_still.txt")
     instants = []
     for direction in ("rising", "falling"):
