@@ -152,8 +152,7 @@ model-fault: rtl layout
 	cd $(FAULT_COPY) && patch -s -p1 < tests/faults/diode_load.patch && $(MAKE) -s rtl layout
 	-cd $(FAULT_COPY) && signoff sim $(CONFIG) model --corner $(FAULT_CORNERS) \
 		--out build/signoff/model > /dev/null
-	-signoff sim $(CONFIG) model --corner $(FAULT_CORNERS) \
-		--out $(BUILD)/signoff/model > /dev/null
+	signoff sim $(CONFIG) model --corner $(FAULT_CORNERS) --out $(BUILD)/signoff/model > /dev/null
 	for corner in $$(echo $(FAULT_CORNERS) | tr , ' '); do \
 		for run in $(BUILD)/signoff/model $(FAULT_COPY)/build/signoff/model; do \
 			printf '%-14s %-9s' $$corner $$(case $$run in $(FAULT_COPY)*) echo diode;; *) echo design;; esac); \
@@ -161,3 +160,5 @@ model-fault: rtl layout
 				$$run/spec/model/$$corner/command.log | awk '{ printf " %s=%s", $$1, $$3 } END { print "" }'; \
 		done; \
 	done | tee $(RECORDS)/model_fault.txt
+	@awk 'NF != 9 { print "model-fault: no detector-node figures for " $$1 " " $$2; missing = 1 } END { exit missing }' \
+		$(RECORDS)/model_fault.txt
