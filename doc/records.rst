@@ -1,7 +1,7 @@
 Records
 =======
 
-These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted unless a row says otherwise. The SR latch, the output buffer and the kit cells of the benches are always simulated from their schematics.
+These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted, unless a section or row names another run. The SR latch, the output buffer and the kit cells of the benches are always simulated from their schematics.
 
 Warm-up cycles
 --------------

@@ -33,7 +33,7 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 291d43f, which ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 291d43f, which ended SIGNOFF PASS. A run with `--release`, started on the same commit, also ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit b317650 a clean-clone run of `.ci/run` with an empty HOME took 1007 s on 8 cores: signoff/gaylux.toml ended SIGNOFF OPEN, signoff/gaylux_core.toml SIGNOFF PASS, and all 59 tests passed.
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit bc39de2 a clean-clone run of `.ci/run` with an empty HOME took 878 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, and all 195 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
 
 | Make target | Record |
 |---|---|
