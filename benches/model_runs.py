@@ -112,18 +112,22 @@ def equivalent_q(log10_rate):
     return (low + high) / 2
 
 
+def named_figure(path, name):
+    """The one 'name = value' line of a log, as a number."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one '{name} = value', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: {name} is not a number: {found[0]}") from None
+
+
 def read_noise(path):
     """The bench's input-referred noise estimate, noise_estimate_uv in command.log, in volts."""
-    text = Path(path).read_text()
-    found = re.findall(r"(?m)^noise_estimate_uv\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise ValueError(f"{path}: expected one 'noise_estimate_uv = value', found {len(found)}")
-    try:
-        noise = float(found[0]) * 1e-6
-    except ValueError:
-        raise ValueError(f"{path}: noise_estimate_uv is not a number: {found[0]}") from None
+    noise = named_figure(path, "noise_estimate_uv") * 1e-6
     if not (math.isfinite(noise) and noise > 0):
-        raise ValueError(f"{path}: noise_estimate_uv must be positive, got {found[0]}")
+        raise ValueError(f"{path}: noise_estimate_uv must be positive, got {noise * 1e6:g}")
     return noise
 
 
@@ -166,16 +170,9 @@ def read_offsets(path):
 
 def read_offset_code(path):
     """The code that an offset run of the transistors held, 'code = N' in its run.log."""
-    text = Path(path).read_text()
-    found = re.findall(r"(?m)^code\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise ValueError(f"{path}: expected one 'code = value', found {len(found)}")
-    try:
-        code = float(found[0])
-    except ValueError:
-        raise ValueError(f"{path}: code is not a number: {found[0]}") from None
+    code = named_figure(path, "code")
     if not (code == round(code) and 0 <= code <= 31):
-        raise ValueError(f"{path}: code {found[0]} is not one of 0 to 31")
+        raise ValueError(f"{path}: code {code:g} is not one of 0 to 31")
     return int(code)
 
 
