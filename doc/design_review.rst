@@ -211,7 +211,7 @@ The extraction of the drawn core found one more fault, the unequal coupling of t
 Model, logic benches and flow
 -----------------------------
 
-The real-number model and its bench, the logic's self-checking bench and reset test, the flow bench and the planted faults were reviewed before they landed, by a reviewer given the specification, the plan and the netlists. The reviewer ran the benches at tt_025C_1v80 and replayed the flow's final layout with other Liberty files.
+The real-number model and its bench, the logic's self-checking bench and reset test, the flow bench and the planted faults were reviewed by a reviewer given the specification, the plan and the netlists. Their first versions were committed while the review ran, and the fixes below followed in their own commit before the sign-off run. The reviewer ran the benches at tt_025C_1v80 and replayed the flow's final layout with other Liberty files.
 
 .. list-table::
    :header-rows: 1
