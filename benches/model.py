@@ -1,7 +1,6 @@
 """The lane's real-number model, with its parameters from block simulations at the same corner."""
 
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,13 +34,10 @@ CALIBRATION_CYCLES = 60
 
 
 def value(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-    if len(found) != 1:
-        raise SystemExit(f"model: expected one '{name} = value' in a block run, found {len(found)}")
     try:
-        return float(found[0])
-    except ValueError:
-        raise SystemExit(f"model: '{name}' is not a number: {found[0]}") from None
+        return measure.logged_value(log, name)
+    except ValueError as error:
+        raise SystemExit(f"model: a block run: {error}") from None
 
 
 def includes(setting, load=True):

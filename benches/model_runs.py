@@ -114,13 +114,10 @@ def equivalent_q(log10_rate):
 
 def named_figure(path, name):
     """The one 'name = value' line of a log, as a number."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", Path(path).read_text())
-    if len(found) != 1:
-        raise ValueError(f"{path}: expected one '{name} = value', found {len(found)}")
     try:
-        return float(found[0])
-    except ValueError:
-        raise ValueError(f"{path}: {name} is not a number: {found[0]}") from None
+        return measure.logged_value(Path(path).read_text(), name)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def read_noise(path):
@@ -382,18 +379,19 @@ def long_runs(pool, corners, failed):
     entries = []
     for name, current, pattern in keys:
         entry = {"corner": name, "current_a": current, "pattern": pattern}
-        corner = corners[name]
-        if isinstance(corner, Exception):
-            entries.append(failure(entry, corner))
-        elif isinstance(corner.eye.get(current), Exception):
-            entries.append(failure(entry, corner.eye[current]))
-        else:
-            entries.append(paired_entry(entry, corner, current, table[pattern],
-                                        results[(name, current, pattern, True)],
-                                        results[(name, current, pattern, False)]))
+        entries.append(corner_entry(entry, corners[name], current, table[pattern], results, (name, current, pattern)))
         if entries[-1]["status"] == "failed":
             failed.append(f"{pattern} at {name}, {current * 1e6:.0f} uA: {entries[-1]['reason']}")
     return entries
+
+
+def corner_entry(entry, corner, current, bits, results, key):
+    """A noisy and a quiet run of one corner and current as one entry, or the failure that stopped them."""
+    if isinstance(corner, Exception):
+        return failure(entry, corner)
+    if isinstance(corner.eye.get(current), Exception):
+        return failure(entry, corner.eye[current])
+    return paired_entry(entry, corner, current, bits, results[key + (True,)], results[key + (False,)])
 
 
 def sensitivity(pool, corners, failed):
@@ -414,14 +412,7 @@ def sensitivity(pool, corners, failed):
     entries = []
     for name, current in keys:
         entry = {"corner": name, "current_a": current, "pattern": SENSITIVITY_PATTERN}
-        corner = corners[name]
-        if isinstance(corner, Exception):
-            entries.append(failure(entry, corner))
-        elif isinstance(corner.eye.get(current), Exception):
-            entries.append(failure(entry, corner.eye[current]))
-        else:
-            entries.append(paired_entry(entry, corner, current, bits, results[(name, current, True)],
-                                        results[(name, current, False)]))
+        entries.append(corner_entry(entry, corners[name], current, bits, results, (name, current)))
         if entries[-1]["status"] == "failed":
             failed.append(f"sensitivity at {name}, {current * 1e6:g} uA: {entries[-1]['reason']}")
     return entries

@@ -1,5 +1,6 @@
 """Measurements on ngspice waveforms for the lane's benches."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -361,3 +362,14 @@ def code_error(sar_code, swept_code):
         if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
             raise ValueError(f"a code must be an integer from 0 to 31, got {code!r}")
     return abs(int(sar_code) - int(swept_code))
+
+
+def logged_value(text, name):
+    """The number on the one line 'name = value' of a log; none, two or a non-number raise ValueError."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{name} = value', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {found[0]}") from None

@@ -386,3 +386,20 @@ def test_decision_time_bad_arguments_raise():
         measure.decision_time(time, outp, outn, 1e-9, 0.9, 1, 0.5e-9)
     with pytest.raises(ValueError):
         measure.decision_time(time, outp, outn[:-1], 0.0, 0.9, 1, 2e-9)
+
+
+# one named value from a log
+
+def test_logged_value_known_answer():
+    log = "idsat = 0.000193934\nrise_ns = 0.9482\nrise_ns_extra = 7\n"
+    assert measure.logged_value(log, "rise_ns") == pytest.approx(0.9482)
+    assert measure.logged_value(log, "idsat") == pytest.approx(1.93934e-4)
+
+
+def test_logged_value_missing_doubled_or_garbled_fails():
+    with pytest.raises(ValueError, match="found 0"):
+        measure.logged_value("fall_ns = 0.85\n", "rise_ns")
+    with pytest.raises(ValueError, match="found 2"):
+        measure.logged_value("rise_ns = 0.9\nrise_ns = 1.0\n", "rise_ns")
+    with pytest.raises(ValueError, match="not a number"):
+        measure.logged_value("rise_ns = 0.9ns\n", "rise_ns")
