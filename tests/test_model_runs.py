@@ -474,3 +474,28 @@ def test_plots_fail_on_missing_inputs(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.plot_ber(tmp_path / "broken.json", tmp_path / "ber.png")
     assert not list(tmp_path.glob("*.png"))
+
+
+# one corner's entry from its noisy and quiet runs
+
+class Corner:
+    def __init__(self, eye):
+        self.eye = eye
+
+
+def test_corner_entry_pairs_the_noisy_and_quiet_runs(monkeypatch):
+    seen = []
+    monkeypatch.setattr(model_runs, "paired_entry",
+                        lambda entry, corner, current, bits, noisy, quiet: seen.append((noisy, quiet)) or entry)
+    results = {("tt", 2e-6, True): "noisy", ("tt", 2e-6, False): "quiet"}
+    entry = model_runs.corner_entry({"corner": "tt"}, Corner({2e-6: {}}), 2e-6, [1, 0], results, ("tt", 2e-6))
+    assert entry == {"corner": "tt"}
+    assert seen == [("noisy", "quiet")]
+
+
+def test_corner_entry_carries_a_failure():
+    entry = model_runs.corner_entry({"corner": "ss"}, RuntimeError("bench stopped"), 2e-6, [1], {}, ("ss", 2e-6))
+    assert entry["status"] == "failed" and "bench stopped" in entry["reason"]
+    entry = model_runs.corner_entry({"corner": "ss"}, Corner({2e-6: ValueError("eye closed")}), 2e-6, [1], {},
+                                    ("ss", 2e-6))
+    assert entry["status"] == "failed" and "eye closed" in entry["reason"]
