@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG := signoff/gaylux.toml
@@ -162,3 +163,63 @@ model-fault: rtl layout
 	done | tee $(RECORDS)/model_fault.txt
 	@awk 'NF != 9 { print "model-fault: no detector-node figures for " $$1 " " $$2; missing = 1 } END { exit missing }' \
 		$(RECORDS)/model_fault.txt
+
+# the latch figures that a change of its topology is judged by: decision time at both slow
+# corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at
+# every corner and the power by block at typical; the runs go side by side
+.PHONY: latch-figures
+LATCH_RUNS := $(BUILD)/signoff/latch
+latch-figures: rtl layout
+	@mkdir -p $(RECORDS)
+	rm -rf $(LATCH_RUNS)
+	# a missed row ends a run with a non-zero status, so the figures themselves are checked below
+	signoff sim $(CONFIG) decision --corner ss_n40C_1v62,ss_105C_1v62 -j 2 --out $(LATCH_RUNS)/decision \
+		> $(RECORDS)/latch_decision.txt & \
+	signoff sim $(CONFIG) tripsweep --corner ss_n40C_1v62,ff_n40C_1v98 -j 2 --out $(LATCH_RUNS)/tripsweep \
+		> $(RECORDS)/latch_tripsweep.txt & \
+	signoff sim $(CONFIG) offset --corner ss_n40C_1v62,ff_n40C_1v98 --samples 0 -j 2 --out $(LATCH_RUNS)/offset \
+		> $(RECORDS)/latch_offset.txt & \
+	signoff sim $(CONFIG) prbs --corner tt_025C_1v80 --at iph=50e-6 --at rate=250e6 --out $(LATCH_RUNS)/prbs \
+		> $(RECORDS)/latch_prbs.txt & \
+	wait
+	signoff sim $(CONFIG) kickback --corner tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98 -j 4 \
+		--out $(LATCH_RUNS)/kickback > $(RECORDS)/latch_kickback.txt
+	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
+		echo "tripsweep $$corner:" $$(grep -hE '^lsb_' $(LATCH_RUNS)/tripsweep/spec/tripsweep/$$corner/run.log); \
+	done > $(RECORDS)/latch_steps.txt
+	grep -hE '^(decision|offset|prbs|kickback) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
+		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt | cat - $(RECORDS)/latch_steps.txt \
+		| tee $(RECORDS)/latch_figures.txt
+	@test $$(grep -cE '^(decision|offset|kickback|tripsweep) [a-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 10 \
+		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 || \
+		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
+
+# the lane as landed before the cross-coupled wells went to VDD (commit LANDED), as extracted and
+# with the kit's sidewall junction of those wells attached to the integrating nodes
+# (records/wells_junction.patch), each in a copy of the tree with the landed latch and core script
+LANDED := 1b76aac
+WELLS := $(BUILD)/wells
+.PHONY: wells-baseline
+wells-baseline:
+	@mkdir -p $(RECORDS)
+	rm -rf $(WELLS) && mkdir -p $(WELLS)/extracted
+	git ls-files -z | xargs -0 cp --parents -t $(WELLS)/extracted
+	for file in cells/gaylux_latch.spice layout/gaylux_core.tcl; do \
+		git show $(LANDED):$$file > $(WELLS)/extracted/$$file || exit 1; \
+	done
+	cp -r $(WELLS)/extracted $(WELLS)/junction
+	cd $(WELLS)/junction && patch -s -p1 < records/wells_junction.patch
+	for copy in extracted junction; do $(MAKE) -s -C $(WELLS)/$$copy rtl layout || exit 1; done
+	# a missed row ends a run with a non-zero status, so the rows themselves are checked below
+	for copy in extracted junction; do \
+		(cd $(WELLS)/$$copy && signoff sim $(CONFIG) offset --corner ss_n40C_1v62 --samples 20 -j 3 \
+			--out build/signoff/offset > offset.txt) & \
+		(cd $(WELLS)/$$copy && signoff sim $(CONFIG) prbs --corner tt_025C_1v80 --at iph=50e-6 --at rate=250e6 \
+			--out build/signoff/prbs > prbs.txt) & \
+	done; wait
+	for copy in extracted junction; do \
+		echo "$$copy"; grep -hE '^(prbs|row (power_typ|trim_range_up|trim_range_down|offset_trimmed))' \
+			$(WELLS)/$$copy/prbs.txt $(WELLS)/$$copy/offset.txt; \
+	done | tee $(RECORDS)/wells_baseline.txt
+	@test $$(grep -c '^row ' $(RECORDS)/wells_baseline.txt) -eq 8 || \
+		{ echo "wells-baseline: a run printed no rows; see $(WELLS)/*/offset.txt and prbs.txt"; exit 1; }

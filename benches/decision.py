@@ -37,7 +37,7 @@ def deck(setting):
     lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}"]
     lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th vdd 0 gaylux_core",
               "xsr outp outn q vdd 0 gaylux_srlatch"]
-    lines += [".save v(outp) v(outn) v(clk) v(rep)", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".save v(outp) v(outn) v(clk) v(rep) v(xcore.ints) v(xcore.intr)", ".control", "set wr_singlescale", "set wr_vecnames",
               "op", "let common = v(rep)", 'set level = "$&common"', "echo \"reference_mv = $&common\"",
               "setplot const", "let lo = -0.03", "let hi = 0.03", "let k = 0"]
 
@@ -75,7 +75,7 @@ def deck(setting):
                       '  set sigv = "$&vs"',
                       "alter vsig dc = $sigv",
                       f"tran 5p {stop:.6e}",
-                      f"wrdata decision_{index}_{name}.txt v(outp) v(outn) v(clk)",
+                      f"wrdata decision_{index}_{name}.txt v(outp) v(outn) v(clk) v(xcore.ints) v(xcore.intr)",
                       "destroy all"]
     lines += [".endc"]
     return lines, judged
@@ -101,6 +101,7 @@ def main():
         raise SystemExit(f"decision: the balance bracket is {values['bracket_v']} V, too wide for the smallest input")
 
     print(f"balance_mv = {float(values['balance_v']) * 1e3:.4f}")
+    ends = []
     half_period = setting.period / 2
     for index, step in enumerate(INPUTS):
         times = []
@@ -110,12 +111,22 @@ def main():
             edge = edges[np.argmin(np.abs(edges - judged))]
             times.append(measure.decision_time(wave.time, wave["v(outp)"], wave["v(outn)"], edge, setting.vdd / 2, sign,
                                                edge + half_period))
+            # where integration ends: the higher integrating node as the first output leaves the ground
+            if index == 0:
+                leading = np.maximum(wave["v(outp)"], wave["v(outn)"])
+                starts = measure.rising_crossings(wave.time, leading, 0.1 * setting.vdd)
+                starts = starts[starts > edge]
+                if len(starts) == 0:
+                    raise SystemExit(f"decision: no output left the ground after the judged edge ({name})")
+                top = np.maximum(wave["v(xcore.ints)"], wave["v(xcore.intr)"])
+                ends.append(float(np.interp(starts[0], wave.time, top)))
         label = f"{step * 1e3:g}mv" if step >= 1e-3 else f"{step * 1e6:g}uv"
         worst = max(times)
         if np.isfinite(worst):
             print(f"decision_ns_{label} = {worst * 1e9:.4f}")
         else:
             print(f"unresolved_{label} = 1")
+    print(f"integration_end_mv = {max(ends) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

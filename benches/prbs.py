@@ -16,6 +16,15 @@ APERTURE = 0.3e-9
 CALIBRATION_CYCLES = 60
 DRIVER_LOAD = "30f"
 
+# zero-volt sources in each block's supply, from the metered lane and logic
+BLOCK_METERS = {
+    "core": ["i(v.xlane.vmeter_xcore)"],
+    "srlatch": ["i(v.xlane.vmeter_xsr)"],
+    "outbuf": ["i(v.xlane.vmeter_xbuf)"],
+    "logic": ["i(v.xlogic.vmeter_xclock_gate)"] + [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in
+                                                   ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "cal_done")],
+}
+
 
 def eye_run(setting, pattern):
     """The front end alone with the clock held low, for the eye window and the driver's delay."""
@@ -70,11 +79,12 @@ def lane_run(setting, pattern, eye, driver_delay):
     reference = f"pwl(0 0 {light - 25e-12:.6e} 0 {light + 25e-12:.6e} {setting.photocurrent})"
 
     lanebench.link_logic(setting)
-    lines = lanebench.includes(setting) + lanebench.supplies(setting)
+    lines = lanebench.includes(setting, metered=True) + lanebench.supplies(setting)
     lines += lanebench.photodiode("sig", "sig", signal)
     lines += lanebench.photodiode("ref", "ref", reference)
     lines += lanebench.calibrating_lane(setting, edge_phase)
-    lines += lanebench.transient("lane.txt", stop, lanebench.LANE_VECTORS + ["i(vdd)"])
+    meters = [meter for names in BLOCK_METERS.values() for meter in names]
+    lines += lanebench.transient("lane.txt", stop, lanebench.LANE_VECTORS + ["i(vdd)"] + meters)
     lanebench.run(setting, "lane", lines)
     wave = measure.read_wrdata(setting.folder / "lane.txt")
     return wave, light, first_bit, stop
@@ -107,7 +117,10 @@ def main():
         raise SystemExit("the run ends before the last bit is read")
     result = measure.bit_errors(wave.time, wave["v(dout)"], samples, pattern, 0, setting.vdd)
 
-    power = measure.supply_power(wave.time, wave["i(vdd)"], setting.vdd, first_bit, first_bit + len(pattern) * period)
+    window = (first_bit, first_bit + len(pattern) * period)
+    power = measure.supply_power(wave.time, wave["i(vdd)"], setting.vdd, *window)
+    blocks = {block: sum(measure.supply_power(wave.time, wave[meter], setting.vdd, *window) for meter in meters)
+              for block, meters in BLOCK_METERS.items()}
 
     print(f"errors = {result.errors}")
     print(f"eye_mv = {eye.opening * 1e3:.2f}")
@@ -115,6 +128,8 @@ def main():
     print(f"clock_phase_ns = {(decisions[0] - first_bit) * 1e9:.4f}")
     print(f"code = {code}")
     print(f"power_uw = {power * 1e6:.2f}")
+    for block, value in blocks.items():
+        print(f"power_{block}_uw = {value * 1e6:.2f}")
 
 
 if __name__ == "__main__":

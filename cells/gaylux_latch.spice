@@ -16,10 +16,11 @@ XMIS INTS INS TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.3
 XMIR INTR INR TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * cross-coupled pmos
-* lvt with body on source, so integration ends near 0.5 V where the trim units still hold their channel
-* each sits in a well of its own on its integrating node
-XMXS OUTN OUTP INTS INTS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXR OUTP OUTN INTR INTR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt in the vdd well, so the integrating nodes carry no well junction, which took 2 to 3 mV
+* of trim range at ss_n40C_1v62; body effect ends integration near 0.6 V, where the trim
+* units still hold their channel
+XMXS OUTN OUTP INTS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXR OUTP OUTN INTR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled nmos
 XMNS OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -60,11 +60,61 @@ class Setting:
         return 1.0 / self.rate
 
 
-def includes(setting, logic=True):
-    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"', f'.include "{ROOT}/cells/gaylux_lane.spice"']
+def includes(setting, logic=True, metered=False):
+    """The run's header, netlist, lane and logic; metered copies give each block's supply a source of its own."""
+    files = [ROOT / "cells" / "gaylux_lane.spice"]
     if logic:
-        lines.append(f'.include "{ROOT}/benches/lib/gaylux_logic.spice"')
+        files.append(ROOT / "benches" / "lib" / "gaylux_logic.spice")
+    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+    for path in files:
+        if metered:
+            text, _ = meter_supply(path.read_text())
+            path = setting.folder / f"metered_{path.name}"
+            path.write_text(text)
+        lines.append(f'.include "{path}"')
     return lines
+
+
+def meter_supply(text, supply="VDD"):
+    """Each instance of the subcircuit fed from its supply port through a zero-volt source of its own.
+
+    Returns the rewritten text and, for each instance, the name of its source. Each source is
+    placed like the supply itself, so that its current reads negative while it feeds the block;
+    ngspice names that current v.XINSTANCE.vmeter_NAME#branch from the level above.
+    """
+    lines = text.splitlines()
+    out = []
+    meters = {}
+    inside = False
+    for number, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if inside:
+                raise ValueError(f"line {number + 1}: nested .subckt")
+            if supply.lower() not in (word.lower() for word in words[2:]):
+                raise ValueError(f"line {number + 1}: {words[1]} has no {supply} port")
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+                raise ValueError(f"line {number + 1}: an instance continued on the next line is not metered")
+            fed = [index for index, word in enumerate(words) if word.lower() == supply.lower()]
+            if fed:
+                node = f"{supply}_{words[0]}"
+                for index in fed:
+                    words[index] = node
+                source = f"vmeter_{words[0]}"
+                meters[words[0]] = source
+                out.append(f"{source} {node} {supply} 0")
+                line = " ".join(words)
+        out.append(line)
+    if inside:
+        raise ValueError("a .subckt has no .ends")
+    if not meters:
+        raise ValueError(f"no instance is fed from {supply}")
+    return "\n".join(out) + "\n", meters
 
 
 def supplies(setting):

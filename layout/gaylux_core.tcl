@@ -365,8 +365,7 @@ foreach {s inst side} {-1 XMT.1 left 1 XMT.2 right} {
 }
 rect nwell [expr {-$tapquad - 0.3}] $wellbottom [expr {$tapquad + 0.3}] $welltop
 
-# cross-coupled pairs and clock inverter
-# each cross pfet sits in a well of its own, tied to its source on the outer side
+# cross-coupled pairs and clock inverter, all three pfets in one well on VDD
 set xx 3.2
 set edge [expr {$y + 0.13}]
 set wx [expr {max([wof XMXS], [wof XMCP])}]
@@ -378,8 +377,6 @@ up XMXR $plvt $xx $edge
 up XMRS $nfet -5.1 $edge
 up XMRR $nfet 5.1 $edge
 
-# clock pfet well joined to the quad well
-rect nwell -0.6 [expr {$welltop - 0.1}] 0.6 [expr {$edge + 0.2}]
 # the clock track runs between the two outputs, since a track beside one of them alone
 # left 0.43 fF more coupling on it
 set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
@@ -400,15 +397,15 @@ sd XMXR right INTR c3
 sd XMRS right INTS c3
 sd XMRR left INTR c3
 
+# well taps on the outer sides, down to the VDD track; the well reaches down to the quad's
 foreach {inst s} {XMXS -1 XMXR 1} {
     lassign $dev($inst) model w l x yc
-    set half [expr {($l + 0.58) / 2.0}]
-    set xt [expr {$x + $s * ($half + 0.4)}]
-    tap nsd $xt [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] {} {}
-    lassign [stripe $inst [expr {$s < 0 ? "left" : "right"}]] xs
-    rect m1 $xt [expr {$yc - 0.13}] $xs [expr {$yc + 0.13}]
-    rect nwell [expr {$xt + $s * 0.3}] [expr {$yc - $w / 2.0 - 0.3}] [expr {$x - $s * ($half + 0.2)}] [expr {$yc + $w / 2.0 + 0.3}]
+    set xt [expr {$x + $s * (($l + 0.58) / 2.0 + 0.4)}]
+    tap nsd $xt [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] VDD c3
 }
+lassign $dev(XMXR) model w l x yc
+set xw [expr {$x + ($l + 0.58) / 2.0 + 0.7}]
+rect nwell [expr {-$xw}] [expr {$welltop - 0.1}] $xw [expr {$yc + $w / 2.0 + 0.3}]
 
 pair XMXS XMNS
 pair XMCP XMCN
