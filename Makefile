@@ -190,7 +190,7 @@ latch-figures: rtl layout
 	grep -hE '^(decision|offset|prbs|kickback) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
 		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt | cat - $(RECORDS)/latch_steps.txt \
 		| tee $(RECORDS)/latch_figures.txt
-	@test $$(grep -cE '^(decision|offset|kickback|tripsweep) [a-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 10 \
+	@test $$(grep -cE '^(decision|offset|kickback|tripsweep) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 10 \
 		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 || \
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
 
