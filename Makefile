@@ -164,9 +164,10 @@ model-fault: rtl layout
 	@awk 'NF != 9 { print "model-fault: no detector-node figures for " $$1 " " $$2; missing = 1 } END { exit missing }' \
 		$(RECORDS)/model_fault.txt
 
-# the latch figures that a change of its topology is judged by: decision time at both slow
-# corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at
-# every corner and the power by block at typical; the runs go side by side
+# the latch figures that a change of its topology is judged by: decision time and where
+# integration ends at both slow corners, beside a trim unit's switched capacitance there, trim
+# ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at every corner and
+# the power by block at typical; the runs go side by side
 .PHONY: latch-figures
 LATCH_RUNS := $(BUILD)/signoff/latch
 latch-figures: rtl layout
@@ -183,14 +184,17 @@ latch-figures: rtl layout
 		> $(RECORDS)/latch_prbs.txt & \
 	wait
 	signoff sim $(CONFIG) kickback --corner tt_025C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98 -j 4 \
-		--out $(LATCH_RUNS)/kickback > $(RECORDS)/latch_kickback.txt
+		--out $(LATCH_RUNS)/kickback > $(RECORDS)/latch_kickback.txt & \
+	signoff sim $(CONFIG) trimunit --corner ss_n40C_1v62,ss_105C_1v62 -j 2 \
+		--out $(LATCH_RUNS)/trimunit > $(RECORDS)/latch_trimunit.txt & \
+	wait
 	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
 		echo "tripsweep $$corner:" $$(grep -hE '^lsb_' $(LATCH_RUNS)/tripsweep/spec/tripsweep/$$corner/run.log); \
 	done > $(RECORDS)/latch_steps.txt
-	grep -hE '^(decision|offset|prbs|kickback) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
-		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt | cat - $(RECORDS)/latch_steps.txt \
-		| tee $(RECORDS)/latch_figures.txt
-	@test $$(grep -cE '^(decision|offset|kickback|tripsweep) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 10 \
+	grep -hE '^(decision|offset|prbs|kickback|trimunit) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
+		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt $(RECORDS)/latch_trimunit.txt \
+		| cat - $(RECORDS)/latch_steps.txt | tee $(RECORDS)/latch_figures.txt
+	@test $$(grep -cE '^(decision|offset|kickback|tripsweep|trimunit) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 12 \
 		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 || \
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
 

@@ -16,9 +16,9 @@ XMIS INTS INS TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.3
 XMIR INTR INR TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * cross-coupled pmos
-* lvt in the vdd well, so the integrating nodes carry no well junction, which took 2 to 3 mV
-* of trim range at ss_n40C_1v62; body effect ends integration near 0.6 V, where the trim
-* units still hold their channel
+* lvt in the vdd well, so no well junction sits on an integrating node (it cost 3 mV of trim
+* range at ss_n40C_1v62 and 7 uW). body effect ends integration near 1 V there, so the trim
+* units lose most of their channel late in the ramp, which costs less than the junction did
 XMXS OUTN OUTP INTS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMXR OUTP OUTN INTR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

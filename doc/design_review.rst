@@ -256,3 +256,82 @@ The real-number model and its bench, the logic's self-checking bench and reset t
 The reviewer also found the noise figure not named as an estimate, so the model bench prints noise_estimate_uv, and its latch part names the schematic it comes from. The plan lists the flow's power report of the held logic under DR5. That report was not made: OpenSTA keeps the gated clock toggling when the clock gate's enable is held at 0 by case analysis, and reports 216 uW of clock and register power for logic that draws 3.2 uW as transistors in the prbs bench. DR5 is covered by power_typ, with the clock gate simulated as transistors, and by the logic bench.
 
 These cases held: the model's code equals the transistors' dark code at the four corners, its trim law agrees with the 32-code trip sweep within 0.63 mV, its load law fits the DC curve to a relative error of 3e-8, its rise is within 0.8 % of the extracted core's, the AC capacitance and the noise bandwidth are computed correctly (the window overstates sigma by about 1.2 times), the SDC carries the 4 ns clock and the 5 % derate, and the logic bench holds DR1, L5 and the held cal_start case.
+
+Review of the lane as built, and of the plan beyond the specification
+---------------------------------------------------------------------
+
+The plan's section beyond the specification was reviewed by reading the landed netlists, benches, records and pending list, with figures extrapolated from the recorded tables. The runs named below were made afterwards. B2 to B5 concern the lane's modes and input range, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The re-budget's targets start from figures without the wells' junction, so a 42 mV up-range target at ss_n40C_1v62 starts near 41 mV, and the power must fall from about 197 uW counted whole.
+     - serious
+     - The figures were measured with the junction attached before the latch changed (``make wells-baseline``): 199.2 uW at tt_025C_1v80 with every kit cell from its layout, and trim up of 39.22 to 40.82 mV over 20 samples at ss_n40C_1v62. The power re-budget to 175 uW is the next step of the plan and is not made yet.
+     - The starting point in the records (section on the wells), power_typ and trim_range_up in the sign-off run.
+   * - B2
+     - At 400 Mb/s the extracted latch cannot finish a decision near the trip within the 1.20 ns high phase at the slow corners.
+     - serious
+     - Open: the 400 Mb/s mode and its rows are not built yet.
+     - The 400 Mb/s rows, when built.
+   * - B3
+     - The calibration logic is timed at 4 ns but would run at 2.5 ns in the 400 Mb/s mode.
+     - serious
+     - Open, with the 400 Mb/s mode.
+     - The flow's slack rows in that mode, when built.
+   * - B4
+     - The least input level would come from noiseless runs on the nominal sample.
+     - moderate
+     - Open, with the input-range record.
+     - The input-range record, when made.
+   * - B5
+     - A drift record from typical misses the worst temperature move.
+     - moderate
+     - Open, with the drift record.
+     - The drift record, when made.
+   * - B6
+     - The pending item for the cross-coupled wells estimated their missing junction at about 1 mV and 5 uW. Attached, it took trim_range_up at ss_n40C_1v62 to 39.22 to 40.82 mV over 20 samples and power_typ to 199.2 uW, and left the 10 uV decision at ss_n40C_1v62 unresolved within the high phase.
+     - serious
+     - The cross-coupled pfets moved to the VDD well, so no well junction sits on a signal node and the extraction misses none. The item left the pending list (note "Well junctions missing from the extracted core").
+     - ``make wells-baseline`` and ``make latch-figures`` (records, section on the wells), and every lane row of the sign-off run.
+
+Wells off the integrating nodes
+-------------------------------
+
+The change of the cross-coupled pfets' bodies from their sources to VDD, with the kit cells of the benches taken from their layouts, was reviewed by a reviewer with no part in it, given the specification, the plan and the netlists of commit 8c8310a. The reviewer simulated the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_105C_1v62 sample 12 holds code 15 and reads a trimmed offset of 3.549 mV, where code 16 would read -1.515 mV. The step there is 5.06 mV, and the mean untrimmed offset of the 20 samples moved from 1.03 to 4.45 mV with the change. The specification's 4 mV holds, but the plan's target of 3.5 mV for the power re-budget does not, where the lane before the change read at most 2.12 mV.
+     - moderate
+     - None in this change. The residual is half a step plus the dark-to-lit change, as the search's rule allows. The 3.5 mV target belongs to the power re-budget, which takes it up.
+     - offset_trimmed over 20 samples at every corner (3.549 mV worst in the sign-off run).
+   * - W2
+     - Integration ends at 1036 mV at ss_n40C_1v62 (1016 to 1048 mV dark) and 901 mV at ss_105C_1v62, past the point where a trim unit loses its channel (about 0.77 V and 0.83 V by the unit's threshold), while the latch's comment gave 0.6 V.
+     - moderate
+     - The comment now gives the measured end. The trimunit bench prints the node voltage at which a unit keeps half of its switched capacitance (842 mV at ss_n40C_1v62, 936 mV at ss_105C_1v62), and ``make latch-figures`` records it beside the end of integration. The trim ranges and steps are measured, not inferred from the channel, and grew with the change. The dependence of the trim on VDD is left to the drift record at tt between 1.62 and 1.98 V, which is not made yet.
+     - ``make latch-figures`` (records, section on the wells), trim_range_up and trim_range_down at every corner.
+   * - W3
+     - The slow, cold crossing with low resistance and capacitance gives the same figures as ss_n40C_1v62 to the last digit, because the lane has no kit resistor or capacitor and the extracted wiring does not follow the corner's setting.
+     - minor
+     - None. The crossings record already states that the passives' corner moves nothing in this lane.
+     - The crossings record.
+
+The reviewer also worked these cases, which held: the trim ranges over 20 samples at the four corners (least trim up 44.39 mV at ss_n40C_1v62, least trim down 59.25 mV there), the dark and lit steps at ss_n40C_1v62 and ff_n40C_1v98, the decision times at both slow corners on the nominal sample (1.920 ns for 10 uV at ss_n40C_1v62, lit, and 1.907 ns dark), the kickback residue at the four corners, the power at tt_025C_1v80 (193.02 uW), DRC and LVS of the redrawn core with every pfet body on VDD, no node above VDD in the decision waveforms at both slow corners, and the ff_105C_1v62 crossing on the nominal sample (-0.003 mV trimmed, 71.4 mV up, 95.3 mV down). The reviewer did not simulate a supply ramp, the 80-sample offset run, the prbs and cal benches away from typical, or mismatch of the decision time.
+
+The sign-off run of the change then stopped at ss_105C_1v62 in the prbs and cal benches on "timestep too small" at a clock edge, because every kit cell now came from its layout. The note "Clock edges stopped by the kit cells' small nodes" gives the cause and the fix.

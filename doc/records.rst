@@ -1,7 +1,7 @@
 Records
 =======
 
-These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted, unless a section or row names another run. The SR latch, the output buffer and the kit cells of the benches are always simulated from their schematics.
+These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted, unless a section or row names another run. The SR latch and the output buffer are always simulated from their schematics. The kit cells of the benches are simulated from their schematics up to commit 1b76aac and from the kit's layouts in the section on the wells and after it.
 
 Warm-up cycles
 --------------
@@ -283,7 +283,94 @@ Drawn core
      - 2.64 fF
      - 3 fF
 
-The extraction carries each cross-coupled pfet's well only as an area capacitance of about 0.6 fF to the substrate (0.12 fF/um2 on 5.3 um2), with no sidewall term and no dependence on bias, where the schematic had estimated 4 fF averaged over the swing. The extracted core therefore lacks about 3.4 fF on each integrating node. At 0.8 uW a femtofarad that is about 5 uW of power at tt_025C_1v80, so power_typ would read near 194 uW with the junctions, and the trim steps would be a few percent smaller, which moves trim_range_up at ss_n40C_1v62 towards its limit.
+The extraction carries each cross-coupled pfet's well only as an area capacitance of about 0.6 fF to the substrate (0.12 fF/um2 on 5.3 um2), with no sidewall term and no dependence on bias, where the schematic had estimated 4 fF averaged over the swing. The estimate of its cost made here, about 5 uW and a few percent of trim, was not a simulation. Simulated, it took trim_range_up at ss_n40C_1v62 under 40 mV, and the next section gives the runs and the change that took the wells off the integrating nodes.
+
+Wells off the integrating nodes
+-------------------------------
+
+``make wells-baseline`` runs the lane as landed on commit 1b76aac (that commit's latch and core script in a copy of the present tree, every kit cell from its layout), once as extracted and once with the kit's sidewall junction of each cross-coupled well attached to INTS and INTR. The junction is sky130_fd_pr__model__parasitic__diode_ps2nw with the drawn well's perimeter of 9.28 um, 1 um2 of area (the extraction carries the rest of the area), and the kit's nominal junction capacitance at every corner, added by records/wells_junction.patch. The prbs bench runs at tt_025C_1v80 and the offset bench over the 20 samples at ss_n40C_1v62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Junction attached
+   * - power at tt_025C_1v80, 50 uA, 250 Mb/s
+     - 192.4 uW
+     - 199.2 uW
+   * - trim up at ss_n40C_1v62, 20 samples
+     - 42.18 to 43.86 mV
+     - 39.22 to 40.82 mV, four under 40 mV
+   * - trim down at ss_n40C_1v62, 20 samples
+     - 56.38 to 58.12 mV
+     - 51.37 to 53.13 mV
+   * - trimmed offset at ss_n40C_1v62, 20 samples
+     - -1.29 to 2.86 mV
+     - -0.93 to 2.25 mV
+
+Two latch changes were tried, each with the core redrawn by its script and passing DRC and LVS: the cross-coupled pfets with their bodies on TAIL, each in a well tied to a new TAIL track, and with their bodies on VDD, in one well with the clock inverter's pfet. ``make latch-figures`` gives each design's decision time at both slow corners (the decision bench), the trim ranges on the nominal sample at ss_n40C_1v62 and ff_n40C_1v98 (the offset bench), the dark and lit mid-scale steps there (the trim sweep), the kickback residue at the four corners and the power by block at tt_025C_1v80 (the prbs bench, with a zero-volt source in each block's supply). The kickback residue is V(SIG) minus V(REF) at a rising clock edge after eight cycles at 250 MHz, less its value with the clock held in reset, with each load carrying half the one-level current. The landed columns come from ``make -C build/wells/extracted latch-figures`` and ``make -C build/wells/junction latch-figures`` after ``make wells-baseline``, the TAIL column from a copy of commit 8c8310a with that change, and the VDD column from commit 8c8310a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed
+     - Landed, junction attached
+     - Bodies on TAIL
+     - Bodies on VDD, kept
+   * - decision time for 10 mV, ss_n40C_1v62 / ss_105C_1v62
+     - 1.323 / 1.298 ns
+     - 1.372 / 1.343 ns
+     - 1.252 / 1.301 ns
+     - 1.207 / 1.304 ns
+   * - decision time for 10 uV, ss_n40C_1v62 / ss_105C_1v62
+     - 1.924 / 1.777 ns
+     - none within 1.95 ns / 1.830 ns
+     - 1.893 / 1.782 ns
+     - 1.920 / 1.816 ns
+   * - higher integrating node as the first output passes 10 % of VDD, 10 mV, ss_n40C_1v62 / ss_105C_1v62
+     - 877 / 688 mV
+     - 872 / 681 mV
+     - 1010 / 823 mV
+     - 1036 / 901 mV
+   * - trim up, ss_n40C_1v62 / ff_n40C_1v98
+     - 43.25 / 74.25 mV
+     - 40.22 / 69.01 mV
+     - 45.41 / 79.10 mV
+     - 45.37 / 76.49 mV
+   * - trim down, ss_n40C_1v62 / ff_n40C_1v98
+     - 57.38 / 100.00 mV
+     - 52.37 / 90.87 mV
+     - 60.62 / 107.50 mV
+     - 60.25 / 102.87 mV
+   * - mid-scale step dark / lit, ss_n40C_1v62
+     - 3.31 / 3.22 mV
+     - 3.08 / 2.98 mV
+     - 3.51 / 3.39 mV
+     - 3.51 / 3.39 mV
+   * - mid-scale step dark / lit, ff_n40C_1v98
+     - 5.59 / 5.55 mV
+     - 5.16 / 5.13 mV
+     - 6.00 / 5.95 mV
+     - 5.75 / 5.72 mV
+   * - kickback residue, tt / ss_105C / ss_n40C / ff_n40C
+     - -4.57 / -17.44 / -1.92 / -0.11 mV
+     - -4.67 / -17.38 / -1.94 / -0.12 mV
+     - -4.65 / -17.69 / -1.93 / -0.12 mV
+     - -4.66 / -16.66 / -1.96 / -0.11 mV
+   * - power, core / SR latch / buffer / logic, tt_025C_1v80
+     - 173.0 / 5.5 / 7.3 / 6.6 uW
+     - 179.8 / 5.5 / 7.3 / 6.6 uW
+     - 171.8 / 5.4 / 7.3 / 6.6 uW
+     - 173.7 / 5.4 / 7.3 / 6.6 uW
+   * - power, whole lane, tt_025C_1v80
+     - 192.4 uW
+     - 199.2 uW
+     - 191.1 uW
+     - 193.0 uW
+
+Both changes take the junction off the integrating nodes and win back the trim range that it cost, with more to spare than before it was counted. Body effect ends integration higher in both (about 1 V at ss_n40C_1v62), where a trim unit keeps only a seventh of its switched capacitance. The trimunit bench (in ``make latch-figures``) gives a unit's capacitance with its bit line high less that with it low, against the node's voltage: at ss_n40C_1v62 0.89 fF at 0 V, 0.54 fF at 0.8 V and 0.12 fF at 1.0 V, half of it left at 842 mV, and at ss_105C_1v62 half left at 936 mV. Integration already ended past that point at ss_n40C_1v62 in the landed latch (877 mV). The units hold their channel over most of the ramp, and the step stays monotonic over the 32 codes at the four corners (trim sweeps of commit 8c8310a). Bodies on VDD were kept because they leave no well junction on any signal node, where bodies on TAIL leave about 10 fF of well on the tail, a switching node that the extraction would again miss, and give a step of 6.0 mV at ff_n40C_1v98 against 5.75 mV. They cost 1.9 uW and 27 ps at 10 uV at ss_n40C_1v62 against TAIL.
 
 Crossings
 ---------

@@ -66,6 +66,10 @@ def includes(setting, logic=True, metered=False):
     if logic:
         files.append(ROOT / "benches" / "lib" / "gaylux_logic.spice")
     lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+
+    # the kit cells' extracted netlists hold nodes of a few hundred aF, and at the default charge
+    # tolerance the bench's clock edges at ss_105C_1v62 stopped on "timestep too small"
+    lines.append(".option chgtol=1e-15")
     for path in files:
         if metered:
             text, _ = meter_supply(path.read_text())

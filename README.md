@@ -93,6 +93,8 @@ Run the tests:
 | `make layout-png` | doc/gaylux_core_layout.png from that GDS |
 | `make warmup` | offset trips against the number of warm-up clock cycles at ss_105C_1v62 and ss_n40C_1v62 |
 | `make decision-time` | the latch's decision time from 10 mV down to 10 uV at ss_n40C_1v62 and ss_105C_1v62 |
+| `make latch-figures` | decision time at both slow corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at every corner and the power by block at typical |
+| `make wells-baseline` | the lane as landed on commit 1b76aac, extracted and with the cross-coupled wells' sidewall junction attached |
 | `make crossings` | each block's shortest bench at the corners that the sign-off leaves out |
 | `make trim-sweep` | lit trip at each of the 32 codes at ss_n40C_1v62, tt_025C_1v80 and ff_n40C_1v98 |
 | `make clock-shift` | the prbs bench with the clock moved 0.5 ns either way at tt_025C_1v80 and ff_n40C_1v98 |
