@@ -123,7 +123,7 @@ The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d43f, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core extracted by Magic (capacitance only) and the SR latch, the output buffer and the logic's kit cells from their schematics. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90962, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core extracted by Magic (capacitance only), every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout, and the SR latch and the output buffer from their schematics. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -181,15 +181,29 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d
    * - IP supply power, code held, detector current excluded
      - 250 Mb/s, 50 uA, typical
      -
-     - 188.9
+     - 192.96
      -
      - uW
      - 200
    * - IP supply power, same conditions, other corners (reported)
      - ss_n40C_1v62 to ff_n40C_1v98
-     - 135.7
+     - 138.98
      -
-     - 229.7
+     - 234.65
+     - uW
+     -
+   * - Power of the core (loads, latch, trim arrays)
+     - same conditions
+     - 123.85
+     - 173.65
+     - 211.23
+     - uW
+     -
+   * - Power of the SR latch, of the output buffer, of the logic's kit cells
+     - same conditions, typical
+     -
+     - 5.42, 7.30, 6.59
+     -
      - uW
      -
    * - Detector-node rise time, 0 to 90 %
@@ -215,58 +229,58 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d
      -
    * - Input-referred offset before trim (reported)
      - 80 samples
-     - -24.2
+     - -17.6
      -
-     - 16.7
+     - 17.7
      - mV
      -
    * - Input-referred offset after trim
      - 80 samples
-     - -3.01
+     - -3.16
      -
-     - 3.19
+     - 3.55
      - mV
      - within 4
    * - Trim range, code 16 to code 31
      - 80 samples
-     - 42.2
-     - 68.6
-     - 75.4
+     - 44.4
+     - 70.0
+     - 77.2
      - mV
      - at least 40
    * - Trim range, code 16 to code 0
      - 80 samples
-     - 56.4
-     - 91.4
-     - 100.7
+     - 59.2
+     - 93.5
+     - 103.8
      - mV
      - at least 40
    * - Calibration code against an exhaustive 32-code sweep
      - 20 samples
      - 0
      -
-     - 1
+     - 0
      - LSB
      - 1
    * - Sampling instant after the rising edge at CLK (aperture)
      - model bench
      - 0.218
-     - 0.300
-     - 0.423
+     - 0.295
+     - 0.425
      - ns
      -
    * - DOUT delay after the rising edge at CLK, 20 fF load
      - model bench, 0.1 of 50 uA step
-     - 0.84
-     - 1.16
-     - 1.73
+     - 0.85
+     - 1.17
+     - 1.68
      - ns
      -
    * - Input-referred noise sigma, estimate from .noise
      - model bench
-     - 0.33
-     - 0.43
-     - 0.53
+     - 0.31
+     - 0.39
+     - 0.48
      - mV
      -
    * - One-level photocurrent at a BER estimate of 1e-12
@@ -284,9 +298,9 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 291d
      - %
      - within 15
 
-Typ is tt_025C_1v80, and Min and Max are the extremes over the four corners, or over the samples where the row says so. The eye and power rows come from the prbs bench, the detector node from the rise bench, the offsets and ranges from the offset bench, the photocurrent at 1e-12 from ``make model-runs`` (model bench of commit 291d43f, long-run script of commit 872c3de), and the other model rows from the model bench. Power at ff_n40C_1v98 is above 200 uW, and the specification judges power at typical alone.
+Typ is tt_025C_1v80, and Min and Max are the extremes over the four corners, or over the samples where the row says so. The eye and power rows come from the prbs bench, the detector node from the rise bench, the offsets and ranges from the offset bench, the photocurrent at 1e-12 from ``make model-runs`` (model bench of commit 291d43f, before the cross-coupled wells moved to VDD, long-run script of commit 872c3de), and the other model rows from the model bench. Typ of a sampled trim range is the least of the 20 samples at tt_025C_1v80. The power of the core and of the other blocks comes from a zero-volt source in each block's supply in the prbs bench. Power at ff_n40C_1v98 is above 200 uW, and the specification judges power at typical alone.
 
-The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF, so power at typical lacks about 5 uW (near 194 uW with the junctions) and the trim steps read a few percent large.
+Every well of the lane sits on VDD, so no well junction loads a signal node. Magic's extraction gives a well an area capacitance and no sidewall, which therefore changes only the supply's own capacitance.
 
 Detector node and load
 ----------------------
@@ -337,7 +351,7 @@ The load is an nfet_01v8 of W/L = 1.49/1 um with its gate at VDD, sized by ``mak
      - 0.943
      - 90.5
 
-m is the photocurrent of 50 uA over the load's current with its drain at VDD, and VT/VDD comes from a square-law fit of the load's triode curve. The rise bench prints both in the sign-off run of commit 291d43f.
+m is the photocurrent of 50 uA over the load's current with its drain at VDD, and VT/VDD comes from a square-law fit of the load's triode curve. The rise bench prints both in the sign-off run of commit 4a90962.
 
 Real-number model
 -----------------
@@ -346,7 +360,7 @@ The real-number model, model/gaylux_lane_model.sv, runs in Icarus. Each detector
 
 The model bench (bench model) takes every parameter from block simulations at the same corner on the extracted core: the load law from a DC sweep of each photocurrent with the clock held in reset, the node capacitance from the AC admittance at six biases over the swing, the trips from the offset bench's own deck on the nominal sample (lit trips at codes 0, 16 and 31 with HALF high and at code 16 with HALF low, and the dark code), the aperture from the time at which a 5 mV step of the input turns the decision on a running clock, and the DOUT delay. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise sigma is an estimate: the .noise spectrum of the latch held mid-integration (clock high, inputs at the lit reference level, integrating nodes held at 0.3 V) and of the detector nodes, each seen through an integration window from the sampling instant until an output reaches 10 % of VDD. The model runs its PRBS7 check with the noise off, and the long runs use the estimate.
 
-The table lists the fitted parameters and the model against the transistors, from the model bench in the sign-off run of commit 291d43f.
+The table lists the fitted parameters and the model against the transistors, from the model bench in the sign-off run of commit 4a90962.
 
 .. list-table::
    :header-rows: 1
@@ -367,25 +381,25 @@ The table lists the fitted parameters and the model against the transistors, fro
      - 480, 0.884, 6.7
      - 460, 1.265, 8.2
    * - lit and dark offset at code 16, HALF low (mV)
-     - -6.59, -6.96
-     - 1.75, 1.43
-     - -5.41, -5.77
-     - -6.62, -6.49
+     - -3.63, -3.62
+     - 4.33, 4.34
+     - -3.34, -3.45
+     - -3.29, -2.91
    * - trim law S (mV), x
-     - 712, 0.0186
-     - 618, 0.0179
-     - 458, 0.0181
-     - 740, 0.0197
+     - 730, 0.0188
+     - 654, 0.0176
+     - 478, 0.0182
+     - 767, 0.0195
    * - aperture (ps), DOUT delay (ns)
-     - 300, 1.16
-     - 423, 1.67
-     - 422, 1.73
-     - 218, 0.84
+     - 295, 1.17
+     - 425, 1.68
+     - 416, 1.64
+     - 218, 0.85
    * - noise sigma estimate, latch and detector nodes (uV)
-     - 367, 230
-     - 430, 303
-     - 270, 192
-     - 311, 184
+     - 321, 223
+     - 377, 296
+     - 245, 186
+     - 278, 178
    * - rise, model against transistors (ns)
      - 0.943, 0.948
      - 1.739, 1.751
@@ -397,10 +411,10 @@ The table lists the fitted parameters and the model against the transistors, fro
      - 130.2, 130.2
      - 90.5, 90.5
    * - held code, model against the transistors' dark search
-     - 14, 14
+     - 15, 15
      - 16, 16
      - 14, 14
-     - 14, 14
+     - 15, 15
    * - errors in 127 bits through the model
      - 0
      - 0
@@ -442,17 +456,17 @@ The calibration logic goes through the kit's stock OpenROAD flow (platform sky13
      - 154
      -
 
-The figures come from the flow bench in the sign-off run of commit 291d43f. The worst setup path runs from a flop of the gated clock into the clock gate's enable.
+The figures come from the flow bench in the sign-off run of commit 4a90962. The worst setup path runs from a flop of the gated clock into the clock gate's enable.
 
 Layout
 ------
 
-The drawn core holds the two loads, the latch and both trim arrays. It is 61.2 um by 26.8 um (1640.5 um2), drawn by ``make layout`` from layout/gaylux_core.tcl with Magic's device generators. The three load units sit in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair is a common-centroid quad in one well, the cross-coupled pfets are mirrored each in a well on its integrating node, and the two trim arrays are mirrored about the latch's axis. The clock track runs between the latch outputs so that both couple to CLKB alike. The SR latch and the buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
+The drawn core holds the two loads, the latch and both trim arrays. It is 61.2 um by 26.8 um (1640.5 um2), drawn by ``make layout`` from layout/gaylux_core.tcl with Magic's device generators. The three load units sit in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair is a common-centroid quad in one well, the cross-coupled pfets are mirrored in one well on VDD with the clock inverter's pfet, and the two trim arrays are mirrored about the latch's axis. The clock track runs between the latch outputs so that both couple to CLKB alike. The SR latch and the buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
 
 .. image:: gaylux_core_layout.png
    :alt: gaylux_core layout
 
-DRC (the kit's KLayout deck and Magic's full rules) reports no error, and LVS matches 130 devices, once parallel devices are merged, and 13 ports (``signoff run signoff/gaylux_core.toml`` on commit 291d43f, which ended SIGNOFF PASS).
+DRC (the kit's KLayout deck and Magic's full rules) reports no error, and LVS matches 130 devices, once parallel devices are merged, and 13 ports (``signoff run signoff/gaylux_core.toml`` on commit 4a90962, which ended SIGNOFF PASS).
 
 Plots
 -----
@@ -472,7 +486,7 @@ V(SIG) minus V(REF) of the model's PRBS7 run, repeated 8 times, at tt_025C_1v80 
 .. image:: plot_offset.png
    :alt: offset before and after trim
 
-The input-referred offset of the 80 mismatch samples before and after calibration, from the offset bench in the sign-off run of commit 291d43f.
+The input-referred offset of the 80 mismatch samples before and after calibration, from the offset bench in the sign-off run of commit 291d43f, before the cross-coupled wells moved to VDD.
 
 .. image:: plot_trim.png
    :alt: trim transfer

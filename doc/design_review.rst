@@ -274,7 +274,7 @@ The plan's section beyond the specification was reviewed by reading the landed n
    * - B1
      - The re-budget's targets start from figures without the wells' junction, so a 42 mV up-range target at ss_n40C_1v62 starts near 41 mV, and the power must fall from about 197 uW counted whole.
      - serious
-     - The figures were measured with the junction attached before the latch changed (``make wells-baseline``): 199.2 uW at tt_025C_1v80 with every kit cell from its layout, and trim up of 39.22 to 40.82 mV over 20 samples at ss_n40C_1v62. The power re-budget to 175 uW is the next step of the plan and is not made yet.
+     - The figures were measured with the junction attached before the latch changed (``make wells-baseline``): 199.14 uW at tt_025C_1v80 with every kit cell from its layout, and trim up of 39.22 to 40.82 mV over 20 samples at ss_n40C_1v62. The power re-budget to 175 uW is the next step of the plan and is not made yet.
      - The starting point in the records (section on the wells), power_typ and trim_range_up in the sign-off run.
    * - B2
      - At 400 Mb/s the extracted latch cannot finish a decision near the trip within the 1.20 ns high phase at the slow corners.
@@ -297,7 +297,7 @@ The plan's section beyond the specification was reviewed by reading the landed n
      - Open, with the drift record.
      - The drift record, when made.
    * - B6
-     - The pending item for the cross-coupled wells estimated their missing junction at about 1 mV and 5 uW. Attached, it took trim_range_up at ss_n40C_1v62 to 39.22 to 40.82 mV over 20 samples and power_typ to 199.2 uW, and left the 10 uV decision at ss_n40C_1v62 unresolved within the high phase.
+     - The pending item for the cross-coupled wells estimated their missing junction at about 1 mV and 5 uW. Attached, it took trim_range_up at ss_n40C_1v62 to 39.22 to 40.82 mV over 20 samples and power_typ to 199.14 uW, and left the 10 uV decision at ss_n40C_1v62 unresolved within the high phase.
      - serious
      - The cross-coupled pfets moved to the VDD well, so no well junction sits on a signal node and the extraction misses none. The item left the pending list (note "Well junctions missing from the extracted core").
      - ``make wells-baseline`` and ``make latch-figures`` (records, section on the wells), and every lane row of the sign-off run.

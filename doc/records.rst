@@ -297,8 +297,8 @@ Wells off the integrating nodes
      - Extracted
      - Junction attached
    * - power at tt_025C_1v80, 50 uA, 250 Mb/s
-     - 192.4 uW
-     - 199.2 uW
+     - 192.36 uW
+     - 199.14 uW
    * - trim up at ss_n40C_1v62, 20 samples
      - 42.18 to 43.86 mV
      - 39.22 to 40.82 mV, four under 40 mV
@@ -309,7 +309,7 @@ Wells off the integrating nodes
      - -1.29 to 2.86 mV
      - -0.93 to 2.25 mV
 
-Two latch changes were tried, each with the core redrawn by its script and passing DRC and LVS: the cross-coupled pfets with their bodies on TAIL, each in a well tied to a new TAIL track, and with their bodies on VDD, in one well with the clock inverter's pfet. ``make latch-figures`` gives each design's decision time at both slow corners (the decision bench), the trim ranges on the nominal sample at ss_n40C_1v62 and ff_n40C_1v98 (the offset bench), the dark and lit mid-scale steps there (the trim sweep), the kickback residue at the four corners and the power by block at tt_025C_1v80 (the prbs bench, with a zero-volt source in each block's supply). The kickback residue is V(SIG) minus V(REF) at a rising clock edge after eight cycles at 250 MHz, less its value with the clock held in reset, with each load carrying half the one-level current. The landed columns come from ``make -C build/wells/extracted latch-figures`` and ``make -C build/wells/junction latch-figures`` after ``make wells-baseline``, the TAIL column from a copy of commit 8c8310a with that change, and the VDD column from commit 8c8310a.
+Two latch changes were tried, each with the core redrawn by its script and passing DRC and LVS: the cross-coupled pfets with their bodies on TAIL, each in a well tied to a new TAIL track, and with their bodies on VDD, in one well with the clock inverter's pfet. ``make latch-figures`` gives each design's decision time at both slow corners (the decision bench), the trim ranges on the nominal sample at ss_n40C_1v62 and ff_n40C_1v98 (the offset bench), the dark and lit mid-scale steps there (the trim sweep), the kickback residue at the four corners and the power by block at tt_025C_1v80 (the prbs bench, with a zero-volt source in each block's supply). The kickback residue is V(SIG) minus V(REF) at a rising clock edge after eight cycles at 250 MHz, less its value with the clock held in reset, with each load carrying half the one-level current. Every column was run on commit 4a90962: the landed columns by ``make -C build/wells/extracted latch-figures`` and ``make -C build/wells/junction latch-figures`` after ``make wells-baseline``, the TAIL column by ``make latch-figures`` in a copy with that change (core 1671.1 um2, DRC and LVS clean), and the kept column by ``make latch-figures``.
 
 .. list-table::
    :header-rows: 1
@@ -360,17 +360,19 @@ Two latch changes were tried, each with the core redrawn by its script and passi
      - -4.65 / -17.69 / -1.93 / -0.12 mV
      - -4.66 / -16.66 / -1.96 / -0.11 mV
    * - power, core / SR latch / buffer / logic, tt_025C_1v80
-     - 173.0 / 5.5 / 7.3 / 6.6 uW
-     - 179.8 / 5.5 / 7.3 / 6.6 uW
-     - 171.8 / 5.4 / 7.3 / 6.6 uW
-     - 173.7 / 5.4 / 7.3 / 6.6 uW
+     - 173.00 / 5.47 / 7.30 / 6.59 uW
+     - 179.76 / 5.48 / 7.30 / 6.59 uW
+     - 171.71 / 5.44 / 7.30 / 6.59 uW
+     - 173.65 / 5.42 / 7.30 / 6.59 uW
    * - power, whole lane, tt_025C_1v80
-     - 192.4 uW
-     - 199.2 uW
-     - 191.1 uW
-     - 193.0 uW
+     - 192.36 uW
+     - 199.14 uW
+     - 191.04 uW
+     - 192.96 uW
 
-Both changes take the junction off the integrating nodes and win back the trim range that it cost, with more to spare than before it was counted. Body effect ends integration higher in both (about 1 V at ss_n40C_1v62), where a trim unit keeps only a seventh of its switched capacitance. The trimunit bench (in ``make latch-figures``) gives a unit's capacitance with its bit line high less that with it low, against the node's voltage: at ss_n40C_1v62 0.89 fF at 0 V, 0.54 fF at 0.8 V and 0.12 fF at 1.0 V, half of it left at 842 mV, and at ss_105C_1v62 half left at 936 mV. Integration already ended past that point at ss_n40C_1v62 in the landed latch (877 mV). The units hold their channel over most of the ramp, and the step stays monotonic over the 32 codes at the four corners (trim sweeps of commit 8c8310a). Bodies on VDD were kept because they leave no well junction on any signal node, where bodies on TAIL leave about 10 fF of well on the tail, a switching node that the extraction would again miss, and give a step of 6.0 mV at ff_n40C_1v98 against 5.75 mV. They cost 1.9 uW and 27 ps at 10 uV at ss_n40C_1v62 against TAIL.
+Both changes take the junction off the integrating nodes and win back the trim range that it cost, with more to spare than before it was counted. Body effect ends integration higher in both (about 1 V at ss_n40C_1v62), where a trim unit keeps only a seventh of its switched capacitance. The trimunit bench (in ``make latch-figures``) gives a unit's capacitance with its bit line high less that with it low, against the node's voltage: at ss_n40C_1v62 0.89 fF at 0 V, 0.54 fF at 0.8 V and 0.12 fF at 1.0 V, half of it left at 842 mV, and at ss_105C_1v62 half left at 936 mV. Integration already ended past that point at ss_n40C_1v62 in the landed latch (877 mV). The units hold their channel over most of the ramp, and the step stays monotonic over the 32 codes at the four corners (the trim sweeps of ``make latch-figures``, and at tt_025C_1v80 and ss_105C_1v62 those of commit 8c8310a, whose core and sweep are the same). Bodies on VDD were kept because they leave no well junction on any signal node, where bodies on TAIL leave about 10 fF of well on the tail, a switching node that the extraction would again miss, and give a step of 6.0 mV at ff_n40C_1v98 against 5.75 mV. They cost 1.9 uW and 27 ps at 10 uV at ss_n40C_1v62 against TAIL.
+
+The sign-off run of commit 4a90962 (SIGNOFF PASS), with every kit cell from its layout, gives the kept design over 20 samples a corner: trim up at least 44.39 mV and trim down at least 59.25 mV (both at ss_n40C_1v62), a trimmed offset from -3.16 to 3.55 mV (the latter at ss_105C_1v62, sample 12), an untrimmed offset from -17.6 to 17.7 mV, a code error of 0 in every cal run, and 192.96 uW at tt_025C_1v80 (core 173.65 uW, SR latch 5.42 uW, buffer 7.30 uW, logic 6.59 uW). The prbs bench draws 138.98 uW at ss_n40C_1v62, 153.46 uW at ss_105C_1v62 and 234.65 uW at ff_n40C_1v98.
 
 Crossings
 ---------

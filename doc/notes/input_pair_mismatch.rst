@@ -23,4 +23,4 @@ Attempts:
 
 The fourth attempt draws 202.3 uW on the lane as signed off, over the specification's 200 uW, so the budget is out of reach in this topology and stays on the pending list.
 
-The budget exists to hold offset_trimmed within 4 mV with the change of trim gain between dark and lit at most 1 mV. offset_trimmed is met at every corner over 20 samples, from -3.0 to 3.2 mV on the extracted core.
+The budget exists to hold offset_trimmed within 4 mV with the change of trim gain between dark and lit at most 1 mV. offset_trimmed is met at every corner over 20 samples, from -3.16 to 3.55 mV on the extracted core (sign-off run of commit 4a90962).

@@ -20,7 +20,7 @@ Attempts, each run with the trim sweep or the latch's trip deck at ss_n40C_1v62 
      - no decision within the high phase at ss_n40C_1v62
    * - a narrower pair of the same area, w = 2.83 um and l = 2.26 um
      - no decision within the high phase at ss_n40C_1v62
-   * - cross-coupled pfets in the VDD well, so that no well junction sits on an integrating node (commit 8c8310a, every kit cell from its layout)
+   * - cross-coupled pfets in the VDD well, so that no well junction sits on an integrating node (trim sweeps of commit 8c8310a, and of commit 4a90962 at ss_n40C_1v62 and ff_n40C_1v98 with the same figures)
      - dark and lit steps of 3.51 and 3.39 mV at ss_n40C_1v62, 4.77 and 4.54 mV at ss_105C_1v62, 5.47 and 5.31 mV at tt_025C_1v80, 5.75 and 5.72 mV at ff_n40C_1v98, a spread of 1.70, kept
 
-The fifth attempt sits at the budget, 5.75 over 3.39 mV or 1.696, but a step from the sweep is good to about 0.04 mV (trips bracketed to 0.3 mV, eight codes apart), so the spread is known only to about 0.03, and the item stays on the pending list. It serves the trim range and the trimmed offset, and both are met at every corner over 20 samples: trim up at least 42.2 mV, trim down at least 56.4 mV, trimmed offset within -3.0 to 3.2 mV.
+The fifth attempt sits at the budget, 5.75 over 3.39 mV or 1.696, but a step from the sweep is good to about 0.04 mV (trips bracketed to 0.3 mV, eight codes apart), so the spread is known only to about 0.03, and the item stays on the pending list. It serves the trim range and the trimmed offset, and both are met at every corner over 20 samples in the sign-off run of commit 4a90962: trim up at least 44.4 mV, trim down at least 59.2 mV, trimmed offset within -3.16 to 3.55 mV.

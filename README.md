@@ -33,22 +33,22 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 291d43f, which ended SIGNOFF PASS. A run with `--release`, started on the same commit, also ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only), with the SR latch, the output buffer, the logic's kit cells and the bench cells simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 4a90962, which ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only) and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout, with the SR latch and the output buffer simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". The SR latch and the buffer are the next blocks to be drawn. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
-| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 188.94 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 188.94 | 188.94 | met |
-| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met |
-| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | 3.1933 | mV | ss_105C_1v62 sample 9 | -3.0107 | 3.1933 | met |
-| offset shift from mid-code to the highest code | at least 40 | 42.181 | mV | ss_n40C_1v62 sample 12 | 42.181 | 75.361 | met |
-| offset shift from mid-code to the lowest code | at least 40 | 56.381 | mV | ss_n40C_1v62 sample 3 | 56.381 | 100.75 | met |
-| input-referred offset before trim (reported, not judged) | no limit | -5.4667 | mV | tt_025C_1v80 sample 1 | -24.223 | 16.723 | measured (stretch) |
-| calibration code against an exhaustive 32-code sweep | at most 1 | 1 | LSB | tt_025C_1v80 sample 4 | 0 | 1 | met |
-| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
+| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 192.96 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 192.96 | 192.96 | met on the schematic |
+| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met on the schematic |
+| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured on the schematic (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.5494 | mV | ss_105C_1v62 sample 12 | -3.1586 | 3.5494 | met on the schematic |
+| offset shift from mid-code to the highest code | at least 40 | 44.394 | mV | ss_n40C_1v62 sample 12 | 44.394 | 77.202 | met on the schematic |
+| offset shift from mid-code to the lowest code | at least 40 | 59.246 | mV | ss_n40C_1v62 sample 3 | 59.246 | 103.75 | met on the schematic |
+| input-referred offset before trim (reported, not judged) | no limit | -1.0005 | mV | tt_025C_1v80 sample 1 | -17.623 | 17.689 | measured on the schematic (stretch) |
+| calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met on the schematic |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met on the schematic |
 | failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
@@ -56,10 +56,10 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 | hold slack at the slow corner, 5% derate | at least 0 | 0.5764 | ns | tt_025C_1v80 | 0.5764 | 0.5764 | met |
 | setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 2.2759 | ns | tt_025C_1v80 | 2.2759 | 2.2759 | met |
 | hold slack at the fast corner, 5% derate | at least 0 | 0.1072 | ns | tt_025C_1v80 | 0.1072 | 0.1072 | met |
-| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
-| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
+| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met on the schematic (stretch) |
+| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met on the schematic (stretch) |
 
-The extraction carries each cross-coupled pfet's well-to-substrate junction only as about 0.6 fF of area capacitance, where the schematic estimated 4 fF. power_typ lacks about 5 uW for it (near 194 uW with the junctions), and the trim steps read a few percent large, so trim_range_up at ss_n40C_1v62 (42.2 mV) would sit closer to its limit.
+Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted. The cross-coupled pfets once had their wells on the integrating nodes, and with that junction attached the lane missed trim_range_up at ss_n40C_1v62 (note "Well junctions missing from the extracted core", and `make wells-baseline`). The lane draws 173.65 uW in the core, 5.42 uW in the SR latch, 7.30 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply).
 
 The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full rules, an LVS match (130 devices once parallel devices are merged, and 13 ports), an area of 1640.5 um2, and core_fall_rise_ratio from 0.81 (ss_105C_1v62) to 0.94 (ff_n40C_1v98) on the extracted core. Its layout is below (`make layout-png`).
 
@@ -67,7 +67,7 @@ The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit,
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that three or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step, each with a note in `doc/notes/`) and one item that the sign-off tool cannot judge as the design needs (the wells' junctions above). The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step, each with a note in `doc/notes/`). The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
