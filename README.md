@@ -85,7 +85,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit aa20a9c a clean-clone run of `.ci/run` with an empty HOME took 1405 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, with the same table as above, and all 210 tests passed. The kit cells from their layouts and the tighter charge tolerance of the lane benches account for most of the time added since the 872 s of commit f402604. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit aa20a9c a clean-clone run of `.ci/run` with an empty HOME took 1405 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, with the same table as above, and all 210 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
 
 | Make target | Record |
 |---|---|
