@@ -195,7 +195,8 @@ latch-figures: rtl layout
 		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt $(RECORDS)/latch_trimunit.txt \
 		| cat - $(RECORDS)/latch_steps.txt | tee $(RECORDS)/latch_figures.txt
 	@test $$(grep -cE '^(decision|offset|kickback|tripsweep|trimunit) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 12 \
-		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 || \
+		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 \
+		-a $$(grep -c '^trimunit .*half_channel_mv' $(RECORDS)/latch_figures.txt) -eq 2 || \
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
 
 # the lane as landed before the cross-coupled wells went to VDD (commit LANDED), as extracted and

@@ -2,13 +2,16 @@
 
 .param vdd=1.8
 
-* a unit with its bit line high, and one with it low
+* a unit with its bit line high, and one with it low; the node runs up to vdd, where the
+* channel is gone, so the half point is always found
 vgon gon 0 {vdd}
 vgoff goff 0 0
 von non 0 dc 0 ac 1
 voff noff 0 dc 0 ac 1
 xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.csparam vsupply={vdd}
 
 .control
 set noaskquit
@@ -17,7 +20,7 @@ let node = 0
 let full = 0
 let previous = 0
 let half_mv = -1
-while node le 1.3
+while node le vsupply + 0.001
   alter von dc = node
   alter voff dc = node
   ac lin 1 1meg 1meg
@@ -46,7 +49,9 @@ while node le 1.3
   let node = node + 0.05
 end
 echo "switched_ff_0 = $&full"
-echo "half_channel_mv = $&half_mv"
+if half_mv ge 0
+  echo "half_channel_mv = $&half_mv"
+end
 .endc
 
 .end
