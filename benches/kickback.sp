@@ -38,7 +38,6 @@ save v(sig) v(ref) v(clk)
 let stop = 20n + 13*period
 tran 5p $&stop
 let diff = v(sig) - v(ref)
-let rest = diff
 meas tran rest_v find diff at=19.9n
 meas tran rest_sig_v find v(sig) at=19.9n
 

@@ -122,6 +122,10 @@ def main():
     blocks = {block: sum(measure.supply_power(wave.time, wave[meter], setting.vdd, *window) for meter in meters)
               for block, meters in BLOCK_METERS.items()}
 
+    # every device on VDD sits in a metered block, so a shortfall is a block that the meters miss
+    if abs(sum(blocks.values()) - power) > 0.005 * power:
+        raise SystemExit(f"the blocks draw {sum(blocks.values()) * 1e6:.2f} uW of the supply's {power * 1e6:.2f} uW")
+
     print(f"errors = {result.errors}")
     print(f"eye_mv = {eye.opening * 1e3:.2f}")
     print(f"eye_width_ns = {eye.width * 1e9:.4f}")

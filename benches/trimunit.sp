@@ -2,8 +2,8 @@
 
 .param vdd=1.8
 
-* a unit with its bit line high, and one with it low; the node runs up to vdd, where the
-* channel is gone, so the half point is always found
+* a unit sized as the trim array's, with its bit line high, and one with it low; the node runs
+* up to vdd, where the channel is gone, so the half point is always found
 vgon gon 0 {vdd}
 vgoff goff 0 0
 von non 0 dc 0 ac 1
