@@ -89,19 +89,21 @@ warmup: layout
 clean:
 	rm -rf $(BUILD)
 
-# drawn core
+# drawn blocks, each by its own script; the scripts share layout/draw.tcl
 MAGIC ?= magic
 KLAYOUT ?= klayout
+BLOCKS := gaylux_core gaylux_srlatch gaylux_outbuf
 CORE_GDS := $(BUILD)/gds/gaylux_core.gds
 
 .PHONY: layout layout-png
 
-layout: $(CORE_GDS)
+layout: $(foreach block,$(BLOCKS),$(BUILD)/gds/$(block).gds)
 
-$(CORE_GDS): layout/gaylux_core.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && GDS=$(abspath $@) $(MAGIC) -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath layout/gaylux_core.tcl) </dev/null
+$(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D) $(BUILD)/lef
+	cd $(@D) && GDS=$(abspath $@) LEF=$(abspath $(BUILD)/lef/$*.lef) $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null
+	@test -s $@ && test -s $(BUILD)/lef/$*.lef || { echo "layout: $< wrote no GDS or LEF"; rm -f $@; exit 1; }
 
 layout-png: $(CORE_GDS)
 	$(KLAYOUT) -zz -r layout/gaylux_core_png.py -rd gds=$(CORE_GDS) -rd png=doc/gaylux_core_layout.png
