@@ -8,9 +8,16 @@ RTL_BUILD := $(BUILD)/rtl
 RECORDS := $(BUILD)/records
 SEARCH_SOURCES := rtl/gaylux_cal_search.sv
 
-.PHONY: all rtl sizing typical test signoff trim-sweep clock-shift bench-times clean
+.PHONY: all rtl sizing typical test signoff layout trim-sweep clock-shift bench-times clean
 
-all: rtl sizing
+all: rtl layout sizing
+
+# the pinned Python packages that the benches and tests import
+PACKAGES := $(BUILD)/packages.stamp
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
 
 rtl: $(RTL_BUILD)/gaylux_cal.vvp
 
@@ -20,15 +27,15 @@ $(RTL_BUILD)/gaylux_cal.vvp: $(SEARCH_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s gaylux_cal_search -o $@ $(SEARCH_SOURCES)
 
-sizing:
+sizing: $(PACKAGES)
 	$(PYTHON) sizing/tables.py
 	$(PYTHON) sizing/load.py
 
 # the lane at typical: errors, eye and power
-typical: rtl
+typical: rtl layout $(PACKAGES)
 	signoff sim $(CONFIG) prbs --corner tt_025C_1v80 --at iph=50e-6 --at rate=250e6
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout

@@ -84,7 +84,7 @@ def lane_run(setting, pattern, eye, driver_delay):
     lines += lanebench.photodiode("ref", "ref", reference)
     lines += lanebench.calibrating_lane(setting, edge_phase)
     meters = [meter for names in BLOCK_METERS.values() for meter in names]
-    lines += lanebench.transient("lane.txt", stop, lanebench.LANE_VECTORS + ["i(vdd)"] + meters)
+    lines += lanebench.transient("lane.txt", stop, lanebench.LANE_VECTORS + ["i(vdd)", "i(vclk)"] + meters)
     lanebench.run(setting, "lane", lines)
     wave = measure.read_wrdata(setting.folder / "lane.txt")
     return wave, light, first_bit, stop
@@ -119,6 +119,9 @@ def main():
 
     window = (first_bit, first_bit + len(pattern) * period)
     power = measure.supply_power(wave.time, wave["i(vdd)"], setting.vdd, *window)
+
+    # the clock driver's own supply, which charges the CLK pin, kept apart from the IP's
+    clock_power = measure.supply_power(wave.time, wave["i(vclk)"], setting.vdd, *window)
     blocks = {block: sum(measure.supply_power(wave.time, wave[meter], setting.vdd, *window) for meter in meters)
               for block, meters in BLOCK_METERS.items()}
 
@@ -134,6 +137,7 @@ def main():
     print(f"power_uw = {power * 1e6:.2f}")
     for block, value in blocks.items():
         print(f"power_{block}_uw = {value * 1e6:.2f}")
+    print(f"power_clock_driver_uw = {clock_power * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -125,6 +125,7 @@ def supplies(setting):
     return [
         f"vdd vdd 0 {setting.vdd}",
         f"vclk vclk 0 {setting.vdd}",
+        f"vflop vflop 0 {setting.vdd}",
         f"vpd vpd 0 {setting.vpd}",
     ]
 
@@ -178,7 +179,7 @@ def calibrating_lane(setting, clock_delay):
         f"xlane sig ref clk {TRIM_NODES} dout vdd 0 gaylux_lane",
         f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done vdd 0 gaylux_logic",
         "cdout dout 0 20f",
-        f"xcapture clk dout 0 0 vclk vclk capture {KIT_CELLS['flop']}",
+        f"xcapture clk dout 0 0 vflop vflop capture {KIT_CELLS['flop']}",
     ]
     return lines
 
