@@ -112,8 +112,17 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null
 	@test -s $@ && test -s $(BUILD)/lef/$*.lef || { echo "layout: $< wrote no GDS or LEF"; rm -f $@; exit 1; }
 
-layout-png: $(CORE_GDS)
-	$(KLAYOUT) -zz -r layout/gaylux_core_png.py -rd gds=$(CORE_GDS) -rd png=doc/gaylux_core_layout.png
+layout-png: layout
+	for block in $(BLOCKS); do \
+		$(KLAYOUT) -zz -r layout/block_png.py -rd gds=$(BUILD)/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
+
+# the three blocks placed as the lane's wire loads assume, and the length and capacitance of each route
+.PHONY: floorplan
+floorplan: layout
+	@mkdir -p $(RECORDS)
+	set -o pipefail; $(KLAYOUT) -zz -r layout/floorplan.py -rd gds=$(BUILD)/gds -rd out=$(BUILD)/gds/gaylux_lane_floorplan.gds \
+		-rd png=doc/gaylux_lane_floorplan.png | tee $(RECORDS)/floorplan.txt
 
 # decision time of the latch against its input, on the extracted core
 .PHONY: decision-time crossings
@@ -237,3 +246,12 @@ wells-baseline:
 	done | tee $(RECORDS)/wells_baseline.txt
 	@test $$(grep -c '^row ' $(RECORDS)/wells_baseline.txt) -eq 8 || \
 		{ echo "wells-baseline: a run printed no rows; see $(WELLS)/*/offset.txt and prbs.txt"; exit 1; }
+
+# wiring on OUTP and OUTN at the lane level: the core's outputs and the SR latch's inputs as extracted,
+# and the lane's wire loads
+.PHONY: output-load
+output-load: layout
+	@mkdir -p $(RECORDS)
+	signoff extract signoff/gaylux_core.toml gaylux_core
+	signoff extract signoff/gaylux_srlatch.toml gaylux_srlatch
+	set -o pipefail; $(PYTHON) layout/output_load.py | tee $(RECORDS)/output_load.txt

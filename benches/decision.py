@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gaylux import lanebench, measure  # noqa: E402
+from gaylux import deadzone, lanebench, measure  # noqa: E402
 
 INPUTS = (10e-3, 1e-3, 100e-6, 10e-6)
 WARMUP = 3
@@ -81,6 +81,16 @@ def deck(setting):
     return lines, judged
 
 
+def switch_deck(setting):
+    """The SR latch's set input swept with reset low, for the level at which its input inverter switches."""
+    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+             f"vdd vdd 0 {setting.vdd}", "vsetp setp 0 dc 0",
+             "xsr setp 0 q vdd 0 gaylux_srlatch",
+             ".save v(setp) v(xsr.setb)", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc vsetp 0 {setting.vdd} 0.5m", "wrdata srswitch.txt v(setp) v(xsr.setb)", ".endc"]
+    return lines
+
+
 def main():
     setting = lanebench.Setting.from_environment()
     lines, judged = deck(setting)
@@ -102,6 +112,7 @@ def main():
 
     print(f"balance_mv = {float(values['balance_v']) * 1e3:.4f}")
     ends = []
+    levels = []
     half_period = setting.period / 2
     for index, step in enumerate(INPUTS):
         times = []
@@ -120,6 +131,11 @@ def main():
                     raise SystemExit(f"decision: no output left the ground after the judged edge ({name})")
                 top = np.maximum(wave["v(xcore.ints)"], wave["v(xcore.intr)"])
                 ends.append(float(np.interp(starts[0], wave.time, top)))
+
+            # where both outputs sit while the smallest input is still undecided
+            if step == INPUTS[-1]:
+                levels.append(deadzone.balance_level(wave.time, wave["v(outp)"], wave["v(outn)"], edge,
+                                                     edge + half_period))
         label = f"{step * 1e3:g}mv" if step >= 1e-3 else f"{step * 1e6:g}uv"
         worst = max(times)
         if np.isfinite(worst):
@@ -127,6 +143,16 @@ def main():
         else:
             print(f"unresolved_{label} = 1")
     print(f"integration_end_mv = {max(ends) * 1e3:.1f}")
+
+    lanebench.run(setting, "srswitch", switch_deck(setting))
+    try:
+        sweep = measure.read_wrdata(setting.folder / "srswitch.txt")
+        switch = deadzone.switching_point(sweep.time, sweep["v(xsr.setb)"], setting.vdd / 2)
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"decision: SR latch sweep: {error}") from None
+    print(f"balance_level_mv = {max(levels) * 1e3:.1f}")
+    print(f"srlatch_switch_mv = {switch * 1e3:.1f}")
+    print(f"switch_margin_mv = {(switch - max(levels)) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -5,10 +5,10 @@ xsr OUTP OUTN Q VDD VSS gaylux_srlatch
 xbuf Q DOUT VDD VSS gaylux_outbuf
 
 * wire loads
-* the latch outputs must see equal loads, so both routes are estimated alike
-cw_outp OUTP VSS 1f
-cw_outn OUTN VSS 1f
-cw_q Q VSS 1f
-cw_dout DOUT VSS 2f
+* metal3 routes of the floor plan (make floorplan); OUTP and OUTN are mirror images
+cw_outp OUTP VSS 0.36f
+cw_outn OUTN VSS 0.36f
+cw_q Q VSS 0.6f
+cw_dout DOUT VSS 0.36f
 
 .ends

@@ -1,10 +1,10 @@
 .subckt gaylux_srlatch SETP RSTP Q VDD VSS
 
 * input inverters
-XMSETN SETB SETP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, about 1.6 fF on each latch output
-XMSETP SETB SETP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for mobility
+XMSETN SETB SETP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, light load on the latch output
+XMSETP SETB SETP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt and long: trips 0.90 to 0.99 V, at least 108 mV above the latch outputs' unresolved level at every corner, where a regular 0.84/0.15 pfet trips below it at ss_n40C_1v62
 XMRSTN RSTB RSTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the set side, so both latch outputs see one load
-XMRSTP RSTB RSTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the set side
+XMRSTP RSTB RSTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the set side
 
 * set nand, q
 XMQN1 Q SETB NQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, twice the inverter nfet
@@ -17,12 +17,5 @@ XMQBN1 QB RSTB NQB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMQBN2 NQB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set nand
 XMQBP1 QB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set nand
 XMQBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set nand
-
-* wire loads
-cw_setb SETB VSS 0.3f
-cw_rstb RSTB VSS 0.3f
-cw_qb QB VSS 0.5f
-cw_nq NQ VSS 0.1f
-cw_nqb NQB VSS 0.1f
 
 .ends
