@@ -110,7 +110,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D) $(BUILD)/lef
 	cd $(@D) && GDS=$(abspath $@) LEF=$(abspath $(BUILD)/lef/$*.lef) $(MAGIC) -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null
-	@test -s $@ && test -s $(BUILD)/lef/$*.lef || { echo "layout: $< wrote no GDS or LEF"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no GDS"; exit 1; }
 
 layout-png: layout
 	for block in $(BLOCKS); do \

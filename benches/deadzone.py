@@ -136,11 +136,12 @@ def main():
             # the first cycle starts from the operating point, so it tells nothing of the latch as it runs
             observed += [cycle for cycle in cycles[1:] if cycle.before is not None and cycle.after is not None]
             judged = cycles[-1]
+            if judged.before is None:
+                raise SystemExit(f"deadzone: {name}: Q sits between the rails before the trial edge")
             if judged.before != 1 - wanted:
                 search.unprepared()
-            elif judged.after is None:
-                raise SystemExit(f"deadzone: {name}: Q sits between the rails before the edge after the trial")
             else:
+                # Q still between the rails at the next edge has not taken the bit
                 try:
                     search.record(judged.after == wanted)
                 except ValueError as error:
@@ -157,7 +158,11 @@ def main():
         print(f"up_uv = {up.moved_at * 1e6 + 0.0:.2f}")
         print(f"down_uv = {down.moved_at * 1e6 + 0.0:.2f}")
     else:
-        print(f"dead_zone_mv = {deadzone.lower_bound(observed) * 1e3:.4f}")
+        try:
+            bound = deadzone.lower_bound(observed)
+        except ValueError as error:
+            raise SystemExit(f"deadzone: {error}") from None
+        print(f"dead_zone_mv = {bound * 1e3:.4f}")
         stages = ", ".join(f"{name} search {search.stage}" for name, search in (("up", up), ("down", down)))
         print(f"deadzone: no bracket on Q within {up.limit * 1e3:g} mV of the balance point ({stages}), "
               "so the dead zone is at least the figure above")

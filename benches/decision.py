@@ -77,6 +77,10 @@ def deck(setting):
                       f"tran 5p {stop:.6e}",
                       f"wrdata decision_{index}_{name}.txt v(outp) v(outn) v(clk) v(xcore.ints) v(xcore.intr)",
                       "destroy all"]
+
+    # at the balance point itself, where the outputs sit together longest
+    lines += ["setplot const", "let vs = $level + balance", 'set sigv = "$&vs"', "alter vsig dc = $sigv",
+              f"tran 5p {stop:.6e}", "wrdata decision_balance.txt v(outp) v(outn) v(clk)", "destroy all"]
     lines += [".endc"]
     return lines, judged
 
@@ -143,6 +147,11 @@ def main():
         else:
             print(f"unresolved_{label} = 1")
     print(f"integration_end_mv = {max(ends) * 1e3:.1f}")
+
+    wave = measure.read_wrdata(setting.folder / "decision_balance.txt")
+    edges = measure.rising_crossings(wave.time, wave["v(clk)"], setting.vdd / 2)
+    edge = edges[np.argmin(np.abs(edges - judged))]
+    levels.append(deadzone.balance_level(wave.time, wave["v(outp)"], wave["v(outn)"], edge, edge + half_period))
 
     lanebench.run(setting, "srswitch", switch_deck(setting))
     try:

@@ -5,10 +5,10 @@ xsr OUTP OUTN Q VDD VSS gaylux_srlatch
 xbuf Q DOUT VDD VSS gaylux_outbuf
 
 * wire loads
-* metal3 routes of the floor plan (make floorplan); OUTP and OUTN are mirror images
+* routes of the floor plan (make floorplan): OUTP and OUTN on metal3 as mirror images, Q and DOUT on metal4
 cw_outp OUTP VSS 0.36f
 cw_outn OUTN VSS 0.36f
-cw_q Q VSS 0.6f
-cw_dout DOUT VSS 0.36f
+cw_q Q VSS 0.53f
+cw_dout DOUT VSS 0.32f
 
 .ends

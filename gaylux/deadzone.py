@@ -190,16 +190,22 @@ def lower_bound(observed):
 
     Each threshold is taken as far out as the farthest input seen to leave Q as it was, on its
     own side of the balance point; the balance point stands in for a side with no such input.
+    Cycles with no input that held Q against its sign bound nothing, and fail.
     """
     up = 0.0
     down = 0.0
+    held = False
     for cycle in observed:
         if not math.isfinite(cycle.input):
             raise ValueError(f"non-finite input {cycle.input!r}")
-        if cycle.before == 0 and cycle.after == 0:
+        if cycle.before == 0 and cycle.after == 0 and cycle.input > 0:
             up = max(up, cycle.input)
-        elif cycle.before == 1 and cycle.after == 1:
+            held = True
+        elif cycle.before == 1 and cycle.after == 1 and cycle.input < 0:
             down = min(down, cycle.input)
+            held = True
+    if not held:
+        raise ValueError("no cycle held Q against its input, so the cycles bound no dead zone")
     return up - down
 
 

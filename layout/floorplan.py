@@ -1,10 +1,9 @@
 # klayout -zz -r layout/floorplan.py -rd gds=build/gds -rd out=build/gds/gaylux_lane_floorplan.gds -rd png=PNG
 import pya
 
-# metal3, 0.34 um wide, over the substrate: Magic's sky130A extraction values (aF/um2 and aF/um)
-WIDTH = 0.34
-AREA_CAP = 12.37
-PERIMETER_CAP = 40.99
+# route layers over the substrate: GDS layer, width in um, and Magic's sky130A extraction values
+# (area in aF/um2, perimeter in aF/um)
+METALS = {"metal3": ((70, 20), 0.34, 12.37, 40.99), "metal4": ((71, 20), 0.3, 8.42, 36.68)}
 GAP = 0.5
 
 layout = pya.Layout()
@@ -47,37 +46,58 @@ def pin(cell, name):
 
 
 # the core brings each output up to its top edge on a metal3 riser, OUTP on the right
-metal3 = layout.find_layer(70, 20)
+metal3 = layout.layer(70, 20)
 risers = {}
 for polygon in pya.Region(cells["gaylux_core"].begin_shapes_rec(metal3)).merged().each():
     box = polygon.bbox().to_dtype(layout.dbu)
     if box.top > core.top - 1 and abs(box.center().x) < 6 and box.height() > 2:
         risers["OUTP" if box.center().x > 0 else "OUTN"] = (box.center().x, box.top)
 if sorted(risers) != ["OUTN", "OUTP"]:
-    raise SystemExit(f"floorplan: the core's output risers were not found ({sorted(risers)})")
+    raise RuntimeError(f"floorplan: the core's output risers were not found ({sorted(risers)})")
 
+# the outputs rise on metal3 beside the SR latch, and Q and DOUT cross the blocks on metal4
 routes = {
-    "OUTP": [risers["OUTP"], pin("gaylux_srlatch", "SETP")],
-    "OUTN": [risers["OUTN"], pin("gaylux_srlatch", "RSTP")],
-    "Q": [pin("gaylux_srlatch", "Q"), pin("gaylux_outbuf", "A")],
+    "OUTP": ("metal3", [risers["OUTP"], pin("gaylux_srlatch", "SETP")]),
+    "OUTN": ("metal3", [risers["OUTN"], pin("gaylux_srlatch", "RSTP")]),
+    "Q": ("metal4", [pin("gaylux_srlatch", "Q"), pin("gaylux_outbuf", "A")]),
 }
 outline = pya.DBox()
 for name, placement in placements.items():
     outline += placement * cells[name].dbbox()
 edge = outline.top
 output = pin("gaylux_outbuf", "Y")
-routes["DOUT"] = [output, (output[0], edge)]
+routes["DOUT"] = ("metal4", [output, (output[0], edge)])
 
-wires = top.shapes(layout.layer(70, 20))
-print(f"{'net':6s} {'length_um':>10s} {'cap_ff':>8s}")
-for net, ((x1, y1), (x2, y2)) in routes.items():
+print(f"{'net':6s} {'layer':7s} {'length_um':>10s} {'cap_ff':>8s}")
+for net, (metal, ((x1, y1), (x2, y2))) in routes.items():
+    (number, datatype), width, area, perimeter = METALS[metal]
+    index = layout.layer(number, datatype)
+
     # one bend, vertical first
+    half = width / 2
+    route = pya.Region()
+    for box in (pya.DBox(x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half),
+                pya.DBox(min(x1, x2) - half, y2 - half, max(x1, x2) + half, y2 + half)):
+        route.insert(box.to_itype(layout.dbu))
+    route.merge()
+
+    # the route may meet only its own net's metal, the pieces under its two ends
+    blocks = pya.Region()
+    for name, placement in placements.items():
+        shapes = pya.Region(cells[name].begin_shapes_rec(index))
+        blocks += shapes.transformed(placement.to_itrans(layout.dbu))
+    blocks.merge()
+    ends = pya.Region()
+    for x, y in ((x1, y1), (x2, y2)):
+        ends.insert(pya.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(layout.dbu))
+    others = blocks.interacting(route).not_interacting(ends)
+    if not others.is_empty():
+        raise RuntimeError(f"floorplan: the {net} route on {metal} crosses other metal of the blocks")
+
     length = abs(x2 - x1) + abs(y2 - y1)
-    cap = length * (WIDTH * AREA_CAP + 2 * PERIMETER_CAP) * 1e-3
-    print(f"{net:6s} {length:10.2f} {cap:8.3f}")
-    half = WIDTH / 2
-    wires.insert(pya.DBox(x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half))
-    wires.insert(pya.DBox(min(x1, x2) - half, y2 - half, max(x1, x2) + half, y2 + half))
+    cap = length * (width * area + 2 * perimeter) * 1e-3
+    print(f"{net:6s} {metal:7s} {length:10.2f} {cap:8.3f}")
+    top.shapes(index).insert(route)
 
 print(f"outline {outline.width():.2f} by {outline.height():.2f} um")
 layout.write(out)

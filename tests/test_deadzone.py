@@ -169,9 +169,18 @@ def test_lower_bound_from_inputs_that_left_q_alone():
 
 def test_lower_bound_starts_at_the_balance_point():
     assert deadzone.lower_bound(deadzone.cycles([20e-3], [0, 0])) == pytest.approx(20e-3)
-    assert deadzone.lower_bound(deadzone.cycles([-3e-3, 4e-3], [0, 0, None])) == 0
     with pytest.raises(ValueError):
         deadzone.lower_bound([deadzone.Cycle(float("nan"), 0, 0)])
+
+
+def test_lower_bound_needs_a_held_bit():
+    # Q kept low at a negative input, and a reading between the rails, bound nothing
+    with pytest.raises(ValueError):
+        deadzone.lower_bound(deadzone.cycles([-3e-3, 4e-3], [0, 0, None]))
+    with pytest.raises(ValueError):
+        deadzone.lower_bound(deadzone.cycles([2e-3, -2e-3], [None, None, None]))
+    with pytest.raises(ValueError):
+        deadzone.lower_bound([])
 
 
 # balance level and the SR latch's switching point
