@@ -39,8 +39,7 @@ test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	signoff run $(CONFIG)
-	signoff run signoff/gaylux_core.toml
+	for config in $(CONFIG) $(foreach block,$(BLOCKS),signoff/$(block).toml); do signoff run $$config || exit 1; done
 
 # records too long for CI
 trim-sweep: layout

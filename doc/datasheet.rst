@@ -123,7 +123,7 @@ The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90962, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core extracted by Magic (capacitance only), every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout, and the SR latch and the output buffer from their schematics. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit a570549, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -181,29 +181,36 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90
    * - IP supply power, code held, detector current excluded
      - 250 Mb/s, 50 uA, typical
      -
-     - 192.96
+     - 197.49
      -
      - uW
      - 200
    * - IP supply power, same conditions, other corners (reported)
      - ss_n40C_1v62 to ff_n40C_1v98
-     - 138.98
+     - 141.68
      -
-     - 234.65
+     - 240.65
      - uW
      -
    * - Power of the core (loads, latch, trim arrays)
      - same conditions
-     - 123.85
-     - 173.65
-     - 211.23
+     - 124.38
+     - 174.71
+     - 212.71
      - uW
      -
    * - Power of the SR latch, of the output buffer, of the logic's kit cells
      - same conditions, typical
      -
-     - 5.42, 7.30, 6.59
+     - 8.21, 7.98, 6.59
      -
+     - uW
+     -
+   * - Power of the bench's clock driver, which charges CLK, on its own supply (reported, not in the IP's power)
+     - same conditions
+     - 28.70
+     - 36.79
+     - 44.48
      - uW
      -
    * - Detector-node rise time, 0 to 90 %
@@ -229,30 +236,30 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90
      -
    * - Input-referred offset before trim (reported)
      - 80 samples
-     - -17.6
+     - -18.3
      -
-     - 17.7
+     - 18.2
      - mV
      -
    * - Input-referred offset after trim
      - 80 samples
-     - -3.16
+     - -3.17
      -
-     - 3.55
+     - 3.41
      - mV
      - within 4
    * - Trim range, code 16 to code 31
      - 80 samples
-     - 44.4
-     - 70.0
-     - 77.2
+     - 43.9
+     - 69.7
+     - 77.1
      - mV
      - at least 40
    * - Trim range, code 16 to code 0
      - 80 samples
-     - 59.2
-     - 93.5
-     - 103.8
+     - 58.4
+     - 93.1
+     - 103.7
      - mV
      - at least 40
    * - Calibration code against an exhaustive 32-code sweep
@@ -265,15 +272,15 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90
    * - Sampling instant after the rising edge at CLK (aperture)
      - model bench
      - 0.218
-     - 0.295
-     - 0.425
+     - 0.301
+     - 0.430
      - ns
      -
    * - DOUT delay after the rising edge at CLK, 20 fF load
      - model bench, 0.1 of 50 uA step
-     - 0.85
-     - 1.17
-     - 1.68
+     - 0.94
+     - 1.29
+     - 1.84
      - ns
      -
    * - Input-referred noise sigma, estimate from .noise
@@ -290,6 +297,20 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit 4a90
      - 4.90
      - uA
      -
+   * - Dead zone read at Q about the balance point
+     - 250 Mb/s, ss_n40C_1v62 and ss_105C_1v62
+     - 0.015
+     -
+     - 0.095
+     - mV
+     - 0.4
+   * - SR latch switching point above the latch outputs' level at balance
+     - every corner
+     - 87.5
+     - 105.1
+     - 126.3
+     - mV
+     - at least 75
    * - Model's detector-node rise against the extracted core
      - every corner
      - -0.79
@@ -461,12 +482,58 @@ The figures come from the flow bench in the sign-off run of commit 4a90962. The 
 Layout
 ------
 
-The drawn core holds the two loads, the latch and both trim arrays. It is 61.2 um by 26.8 um (1640.5 um2), drawn by ``make layout`` from layout/gaylux_core.tcl with Magic's device generators. The three load units sit in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair is a common-centroid quad in one well, the cross-coupled pfets are mirrored in one well on VDD with the clock inverter's pfet, and the two trim arrays are mirrored about the latch's axis. The clock track runs between the latch outputs so that both couple to CLKB alike. The SR latch and the buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
+The lane is three drawn blocks, each made by ``make layout`` from its own script with Magic's device generators, and placed as the floor plan shows (``make floorplan``). Every well is tied to VDD and the substrate to VSS inside each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 14 50
+
+   * - Block
+     - Size
+     - Area
+     - Drawing
+   * - gaylux_core
+     - 61.2 by 26.8 um
+     - 1640.5 um2
+     - the three load units in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair as a common-centroid quad in one well, the cross-coupled pfets mirrored in one well on VDD with the clock inverter's pfet, the two trim arrays mirrored about the latch's axis, and the clock track between the latch outputs so that both couple to CLKB alike
+   * - gaylux_srlatch
+     - 8.44 by 4.26 um
+     - 35.9 um2
+     - the set and reset halves mirror images about the block's axis, so that OUTP and OUTN see one load (0.576 and 0.578 fF of wiring on SETP and RSTP)
+   * - gaylux_outbuf
+     - 4.35 by 7.06 um
+     - 30.7 um2
+     - the output nfet as one device and its pfet as two halves sharing their drain
+
+In the floor plan the SR latch sits over the core's outputs, mirrored so that SETP faces OUTP, with the buffer beside it, in an outline of 61.2 by 34.4 um. OUTP and OUTN reach the SR latch on metal3, and Q and DOUT run on metal4. The core's CLK pin lies under the SR latch, so the clock must arrive on metal4 or above.
+
+.. image:: gaylux_lane_floorplan.png
+   :alt: floor plan of the lane
 
 .. image:: gaylux_core_layout.png
    :alt: gaylux_core layout
 
-DRC (the kit's KLayout deck and Magic's full rules) reports no error, and LVS matches 130 devices, once parallel devices are merged, and 13 ports (``signoff run signoff/gaylux_core.toml`` on commit 4a90962, which ended SIGNOFF PASS).
+Each block signs off alone in its own configuration (signoff/gaylux_core.toml, gaylux_srlatch.toml and gaylux_outbuf.toml, commit a570549, each SIGNOFF PASS): no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a LEF that the tool finds true of the layout, and one row on the block alone. The core's row is the detector node's fall-to-rise ratio (0.81 to 0.94). The SR latch's delay from an input edge to Q, loaded by the buffer, is at most 0.446 ns (ss_n40C_1v62, limit 0.48 ns), and the buffer's DOUT edge into 20 fF and a kit flop at most 0.146 ns (ss_105C_1v62, limit 0.18 ns).
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - View
+     - Files
+   * - SPICE
+     - cells/gaylux_core.spice (with the load, latch and trim files it includes), cells/gaylux_srlatch.spice, cells/gaylux_outbuf.spice, and cells/gaylux_lane.spice with the floor plan's wire loads
+   * - GDS
+     - build/gds/BLOCK.gds, written by ``make layout``
+   * - LEF
+     - build/lef/BLOCK.lef, written by the same scripts, with each pin on its own metal and every other shape under an obstruction
+   * - Logic
+     - rtl/gaylux_cal.sv and rtl/gaylux_cal_search.sv
+   * - Model
+     - model/gaylux_lane_model.sv
 
 Plots
 -----

@@ -335,3 +335,95 @@ The change of the cross-coupled pfets' bodies from their sources to VDD, with th
 The reviewer also worked these cases, which held: the trim ranges over 20 samples at the four corners (least trim up 44.39 mV at ss_n40C_1v62, least trim down 59.25 mV there), the dark and lit steps at ss_n40C_1v62 and ff_n40C_1v98, the decision times at both slow corners on the nominal sample (1.920 ns for 10 uV at ss_n40C_1v62, lit, and 1.907 ns dark), the kickback residue at the four corners, the power at tt_025C_1v80 (193.02 uW), DRC and LVS of the redrawn core with every pfet body on VDD, no node above VDD in the decision waveforms at both slow corners, and the ff_105C_1v62 crossing on the nominal sample (-0.003 mV trimmed, 71.4 mV up, 95.3 mV down). The reviewer did not simulate a supply ramp, the 80-sample offset run, the prbs and cal benches away from typical, or mismatch of the decision time.
 
 The sign-off run of the change then stopped at ss_105C_1v62 in the prbs and cal benches on "timestep too small" at a clock edge, because every kit cell now came from its layout. The note "Clock edges stopped by the kit cells' small nodes" gives the cause and the fix.
+
+SR latch and buffer drawn, decisions judged at Q
+------------------------------------------------
+
+The SR latch's new input inverters (pfet_01v8_lvt pull-ups of 0.84/0.35 um, which put their switching point above the level at which both latch outputs sit during an unresolved decision), the drawn SR latch and buffer with the floor plan's wire loads, and the dead-zone bench and row were reviewed by a reviewer with no part in them, given the specification, the plan and the netlists and benches of commit 0ad1ef2, not the designers' documents. The reviewer ran the dead-zone and decision benches at the four corners and at 400 Mb/s, the timing benches of both blocks at the slow corners, mismatch samples of the SR latch's switching point in plain decks, the planted slow tail, the SR latch with its old inverters in a copy, and the floor plan script. The repairs followed in commit a570549.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The timing shares of the SR latch (0.5 ns) and the buffer's edge (0.2 ns) paired the 1.32 ns decision of ss_n40C_1v62 with the flop's setup at 100 C, quoted a decision time that had grown to 1.36 ns at ss_105C_1v62, and left no margin at the limits. At 400 Mb/s the high phase ends before a 10 mV decision does at ss_n40C_1v62, so the SR latch sees a runt.
+     - moderate
+     - The budget pairs each slow corner's decision with the flop's setup at the same temperature (1.26 ns with 0.40 ns, 1.36 ns with 0.30 ns), which leaves 0.84 ns at both. The limits became 0.48 ns for the SR latch and 0.18 ns for the buffer's edge, and the comment says that the shares hold once the 400 Mb/s mode decides within its high phase.
+     - srlatch_delay and dout_edge at the four corners.
+   * - R2
+     - At 400 Mb/s and ss_n40C_1v62, an input about 15.15 mV from the balance point left Q at 0.688 V 50 ps before the next rising edge, after a runt on OUTP that peaked at 1.20 V past the falling clock edge.
+     - moderate
+     - Open, with the 400 Mb/s mode. The dead-zone bench now counts a Q between the rails at the next edge as a bit not taken, so that the mode's row can be measured.
+     - The pending item srlatch_runt_400mbps.
+   * - R3
+     - With Q held between the rails, both threshold searches ended unprepared and the bench printed a dead zone of 0 mV, which the row took as met.
+     - moderate
+     - The bench fails when Q sits between the rails before a trial edge, and a lower bound needs a cycle that held Q against its input's sign.
+     - The deadzone bench, and its tests with every reading between the rails.
+   * - R4
+     - A dead zone under 0.0127 mV reads to the sign-off tool as a figure printed in the wrong unit, and fails: 0.010 mV at tt_025C_1v80, with ss_n40C_1v62 one search step above that at 0.015 mV.
+     - moderate
+     - The bench lists dead_zone_mv as printed in its unit.
+     - dead_zone at both slow corners.
+   * - R5
+     - With the old input inverters put back, no row failed: the switching margin at ss_n40C_1v62 was -18.9 mV, and the decision bench that printed it had no row.
+     - minor
+     - The switching margin is a row at every corner, at least 75 mV, two standard deviations of the switching point under mismatch.
+     - srlatch_switch_margin.
+   * - R6
+     - The balance level was read on the 10 uV input, which resolves early at ff_n40C_1v98: it gave 846.9 mV where the outputs held at the balance point reach 873 mV, so the margin read 139 mV against about 113 mV. The device comment claimed at least 108 mV, against 104.7 mV measured at ss_n40C_1v62.
+     - minor
+     - The decision bench reads the level at the balance point itself as well, and takes the higher. The comment gives the margin that the bench measures.
+     - srlatch_switch_margin.
+   * - R7
+     - The floor plan's Q route on metal3 crossed the SR latch's QB wire, and its other bend would cross OUTP's riser, so its wire load belonged to a route that would short.
+     - minor
+     - Q and DOUT run on metal4, and the floor plan script fails when a route meets any of the blocks' metal on its layer but its own two ends.
+     - ``make floorplan``.
+
+The reviewer also worked these cases, which held: the OUTP and OUTN loads (SETP 0.5756 fF against RSTP 0.5775 fF extracted, core outputs 4.734 and 4.721 fF, lane wires alike), the dead zone at the four corners at 250 Mb/s (at most 95 uV, at ss_105C_1v62) and dark at ss_105C_1v62, and the planted slow tail, which failed dead_zone with at least 20 mV at ss_n40C_1v62. With both switching points moved 115 mV down at ss_n40C_1v62 no race followed, and one needed about 200 mV on both sides. The reviewer did not run DRC, LVS or the LEF check, the prbs, cal or offset benches, a whole sign-off run, the slow tail at ss_105C_1v62, or the sf and fs corners.
+
+Review of the lane with its wells on VDD
+----------------------------------------
+
+The findings V1 to V5 of the review of the lane with its wells on VDD, and the runs that answer them on this lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At 400 Mb/s and ss_n40C_1v62 the lane keeps the previous bit for inputs of 1 mV.
+     - serious
+     - Open, with the 400 Mb/s mode. The dead-zone bench that its row needs exists and runs at any rate.
+     - The dead-zone row at 400 Mb/s, when the mode is built.
+   * - V2
+     - The offset, sweep and decision benches judge OUTP minus OUTN, so they would not see stale bits.
+     - serious
+     - Open, with the 400 Mb/s mode and the forced-code test mode.
+     - The calibrated-offset row at 400 Mb/s, when built.
+   * - V3
+     - The SR latch's input inverters switched 18 mV below the level of an unresolved decision at ss_n40C_1v62, so both NAND inputs fell together and a decision unresolved at reset ended in a race.
+     - moderate
+     - pfet_01v8_lvt pull-ups of 0.84/0.35 um in the input inverters (note "SR latch inputs tripped by an unresolved decision").
+     - srlatch_switch_margin at every corner (decision bench, which prints the level at the balance point, the extracted SR latch's switching point and their difference), in the sign-off run of commit a570549.
+   * - V4
+     - The plan read a dark code that moves with the rate as an offset that moves.
+     - serious for the plan
+     - Open, with the dark-trip record of the 400 Mb/s mode.
+     - The dark-trip record, when made.
+   * - V5
+     - A power cut that slows the latch would pass every row while the search reads stale bits, and a larger clock inverter could move power onto the bench's clock supply unseen.
+     - moderate
+     - The dead zone is a row at 250 Mb/s at both slow corners, at most 0.4 mV, with the planted quarter-width tail that fails it. The prbs bench prints the clock driver's supply power beside the blocks'.
+     - dead_zone and the quarter_tail fault, and power_clock_driver_uw of the prbs bench, in the sign-off run of commit a570549.

@@ -1,7 +1,7 @@
 Records
 =======
 
-These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted, unless a section or row names another run. The SR latch and the output buffer are always simulated from their schematics. The kit cells of the benches are simulated from their schematics up to commit 1b76aac and from the kit's layouts in the section on the wells and after it.
+These runs are too long for CI, or answer a question of a design review once. Each is a make target that writes its output under build/records/. The design figures come from commit 3a83cbe, with the core drawn and extracted, unless a section or row names another run. The SR latch and the output buffer are simulated from their schematics up to the section on their layouts, and from their extracted layouts in it. The kit cells of the benches are simulated from their schematics up to commit 1b76aac and from the kit's layouts in the section on the wells and after it.
 
 Warm-up cycles
 --------------
@@ -586,3 +586,102 @@ Model with the diode-connected load
      - 220 %
 
 The fault stays listed against fall_rise_ratio alone, since model_rise would fail on it only through the bench's stop.
+
+SR latch and output buffer drawn
+--------------------------------
+
+The SR latch and the output buffer are drawn by layout/gaylux_srlatch.tcl and layout/gaylux_outbuf.tcl, with the core's helpers in layout/draw.tcl, and every lane bench simulates all three blocks extracted. The SR latch's input inverters took pfet_01v8_lvt pull-ups of 0.84/0.35 um in the same change (note "SR latch inputs tripped by an unresolved decision"). Before: commit 633dac7, the SR latch and the buffer from their schematics with estimated wire loads (the decision bench run on that commit before any change, and the sign-off run named in the architecture's last section). After: the sign-off run of commit a570549 (SIGNOFF PASS on all four configurations).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Figure, tt_025C_1v80 unless named
+     - 633dac7
+     - a570549
+   * - power_typ (prbs bench, 50 uA, 250 Mb/s)
+     - 192.96 uW
+     - 197.49 uW
+   * - core / SR latch / buffer / logic
+     - 173.65 / 5.42 / 7.30 / 6.59 uW
+     - 174.71 / 8.21 / 7.98 / 6.59 uW
+   * - bench's clock driver supply, which charges CLK
+     - not printed
+     - 36.79 uW
+   * - decision, 10 mV, ss_n40C_1v62 / ss_105C_1v62
+     - 1.207 / 1.304 ns
+     - 1.262 / 1.360 ns
+   * - decision, 10 uV, ss_n40C_1v62 / ss_105C_1v62
+     - 1.920 / 1.816 ns
+     - unresolved / 1.914 ns
+   * - dead zone at Q, ss_n40C_1v62 / ss_105C_1v62
+     - no bench
+     - 0.015 / 0.095 mV
+   * - trimmed offset, 20 samples a corner
+     - -3.16 to 3.55 mV
+     - -3.17 to 3.41 mV
+   * - least trim up / down, ss_n40C_1v62
+     - 44.39 / 59.25 mV
+     - 43.93 / 58.37 mV
+
+The clock driver's supply is the bench's and stays out of power_typ. It draws 28.70 uW at ss_n40C_1v62, 29.95 uW at ss_105C_1v62 and 44.48 uW at ff_n40C_1v98 in the same run.
+
+The SR latch's new inverters load each latch output with more gate, and the 10 mV decision at the slow corners is about 55 ps slower. A decision of 10 uV at ss_n40C_1v62 no longer ends within the high phase at 250 Mb/s, but Q takes every input from 15 uV above the balance point after a low bit, and the dead-zone row holds. At ss_105C_1v62 the two thresholds cross: after a low bit Q goes high from 85 uV below the balance point, and after a high bit it goes low up to the balance point, so Q takes the other bit over that band, which the row counts as a width of 0.095 mV. A pull-up of 0.42/0.35 um, run in a copy of commit 0ad1ef2 by the decision bench at both slow corners, decided 10 mV in 1.230 ns at ss_n40C_1v62 and 1.327 ns at ss_105C_1v62, with switching margins of 75 and 74 mV from the 10 uV waveform, which reads the level lower than the balance point itself. The wider pull-up was kept for its margin.
+
+The decision bench gives the level at which both latch outputs sit at the balance point and the extracted SR latch's switching point, run at every corner as the row srlatch_switch_margin of commit a570549.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19
+
+   * - Corner
+     - Level at balance
+     - Switching point
+     - Margin
+   * - tt_025C_1v80
+     - 846.2 mV
+     - 951.3 mV
+     - 105.1 mV
+   * - ss_105C_1v62
+     - 795.6 mV
+     - 921.9 mV
+     - 126.3 mV
+   * - ss_n40C_1v62
+     - 816.6 mV
+     - 904.1 mV
+     - 87.5 mV
+   * - ff_n40C_1v98
+     - 872.0 mV
+     - 986.1 mV
+     - 114.1 mV
+
+The floor plan places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it (``make floorplan``, which fails when a route meets other metal of the blocks). Its routes set the lane's wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Net
+     - Layer
+     - Length
+     - Wire load
+   * - OUTP
+     - metal3
+     - 4.15 um
+     - 0.36 fF
+   * - OUTN
+     - metal3
+     - 4.16 um
+     - 0.36 fF
+   * - Q
+     - metal4
+     - 6.96 um
+     - 0.53 fF
+   * - DOUT
+     - metal4
+     - 4.21 um
+     - 0.32 fF
+
+``make output-load`` sums the extracted wiring on each latch output at the lane level: 4.734 fF on OUTP and 4.721 fF on OUTN in the core, 0.576 fF on SETP and 0.578 fF on RSTP in the SR latch, and 0.36 fF of route on each, 5.669 fF against 5.658 fF. The difference of 0.011 fF is about 1 mV of offset at 100 mV a femtofarad, which the trim takes up. Device gate capacitance is not in these sums, and the two inverters that load the outputs are drawn as mirror images.
+
+The SR latch is 8.44 by 4.255 um (35.9 um2, 9.69 fF of wiring) and the buffer 4.35 by 7.055 um (30.7 um2, 6.96 fF), both free of DRC errors and matched by LVS in their own configurations. A first SR latch with its nets in routing channels was 63.9 um2 and took 0.50 ns from an input edge to Q, so it was redrawn with short metal1 routes. The buffer's output nfet stays one device of 1.26 um, because two fingers of 0.63 um made its falling edge about 10 % slower.

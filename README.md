@@ -33,22 +33,22 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 4a90962, which ended SIGNOFF PASS. Every figure of the lane comes from the drawn core extracted by Magic (capacitance only) and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout, with the SR latch and the output buffer simulated from their schematics, which is why the tool's own table calls each such status "on the schematic". The SR latch and the buffer are the next blocks to be drawn. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit a570549, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met on the schematic |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 192.96 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 192.96 | 192.96 | met on the schematic |
-| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met on the schematic |
-| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured on the schematic (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | 3.5494 | mV | ss_105C_1v62 sample 12 | -3.1586 | 3.5494 | met on the schematic |
-| offset shift from mid-code to the highest code | at least 40 | 44.394 | mV | ss_n40C_1v62 sample 12 | 44.394 | 77.202 | met on the schematic |
-| offset shift from mid-code to the lowest code | at least 40 | 59.246 | mV | ss_n40C_1v62 sample 3 | 59.246 | 103.75 | met on the schematic |
-| input-referred offset before trim (reported, not judged) | no limit | -1.0005 | mV | tt_025C_1v80 sample 1 | -17.623 | 17.689 | measured on the schematic (stretch) |
-| calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met on the schematic |
-| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met on the schematic |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
+| errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
+| errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 197.49 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 197.49 | 197.49 | met |
+| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met |
+| maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.411 | mV | ss_105C_1v62 sample 12 | -3.169 | 3.411 | met |
+| offset shift from mid-code to the highest code | at least 40 | 43.934 | mV | ss_n40C_1v62 sample 12 | 43.934 | 77.132 | met |
+| offset shift from mid-code to the lowest code | at least 40 | 58.373 | mV | ss_n40C_1v62 sample 3 | 58.373 | 103.75 | met |
+| input-referred offset before trim (reported, not judged) | no limit | -0.50592 | mV | tt_025C_1v80 sample 1 | -18.261 | 18.179 | measured (stretch) |
+| calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met |
 | failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
@@ -56,18 +56,38 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 | hold slack at the slow corner, 5% derate | at least 0 | 0.5764 | ns | tt_025C_1v80 | 0.5764 | 0.5764 | met |
 | setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 2.2759 | ns | tt_025C_1v80 | 2.2759 | 2.2759 | met |
 | hold slack at the fast corner, 5% derate | at least 0 | 0.1072 | ns | tt_025C_1v80 | 0.1072 | 0.1072 | met |
-| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met on the schematic (stretch) |
-| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met on the schematic (stretch) |
+| errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
+| errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
+| dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.095 | mV | ss_105C_1v62 rate=250000000.0 | 0.015 | 0.095 | met |
+| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 87.5 | mV | ss_n40C_1v62 | 87.5 | 126.3 | met |
 
-Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted. The cross-coupled pfets once had their wells on the integrating nodes, and with that junction attached the lane missed trim_range_up at ss_n40C_1v62 (note "Well junctions missing from the extracted core", and `make wells-baseline`). The lane draws 173.65 uW in the core, 5.42 uW in the SR latch, 7.30 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply).
+The lane draws 174.71 uW in the core, 8.21 uW in the SR latch, 7.98 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 36.79 uW more, which power_typ does not count. Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
-The drawn core alone, `signoff run signoff/gaylux_core.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full rules, an LVS match (130 devices once parallel devices are merged, and 13 ports), an area of 1640.5 um2, and core_fall_rise_ratio from 0.81 (ss_105C_1v62) to 0.94 (ff_n40C_1v98) on the extracted core. Its layout is below (`make layout-png`).
+Each drawn block also signs off alone, in a configuration of kind analog with its LEF, on the same commit.
+
+| Configuration | Block | Area | DRC, LVS, LEF | Row | Worst | Limit |
+|---|---|---|---|---|---|---|
+| signoff/gaylux_core.toml | loads, latch, trim arrays | 1640.5 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
+| signoff/gaylux_srlatch.toml | SR latch | 35.9 um2 | clean, match, pass | srlatch_delay, input edge to Q | 0.446 ns (ss_n40C_1v62) | at most 0.48 ns |
+| signoff/gaylux_outbuf.toml | output buffer | 30.7 um2 | clean, match, pass | dout_edge, 10-90 % into 20 fF and a kit flop | 0.146 ns (ss_105C_1v62) | at most 0.18 ns |
+
+The limits of the SR latch and the buffer share what is left of a 2.5 ns bit at 400 Mb/s once the core has decided 10 mV and the capture flop's setup is counted at each slow corner, as their configurations set out.
+
+The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (4.15 um, 0.36 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 61.2 by 34.4 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP carries 5.669 fF of wiring and OUTN 5.658 fF (`make output-load`).
+
+![gaylux lane floor plan](doc/gaylux_lane_floorplan.png)
+
+The blocks' layouts are below (`make layout-png`): the core, then the SR latch with its two halves mirrored about its axis, then the buffer.
 
 ![gaylux_core layout](doc/gaylux_core_layout.png)
 
+![gaylux_srlatch layout](doc/gaylux_srlatch_layout.png)
+
+![gaylux_outbuf layout](doc/gaylux_outbuf_layout.png)
+
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step, each with a note in `doc/notes/`). The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step, each with a note in `doc/notes/`), and one finding of the design review that belongs to the 400 Mb/s mode, which is not built yet. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
@@ -83,14 +103,18 @@ Run the lane at typical (tt, 1.8 V, 25 C, 50 uA, 250 Mb/s) and print its errors,
 
 Run the tests:
 
-    python3 -m pytest -q tests
+    make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, builds from source, runs the sign-off, prints the pending list and runs the tests. On commit aa20a9c a clean-clone run of `.ci/run` with an empty HOME took 1405 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, with the same table as above, and all 210 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
+Both commands work in a fresh clone: each builds what it uses (the logic's image and the layouts) and installs the pinned Python packages first.
+
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, runs `make typical` in the clean clone before anything else is built, builds from source, runs the sign-off of each configuration, prints the pending list and runs the tests. On commit aa20a9c a clean-clone run of `.ci/run` with an empty HOME took 1405 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, with the same table as above, and all 210 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
 
 | Make target | Record |
 |---|---|
-| `make layout` | the core's GDS in build/gds/, drawn by layout/gaylux_core.tcl |
-| `make layout-png` | doc/gaylux_core_layout.png from that GDS |
+| `make layout` | each block's GDS in build/gds/ and LEF in build/lef/, drawn by layout/gaylux_core.tcl, gaylux_srlatch.tcl and gaylux_outbuf.tcl |
+| `make layout-png` | each block's picture in doc/ from its GDS |
+| `make floorplan` | the three blocks placed, the length and wire load of each route between them, and doc/gaylux_lane_floorplan.png |
+| `make output-load` | the extracted wiring on OUTP and OUTN at the lane level |
 | `make warmup` | offset trips against the number of warm-up clock cycles at ss_105C_1v62 and ss_n40C_1v62 |
 | `make decision-time` | the latch's decision time from 10 mV down to 10 uV at ss_n40C_1v62 and ss_105C_1v62 |
 | `make latch-figures` | decision time at both slow corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at every corner and the power by block at typical |
