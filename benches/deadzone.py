@@ -51,29 +51,8 @@ def balance_deck(setting):
               "destroy all", "setplot const", "alter vref dc = $level",
               f"let lo = {-SPAN}", f"let hi = {SPAN}", "let k = 0"]
 
-    # a high decision means sig is above the balance point; the difference alone is altered,
-    # so that it keeps every digit
-    lines += [f"while k lt {HALVINGS}",
-              "  let mid = (lo + hi)/2",
-              "  let vs = $level + mid",
-              "  alter vsig dc = vs",
-              f"  tran 5p {stop:.6e}",
-              f"  meas tran final find v(outp) at={judged + period / 2 - 0.05e-9:.6e}",
-              f"  meas tran finaln find v(outn) at={judged + period / 2 - 0.05e-9:.6e}",
-              "  let difference = final - finaln",
-              '  set result = "$&difference"',
-              "  destroy all",
-              "  setplot const",
-              "  if $result gt 0",
-              "    let hi = mid",
-              "  else",
-              "    let lo = mid",
-              "  end",
-              "  let k = k + 1",
-              "end",
-              "let balance = (lo + hi)/2",
-              "let bracket = hi - lo",
-              "print balance",
+    lines += lanebench.balance_search(HALVINGS, stop, judged + period / 2 - 0.05e-9)
+    lines += ["print balance",
               "print bracket",
               ".endc"]
     return lines

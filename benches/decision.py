@@ -41,29 +41,9 @@ def deck(setting):
               "op", "let common = v(rep)", 'set level = "$&common"', "echo \"reference_mv = $&common\"",
               "setplot const", "let lo = -0.03", "let hi = 0.03", "let k = 0"]
 
-    # balance point: a high decision means sig is above it
-    lines += [f"while k lt {HALVINGS}",
-              "  let mid = (lo + hi)/2",
-              "  alter vref dc = $level",
-              "  let vs = $level + mid",
-              '  set sigv = "$&vs"',
-              "  alter vsig dc = $sigv",
-              f"  tran 5p {stop:.6e}",
-              f"  meas tran final find v(outp) at={judged + period / 2 - 0.05e-9:.6e}",
-              f"  meas tran finaln find v(outn) at={judged + period / 2 - 0.05e-9:.6e}",
-              "  let difference = final - finaln",
-              '  set result = "$&difference"',
-              "  destroy all",
-              "  setplot const",
-              "  if $result gt 0",
-              "    let hi = mid",
-              "  else",
-              "    let lo = mid",
-              "  end",
-              "  let k = k + 1",
-              "end",
-              "let balance = (lo + hi)/2",
-              "let width = hi - lo",
+    lines += ["alter vref dc = $level"]
+    lines += lanebench.balance_search(HALVINGS, stop, judged + period / 2 - 0.05e-9)
+    lines += ["let width = bracket",
               'echo "balance_v = $&balance"',
               'echo "bracket_v = $&width"']
 
@@ -72,14 +52,13 @@ def deck(setting):
         for sign, name in ((1, "above"), (-1, "below")):
             lines += ["setplot const",
                       f"let vs = $level + balance + {sign * step:.3e}",
-                      '  set sigv = "$&vs"',
-                      "alter vsig dc = $sigv",
+                      "alter vsig dc = vs",
                       f"tran 5p {stop:.6e}",
                       f"wrdata decision_{index}_{name}.txt v(outp) v(outn) v(clk) v(xcore.ints) v(xcore.intr)",
                       "destroy all"]
 
     # at the balance point itself, where the outputs sit together longest
-    lines += ["setplot const", "let vs = $level + balance", 'set sigv = "$&vs"', "alter vsig dc = $sigv",
+    lines += ["setplot const", "let vs = $level + balance", "alter vsig dc = vs",
               f"tran 5p {stop:.6e}", "wrdata decision_balance.txt v(outp) v(outn) v(clk)", "destroy all"]
     lines += [".endc"]
     return lines, judged

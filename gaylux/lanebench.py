@@ -184,6 +184,37 @@ def calibrating_lane(setting, clock_delay):
     return lines
 
 
+def balance_search(halvings, stop, judged):
+    """Control lines that bisect the input difference lo..hi about $level for the latch's balance point.
+
+    A high decision, read as OUTP above OUTN at time judged, means sig is above the balance point.
+    The difference alone is altered as a vector, so that it keeps every digit. Leaves balance and
+    bracket as vectors in the const plot.
+    """
+    return [
+        f"while k lt {halvings}",
+        "  let mid = (lo + hi)/2",
+        "  let vs = $level + mid",
+        "  alter vsig dc = vs",
+        f"  tran 5p {stop:.6e}",
+        f"  meas tran final find v(outp) at={judged:.6e}",
+        f"  meas tran finaln find v(outn) at={judged:.6e}",
+        "  let difference = final - finaln",
+        '  set result = "$&difference"',
+        "  destroy all",
+        "  setplot const",
+        "  if $result gt 0",
+        "    let hi = mid",
+        "  else",
+        "    let lo = mid",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let balance = (lo + hi)/2",
+        "let bracket = hi - lo",
+    ]
+
+
 def transient(output, stop, vectors):
     """A transient that keeps only the given vectors and writes them to a file in the run folder."""
     names = " ".join(vectors)

@@ -1,5 +1,8 @@
-# layout helpers shared by the block scripts; a script sets top, size and the output paths,
-# sources this file, draws, and ends with finish
+# layout helpers shared by the block scripts; a script sets top and size, sources this file,
+# draws, and ends with finish
+
+set gds [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/$top.gds"}]
+set lef [expr {[info exists env(LEF)] ? $env(LEF) : "build/lef/$top.lef"}]
 
 # track pitch in every routing channel
 set pitch 0.5

@@ -50,8 +50,6 @@ array set size {
 set groups {B4 16 B3 8 B2 4 B1 2 B0 1}
 
 set top gaylux_core
-set gds [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/$top.gds"}]
-set lef [expr {[info exists env(LEF)] ? $env(LEF) : "build/lef/$top.lef"}]
 source [file join [file dirname [info script]] draw.tcl]
 begin
 

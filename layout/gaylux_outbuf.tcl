@@ -7,8 +7,6 @@ array set size {
 }
 
 set top gaylux_outbuf
-set gds [expr {[info exists env(GDS)] ? $env(GDS) : "build/gds/$top.gds"}]
-set lef [expr {[info exists env(LEF)] ? $env(LEF) : "build/lef/$top.lef"}]
 source [file join [file dirname [info script]] draw.tcl]
 begin
 
