@@ -123,7 +123,7 @@ The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit a570549, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48fda3, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -306,9 +306,9 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit a570
      - 0.4
    * - SR latch switching point above the latch outputs' level at balance
      - every corner
-     - 87.5
-     - 105.1
-     - 126.3
+     - 84.2
+     - 100.4
+     - 115.6
      - mV
      - at least 75
    * - Model's detector-node rise against the extracted core
@@ -513,7 +513,7 @@ In the floor plan the SR latch sits over the core's outputs, mirrored so that SE
 .. image:: gaylux_core_layout.png
    :alt: gaylux_core layout
 
-Each block signs off alone in its own configuration (signoff/gaylux_core.toml, gaylux_srlatch.toml and gaylux_outbuf.toml, commit a570549, each SIGNOFF PASS): no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a LEF that the tool finds true of the layout, and one row on the block alone. The core's row is the detector node's fall-to-rise ratio (0.81 to 0.94). The SR latch's delay from an input edge to Q, loaded by the buffer, is at most 0.446 ns (ss_n40C_1v62, limit 0.48 ns), and the buffer's DOUT edge into 20 fF and a kit flop at most 0.146 ns (ss_105C_1v62, limit 0.18 ns).
+Each block signs off alone in its own configuration (signoff/gaylux_core.toml, gaylux_srlatch.toml and gaylux_outbuf.toml, commit f48fda3, each SIGNOFF PASS): no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a LEF that the tool finds true of the layout, and one row on the block alone. The core's row is the detector node's fall-to-rise ratio (0.81 to 0.94). The SR latch's delay from an input edge to Q, loaded by the buffer, is at most 0.446 ns (ss_n40C_1v62, limit 0.48 ns), and the buffer's DOUT edge into 20 fF and a kit flop at most 0.146 ns (ss_105C_1v62, limit 0.18 ns).
 
 Views
 -----

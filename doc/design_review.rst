@@ -339,7 +339,7 @@ The sign-off run of the change then stopped at ss_105C_1v62 in the prbs and cal 
 SR latch and buffer drawn, decisions judged at Q
 ------------------------------------------------
 
-The SR latch's new input inverters (pfet_01v8_lvt pull-ups of 0.84/0.35 um, which put their switching point above the level at which both latch outputs sit during an unresolved decision), the drawn SR latch and buffer with the floor plan's wire loads, and the dead-zone bench and row were reviewed by a reviewer with no part in them, given the specification, the plan and the netlists and benches of commit 0ad1ef2, not the designers' documents. The reviewer ran the dead-zone and decision benches at the four corners and at 400 Mb/s, the timing benches of both blocks at the slow corners, mismatch samples of the SR latch's switching point in plain decks, the planted slow tail, the SR latch with its old inverters in a copy, and the floor plan script. The repairs followed in commit a570549.
+The SR latch's new input inverters (pfet_01v8_lvt pull-ups of 0.84/0.35 um, which put their switching point above the level at which both latch outputs sit during an unresolved decision), the drawn SR latch and buffer with the floor plan's wire loads, and the dead-zone bench and row were reviewed by a reviewer with no part in them, given the specification, the plan and the netlists and benches of commit 0ad1ef2, not the designers' documents. The reviewer ran the dead-zone and decision benches at the four corners and at 400 Mb/s, the timing benches of both blocks at the slow corners, mismatch samples of the SR latch's switching point in plain decks, the planted slow tail, the SR latch with its old inverters in a copy, and the floor plan script. The repairs followed in commits a570549 and f48fda3.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ The findings V1 to V5 of the review of the lane with its wells on VDD, and the r
      - The SR latch's input inverters switched 18 mV below the level of an unresolved decision at ss_n40C_1v62, so both NAND inputs fell together and a decision unresolved at reset ended in a race.
      - moderate
      - pfet_01v8_lvt pull-ups of 0.84/0.35 um in the input inverters (note "SR latch inputs tripped by an unresolved decision").
-     - srlatch_switch_margin at every corner (decision bench, which prints the level at the balance point, the extracted SR latch's switching point and their difference), in the sign-off run of commit a570549.
+     - srlatch_switch_margin at every corner (decision bench, which prints the level at the balance point, the extracted SR latch's switching point and their difference), in the sign-off run of commit f48fda3.
    * - V4
      - The plan read a dark code that moves with the rate as an offset that moves.
      - serious for the plan
@@ -426,4 +426,4 @@ The findings V1 to V5 of the review of the lane with its wells on VDD, and the r
      - A power cut that slows the latch would pass every row while the search reads stale bits, and a larger clock inverter could move power onto the bench's clock supply unseen.
      - moderate
      - The dead zone is a row at 250 Mb/s at both slow corners, at most 0.4 mV, with the planted quarter-width tail that fails it. The prbs bench prints the clock driver's supply power beside the blocks'.
-     - dead_zone and the quarter_tail fault, and power_clock_driver_uw of the prbs bench, in the sign-off run of commit a570549.
+     - dead_zone and the quarter_tail fault, and power_clock_driver_uw of the prbs bench, in the sign-off run of commit f48fda3.

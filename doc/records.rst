@@ -590,7 +590,7 @@ The fault stays listed against fall_rise_ratio alone, since model_rise would fai
 SR latch and output buffer drawn
 --------------------------------
 
-The SR latch and the output buffer are drawn by layout/gaylux_srlatch.tcl and layout/gaylux_outbuf.tcl, with the core's helpers in layout/draw.tcl, and every lane bench simulates all three blocks extracted. The SR latch's input inverters took pfet_01v8_lvt pull-ups of 0.84/0.35 um in the same change (note "SR latch inputs tripped by an unresolved decision"). Before: commit 633dac7, the SR latch and the buffer from their schematics with estimated wire loads (the decision bench run on that commit before any change, and the sign-off run named in the architecture's last section). After: the sign-off run of commit a570549 (SIGNOFF PASS on all four configurations).
+The SR latch and the output buffer are drawn by layout/gaylux_srlatch.tcl and layout/gaylux_outbuf.tcl, with the core's helpers in layout/draw.tcl, and every lane bench simulates all three blocks extracted. The SR latch's input inverters took pfet_01v8_lvt pull-ups of 0.84/0.35 um in the same change (note "SR latch inputs tripped by an unresolved decision"). Before: commit 633dac7, the SR latch and the buffer from their schematics with estimated wire loads (the decision bench run on that commit before any change, and the sign-off run named in the architecture's last section). After: the clean-clone CI run of commit f48fda3 (SIGNOFF PASS on all four configurations).
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +598,7 @@ The SR latch and the output buffer are drawn by layout/gaylux_srlatch.tcl and la
 
    * - Figure, tt_025C_1v80 unless named
      - 633dac7
-     - a570549
+     - f48fda3
    * - power_typ (prbs bench, 50 uA, 250 Mb/s)
      - 192.96 uW
      - 197.49 uW
@@ -613,7 +613,7 @@ The SR latch and the output buffer are drawn by layout/gaylux_srlatch.tcl and la
      - 1.262 / 1.360 ns
    * - decision, 10 uV, ss_n40C_1v62 / ss_105C_1v62
      - 1.920 / 1.816 ns
-     - unresolved / 1.914 ns
+     - unresolved / 1.908 ns
    * - dead zone at Q, ss_n40C_1v62 / ss_105C_1v62
      - no bench
      - 0.015 / 0.095 mV
@@ -628,7 +628,7 @@ The clock driver's supply is the bench's and stays out of power_typ. It draws 28
 
 The SR latch's new inverters load each latch output with more gate, and the 10 mV decision at the slow corners is about 55 ps slower. A decision of 10 uV at ss_n40C_1v62 no longer ends within the high phase at 250 Mb/s, but Q takes every input from 15 uV above the balance point after a low bit, and the dead-zone row holds. At ss_105C_1v62 the two thresholds cross: after a low bit Q goes high from 85 uV below the balance point, and after a high bit it goes low up to the balance point, so Q takes the other bit over that band, which the row counts as a width of 0.095 mV. A pull-up of 0.42/0.35 um, run in a copy of commit 0ad1ef2 by the decision bench at both slow corners, decided 10 mV in 1.230 ns at ss_n40C_1v62 and 1.327 ns at ss_105C_1v62, with switching margins of 75 and 74 mV from the 10 uV waveform, which reads the level lower than the balance point itself. The wider pull-up was kept for its margin.
 
-The decision bench gives the level at which both latch outputs sit at the balance point and the extracted SR latch's switching point, run at every corner as the row srlatch_switch_margin of commit a570549.
+The decision bench gives the level at which both latch outputs sit at the balance point and the extracted SR latch's switching point, run at every corner as the row srlatch_switch_margin in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -639,21 +639,21 @@ The decision bench gives the level at which both latch outputs sit at the balanc
      - Switching point
      - Margin
    * - tt_025C_1v80
-     - 846.2 mV
+     - 850.8 mV
      - 951.3 mV
-     - 105.1 mV
+     - 100.4 mV
    * - ss_105C_1v62
-     - 795.6 mV
+     - 806.3 mV
      - 921.9 mV
-     - 126.3 mV
+     - 115.6 mV
    * - ss_n40C_1v62
-     - 816.6 mV
+     - 819.8 mV
      - 904.1 mV
-     - 87.5 mV
+     - 84.2 mV
    * - ff_n40C_1v98
-     - 872.0 mV
+     - 880.0 mV
      - 986.1 mV
-     - 114.1 mV
+     - 106.0 mV
 
 The floor plan places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it (``make floorplan``, which fails when a route meets other metal of the blocks). Its routes set the lane's wire loads.
 

@@ -33,7 +33,7 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit a570549, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit f48fda3, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` on commit 
 | errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
 | errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
 | dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.095 | mV | ss_105C_1v62 rate=250000000.0 | 0.015 | 0.095 | met |
-| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 87.5 | mV | ss_n40C_1v62 | 87.5 | 126.3 | met |
+| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 84.2 | mV | ss_n40C_1v62 | 84.2 | 115.6 | met |
 
 The lane draws 174.71 uW in the core, 8.21 uW in the SR latch, 7.98 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 36.79 uW more, which power_typ does not count. Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
@@ -107,7 +107,7 @@ Run the tests:
 
 Both commands work in a fresh clone: each builds what it uses (the logic's image and the layouts) and installs the pinned Python packages first.
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, runs `make typical` in the clean clone before anything else is built, builds from source, runs the sign-off of each configuration, prints the pending list and runs the tests. On commit aa20a9c a clean-clone run of `.ci/run` with an empty HOME took 1405 s on 8 cores: signoff/gaylux.toml and signoff/gaylux_core.toml both ended SIGNOFF PASS, with the same table as above, and all 210 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, runs `make typical` in the clean clone before anything else is built, builds from source, runs the sign-off of each configuration, prints the pending list and runs the tests. On commit f48fda3 a clean-clone run of `.ci/run` with an empty HOME took 1178 s on 8 cores: `make typical` ran first and made no error, all four configurations ended SIGNOFF PASS with the tables above, and all 235 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
 
 | Make target | Record |
 |---|---|
