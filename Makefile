@@ -181,10 +181,11 @@ model-fault: rtl layout
 	@awk 'NF != 9 { print "model-fault: no detector-node figures for " $$1 " " $$2; missing = 1 } END { exit missing }' \
 		$(RECORDS)/model_fault.txt
 
-# the latch figures that a change of its topology is judged by: decision time and where
-# integration ends at both slow corners, beside a trim unit's switched capacitance there, trim
-# ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at every corner and
-# the power by block at typical; the runs go side by side
+# the latch figures that a change of its topology or its power is judged by: decision time and
+# where integration ends at both slow corners, beside a trim unit's switched capacitance there, the
+# dead zone at Q at both slow corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the
+# kickback residue at every corner, the power by block and of the clock driver at typical, and the
+# extracted wiring on the core's nets that swing fully; the runs go side by side
 .PHONY: latch-figures
 LATCH_RUNS := $(BUILD)/signoff/latch
 latch-figures: rtl layout
@@ -204,17 +205,34 @@ latch-figures: rtl layout
 		--out $(LATCH_RUNS)/kickback > $(RECORDS)/latch_kickback.txt & \
 	signoff sim $(CONFIG) trimunit --corner ss_n40C_1v62,ss_105C_1v62 -j 2 \
 		--out $(LATCH_RUNS)/trimunit > $(RECORDS)/latch_trimunit.txt & \
+	signoff sim $(CONFIG) deadzone --corner ss_n40C_1v62,ss_105C_1v62 --at rate=250e6 -j 2 \
+		--out $(LATCH_RUNS)/deadzone > $(RECORDS)/latch_deadzone.txt & \
 	wait
+	signoff extract signoff/gaylux_core.toml gaylux_core > /dev/null
+	set -o pipefail; $(PYTHON) layout/core_nets.py | sed 's/^/net /' > $(RECORDS)/latch_nets.txt
 	for corner in ss_n40C_1v62 ff_n40C_1v98; do \
 		echo "tripsweep $$corner:" $$(grep -hE '^lsb_' $(LATCH_RUNS)/tripsweep/spec/tripsweep/$$corner/run.log); \
 	done > $(RECORDS)/latch_steps.txt
-	grep -hE '^(decision|offset|prbs|kickback|trimunit) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
+	grep -hE '^(decision|offset|prbs|kickback|trimunit|deadzone) ' $(RECORDS)/latch_decision.txt $(RECORDS)/latch_offset.txt \
 		$(RECORDS)/latch_prbs.txt $(RECORDS)/latch_kickback.txt $(RECORDS)/latch_trimunit.txt \
-		| cat - $(RECORDS)/latch_steps.txt | tee $(RECORDS)/latch_figures.txt
-	@test $$(grep -cE '^(decision|offset|kickback|tripsweep|trimunit) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 12 \
+		$(RECORDS)/latch_deadzone.txt | cat - $(RECORDS)/latch_steps.txt $(RECORDS)/latch_nets.txt \
+		| tee $(RECORDS)/latch_figures.txt
+	@test $$(grep -cE '^(decision|offset|kickback|tripsweep|trimunit|deadzone) [A-Za-z0-9_]+: ' $(RECORDS)/latch_figures.txt) -eq 14 \
+		-a $$(grep -c '^net ' $(RECORDS)/latch_figures.txt) -eq 7 \
 		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 \
 		-a $$(grep -c '^trimunit .*half_channel_mv' $(RECORDS)/latch_figures.txt) -eq 2 || \
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
+
+# the untrimmed offset over 80 mismatch samples at the two corners where it spreads most
+# (the plan's bound on the input pair); only the untrimmed figure is read from these runs
+.PHONY: offset-spread
+offset-spread: rtl layout
+	@mkdir -p $(RECORDS)
+	rm -rf $(BUILD)/signoff/spread
+	-signoff sim $(CONFIG) offset --corner tt_025C_1v80,ss_105C_1v62 --samples 80 -j 8 \
+		--out $(BUILD)/signoff/spread > $(RECORDS)/offset_spread_runs.txt
+	set -o pipefail; $(PYTHON) benches/offset_spread.py $(BUILD)/signoff/spread/spec/offset \
+		--corners tt_025C_1v80 ss_105C_1v62 --samples 80 | tee $(RECORDS)/offset_spread.txt
 
 # the lane as landed before the cross-coupled wells went to VDD (commit LANDED), as extracted and
 # with the kit's sidewall junction of those wells attached to the integrating nodes
