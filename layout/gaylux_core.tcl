@@ -89,202 +89,247 @@ foreach s {-1 1} {
     tap psd [expr {$s * $tapload}] [expr {$edge - $wl}] $edge VSS c1
 }
 
-# input quad, tail and kickback cancellers
-# quad halves on a diagonal, with the gates facing out and the sources and drains facing into one
-# channel. The lower row's sources take the bottom track and the upper row's the top one, because
-# a drain stripe from each row lands at the same x.
+# input quad and tail
+# quad halves on a diagonal, gates facing out and sources and drains facing into one channel,
+# with the two tail halves between the upper pair halves on a shared well tap. The pair sources
+# take the inner stripes, joined straight across the channel, so that the drains of the two
+# sides never face each other.
 set wq [expr {max([wof XMIS], [wof XMT])}]
-set aq [expr {([lof XMIS] + 0.58 + 0.6) / 2.0}]
-set tq [expr {$aq + ([lof XMIS] + 0.58) / 2.0 + 0.45 + ([lof XMT] + 0.58) / 2.0}]
-set tk [expr {$tq + ([lof XMT] + 0.58) / 2.0 + 0.45 + ([lof XMKS] + 0.58) / 2.0}]
-set tapquad [expr {$tk + ([lof XMKS] + 0.58) / 2.0 + 0.4}]
+set tq [expr {[lof XMT] / 2.0 + 0.145 + 0.7}]
+set aq [expr {$tq + ([lof XMT] + 0.58) / 2.0 + 0.45 + ([lof XMIS] + 0.58) / 2.0}]
 set edge [expr {$y + 0.32 + 0.165 + $wq}]
 set wellbottom [expr {$edge - $wq - 0.5}]
-down XMIS.1 $plvt [expr {-$aq}] $edge
-down XMIR.1 $plvt $aq $edge
-set y [channel cm [expr {$edge + 0.13}] {TAILB INTS INTR TAIL}]
+down XMIR.1 $plvt [expr {-$aq}] $edge
+down XMIS.1 $plvt $aq $edge
+set lowend $edge
+set y [channel cm [expr {$edge + 0.13}] {INTS TAIL INTR}]
 set edge [expr {$y + 0.13}]
+up XMIS.2 $plvt [expr {-$aq}] $edge
 up XMT.1 $pfet [expr {-$tq}] $edge
-up XMIR.2 $plvt [expr {-$aq}] $edge
-up XMIS.2 $plvt $aq $edge
 up XMT.2 $pfet $tq $edge
+up XMIR.2 $plvt $aq $edge
 set top2 [expr {$edge + $wq}]
-up XMKR $plvt [expr {-$tk}] [expr {$top2 - [wof XMKR]}]
-up XMKS $plvt $tk [expr {$top2 - [wof XMKS]}]
+set xq [expr {$aq + ([lof XMIS] + 0.58) / 2.0}]
+set xrs [expr {$xq + 0.3 + 0.36 + [lof XMRS] / 2.0 + 0.29}]
+up XMRS $nfet [expr {-$xrs}] [expr {$top2 - [wof XMRS]}]
+up XMRR $nfet $xrs [expr {$top2 - [wof XMRR]}]
 set welltop [expr {$top2 + 0.5}]
 
-sd XMIS.1 left TAILB cm
+foreach {s lower tail} {-1 XMIR.1 XMT.1 1 XMIS.1 XMT.2} {
+    set inner [expr {$s < 0 ? "right" : "left"}]
+    set outer [expr {$s < 0 ? "left" : "right"}]
+    set x [lindex [stripe $lower $inner] 0]
+    m1v $x $lowend $edge
+    via1 $x [track cm TAIL $x]
+    set xt [lindex [stripe $tail $outer] 0]
+    rect m1 [expr {$x - 0.115}] $edge [expr {$xt + 0.115}] [expr {$edge + 0.26}]
+}
 sd XMIS.1 right INTS cm
 sd XMIR.1 left INTR cm
-sd XMIR.1 right TAILB cm
-sd XMT.1 right TAIL cm
-sd XMIR.2 left INTR cm
-sd XMIR.2 right TAIL cm
-sd XMIS.2 left TAIL cm
-sd XMIS.2 right INTS cm
-sd XMT.2 left TAIL cm
-m1v 0 [track cm TAILB 0] [track cm TAIL 0]
-via1 0 $ty(cm,TAILB)
-via1 0 $ty(cm,TAIL)
 
-set y [channel c3 [expr {$top2 + 0.32 + 0.165}] {{SIG REF} CLKB VDD {INTS INTR} {OUTN OUTP}}]
-gate XMIS.1 SIG c1 -0.22
-gate XMIR.1 REF c1 0.22
-gate XMIR.2 REF c3
+# the upper drains step outward before coming down, since the lower drains of the other
+# side rise at their x
+foreach {s inst net} {-1 XMIS.2 INTS 1 XMIR.2 INTR} {
+    set x [lindex [stripe $inst [expr {$s < 0 ? "left" : "right"}]] 0]
+    set xj [expr {$x + $s * 0.415}]
+    rect m1 [expr {min($x, $xj) - 0.115}] $edge [expr {max($x, $xj) + 0.115}] [expr {$edge + 0.26}]
+    m1v $xj [expr {$edge + 0.26}] [track cm $net $xj]
+    via1 $xj $ty(cm,$net)
+}
+
+set y [channel c3 [expr {$top2 + 0.32 + 0.165}] {{SIG REF} VDD CLKB {INTS INTR}}]
+gate XMIR.1 REF c1 -0.22
+gate XMIS.1 SIG c1 0.22
 gate XMIS.2 SIG c3
+gate XMIR.2 REF c3
 gate XMT.1 CLKB c3
 gate XMT.2 CLKB c3
+gate XMRS CLKB c3
+gate XMRR CLKB c3
 
-# cancellers, source and drain joined over the channel and taken straight up to the clock track
-foreach {inst net} {XMKR REF XMKS SIG} {
-    gate $inst $net c3
-    lassign $dev($inst) model w l x yc
-    rect m1 [lindex [stripe $inst left] 0] [expr {$yc - 0.13}] [lindex [stripe $inst right] 0] [expr {$yc + 0.13}]
-    via1 $x $yc
-    via2 $x $yc
-    set yt [track c3 CLKB $x]
-    m3v $x $yc $yt
+# integrating-node resets drained straight onto the upper pair drains
+foreach {inst side upper} {XMRS right XMIS.2 XMRR left XMIR.2} {
+    set x [lindex [stripe $inst $side] 0]
+    set xu [lindex [stripe $upper [expr {$side eq "right" ? "left" : "right"}]] 0]
+    set yc [lindex $dev($inst) 4]
+    rect m1 [expr {min($x, $xu)}] [expr {$yc - 0.13}] [expr {max($x, $xu)}] [expr {$yc + 0.13}]
+}
+
+# upper drains up to the integrating tracks in metal3, past the gate contacts
+foreach {inst side net} {XMIS.2 left INTS XMIR.2 right INTR} {
+    set x [lindex [stripe $inst $side] 0]
+    set yv [expr {$top2 - 0.3}]
+    via1 $x $yv
+    via2 $x $yv
+    set yt [track c3 $net $x]
+    m3v $x $yv $yt
     via2 $x $yt
 }
 
-# tail sources strapped out to the well taps in metal1, under the cancellers
-foreach {s inst side} {-1 XMT.1 left 1 XMT.2 right} {
-    set x [expr {$s * $tapquad}]
-    tap nsd $x [expr {$wellbottom + 0.5}] [expr {$welltop - 0.5}] VDD c1
-    lassign $dev($inst) model w l xt yt
-    rect m1 [lindex [stripe $inst $side] 0] [expr {$yt - 0.13}] $x [expr {$yt + 0.13}]
-    m1v $x [expr {$welltop - 0.5}] [track c3 VDD $x]
-    via1 $x $ty(c3,VDD)
+# tail sources on the well tap between them, which takes VDD up from the load channel
+lassign $dev(XMT.1) model w l xt yt
+tap nsd 0 [expr {$yt - $w / 2.0}] [expr {$yt + $w / 2.0}] VDD c3
+foreach {inst side} {XMT.1 right XMT.2 left} {
+    set x [lindex [stripe $inst $side] 0]
+    rect m1 [expr {min($x, 0)}] [expr {$yt - 0.13}] [expr {max($x, 0)}] [expr {$yt + 0.13}]
 }
-rect nwell [expr {-$tapquad - 0.3}] $wellbottom [expr {$tapquad + 0.3}] $welltop
+m1v 0 [track c1 VDD 0] $yt
+via1 0 $ty(c1,VDD)
+rect nwell [expr {-$xq - 0.3}] $wellbottom [expr {$xq + 0.3}] $welltop
 
-# cross-coupled pairs and clock inverter, all three pfets in one well on VDD
-set xx 3.2
+riser SIG [expr {-$aq - [lof XMIS] / 2.0 - 0.145 - 0.65}] {c1 c3}
+riser REF [expr {$aq + [lof XMIS] / 2.0 + 0.145 + 0.65}] {c1 c3}
+
+# cross-coupled pairs, kickback cancellers and clock inverter, all pfets in one well on VDD.
+# The inverter sits just right of the axis, so that its output stripe lies on the axis and the
+# outputs see the clock alike: 0.4 fF of difference reads as 45 mV of offset
+proc half {inst} { expr {([lof $inst] + 0.58) / 2.0} }
+set xcp [expr {[lof XMCP] / 2.0 + 0.145}]
+set xk [expr {$xcp + max([half XMCP], [half XMCN]) + 0.45 + [half XMKS]}]
+set xx [expr {$xk + [half XMKS] + 0.45 + [half XMXS]}]
+set xrn [expr {$xcp + [half XMCN] + 0.45 + [half XMRN]}]
+set xw [expr {$xx + [half XMXS] + 0.2}]
 set edge [expr {$y + 0.13}]
-set wx [expr {max([wof XMXS], [wof XMCP])}]
+set prow $edge
+set wx [expr {max([wof XMXS], [wof XMCP], [wof XMKS])}]
 up XMXS $plvt [expr {-$xx}] $edge
-up XMCP $pfet 0 $edge
+up XMCP $pfet $xcp $edge
 up XMXR $plvt $xx $edge
 
-# integrating-node resets beside the cross pfets, so that INTS and INTR stay below the outputs
-up XMRS $nfet -5.1 $edge
-up XMRR $nfet 5.1 $edge
+# cancellers with their gates facing the input tracks and the joined source and drain facing
+# the clock track
+down XMKS $plvt [expr {-$xk}] [expr {$edge + $wx}]
+down XMKR $plvt $xk [expr {$edge + $wx}]
 
-# the clock track runs between the two outputs, since a track beside one of them alone
-# left 0.43 fF more coupling on it
+# the clock track runs between the two outputs, nudged towards OUTN, because centred it left
+# OUTP 0.06 fF more coupling to the clock
 set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
-set wn [expr {max([wof XMNS], [wof XMCN], [wof XMRS])}]
+set ty(c4,CLKB) [expr {$ty(c4,CLKB) + 0.06}]
+set wn [expr {max([wof XMNS], [wof XMCN], [wof XMRN])}]
 set edge [expr {$y + $wn + 0.275 + 0.165}]
 down XMNS $nfet [expr {-$xx}] $edge
-down XMRN $nfet -1.6 $edge
-down XMCN $nfet 0 $edge
-down XMRP $nfet 1.6 $edge
+down XMRN $nfet [expr {-$xrn}] $edge
+down XMCN $nfet $xcp $edge
+down XMRP $nfet $xrn $edge
 down XMNR $nfet $xx $edge
 
 sd XMXS left INTS c3
-sd XMXS right OUTN c3
 sd XMCP left CLKB c3
 sd XMCP right VDD c3
-sd XMXR left OUTP c3
 sd XMXR right INTR c3
-sd XMRS right INTS c3
-sd XMRR left INTR c3
-
-# well taps on the outer sides, down to the VDD track; the well reaches down to the quad's
-foreach {inst s} {XMXS -1 XMXR 1} {
-    lassign $dev($inst) model w l x yc
-    set xt [expr {$x + $s * (($l + 0.58) / 2.0 + 0.4)}]
-    tap nsd $xt [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] VDD c3
+foreach {inst net} {XMKS SIG XMKR REF} {
+    gate $inst $net c3
+    lassign [stripe $inst left] xa yend
+    lassign [stripe $inst right] xb
+    rect m1 [expr {$xa - 0.115}] [expr {$yend - 0.26}] [expr {$xb + 0.115}] $yend
+    set x [expr {[lindex $dev($inst) 3] < 0 ? -$xrn : $xrn}]
+    m1v $x [expr {$yend - 0.13}] [track c4 CLKB $x]
+    via1 $x $ty(c4,CLKB)
 }
-lassign $dev(XMXR) model w l x yc
-set xw [expr {$x + ($l + 0.58) / 2.0 + 0.7}]
-rect nwell [expr {-$xw}] [expr {$welltop - 0.1}] $xw [expr {$yc + $w / 2.0 + 0.3}]
+
+rect nwell [expr {-$xw}] [expr {$welltop - 0.1}] $xw [expr {$prow + $wx + 0.6}]
 
 pair XMXS XMNS
 pair XMCP XMCN
 pair XMXR XMNR
-foreach {inst net} {XMXS OUTP XMXR OUTN} {
-    set x [lindex [pad $inst] 0]
-    via1 $x [track c4 $net $x]
-}
-foreach inst {XMRS XMRN XMRP XMRR} { gate $inst CLKB c4 }
+foreach inst {XMRN XMRP} { gate $inst CLKB c4 }
 
-# inverter output: both drains and the reset track joined by one metal1 column
-set xc -0.75
+# inverter output: both drains and the clock track joined by metal3 on the axis
+set ys {}
 foreach inst {XMCP XMCN} {
-    set yc [lindex $dev($inst) 4]
-    rect m1 [lindex [stripe $inst left] 0] [expr {$yc - 0.13}] $xc [expr {$yc + 0.13}]
+    lassign [stack $inst left] x yc
+    lappend ys $yc
 }
-m1v $xc [lindex $dev(XMCP) 4] [lindex $dev(XMCN) 4]
-via1 $xc [track c4 CLKB $xc]
+m3v 0 {*}$ys
+via2 0 [track c4 CLKB 0]
 
-# a mirror of that column on the other side, because the outputs must couple to the clock
-# alike: 0.4 fF of difference reads as 45 mV of offset
-m1v [expr {-$xc}] [lindex $dev(XMCP) 4] [lindex $dev(XMCN) 4]
-via1 [expr {-$xc}] [track c4 CLKB [expr {-$xc}]]
-
-set y [channel c5 [expr {$edge + 0.13}] {{OUTN CLKB OUTP} VSS}]
+set y [channel c5 [expr {$edge + 0.13}] {VSS}]
 sd XMNS left VSS c5
-sd XMNS right OUTN c5
-sd XMRN left VSS c5
-sd XMRN right OUTN c5
+sd XMRN right VSS c5
 sd XMCN right VSS c5
-sd XMRP left OUTP c5
-sd XMRP right VSS c5
-sd XMNR left OUTP c5
+sd XMRP left VSS c5
 sd XMNR right VSS c5
-foreach {s inst} {-1 XMRS 1 XMRR} {
-    set x [expr {$s * 5.8}]
-    tap psd $x [expr {$edge - $wn}] $edge VSS c5
-    set yc [lindex $dev($inst) 4]
-    rect m1 [lindex [stripe $inst [expr {$s < 0 ? "left" : "right"}]] 0] [expr {$yc - 0.13}] $x [expr {$yc + 0.13}]
-    m1v $x $yc [expr {$edge - $wn}]
-}
 
-riser SIG [expr {$aq + ([lof XMIS] + 0.58) / 2.0 + 0.225}] {c1 c3}
-riser REF [expr {-$aq - ([lof XMIS] + 0.58) / 2.0 - 0.225}] {c1 c3}
-riser OUTN -4.0 {c3 c4 c5}
-riser OUTP 4.0 {c3 c4 c5}
+# outputs: drains joined by metal3 risers that run on to the top edge for the lane, the
+# output resets joined in metal1 along the top of their row
+foreach {s net p n r} {-1 OUTN XMXS XMNS XMRN 1 OUTP XMXR XMNR XMRP} {
+    set inner [expr {$s < 0 ? "right" : "left"}]
+    set outer [expr {$s < 0 ? "left" : "right"}]
+    lassign [stack $p $inner] x1 y1
+    lassign [stack $n $inner] x2 y2
+    set yt [expr {$ty(c5,VSS) + 0.5}]
+    rect m3 [expr {min($x1, $x2) - 0.17}] $y1 [expr {max($x1, $x2) + 0.17}] $yt
+    set xm [expr {($x1 + $x2) / 2.0}]
+    via2 $xm [track c4 $net $xm]
+    set x [lindex [pad [expr {$s < 0 ? "XMXR" : "XMXS"}]] 0]
+    via1 $x [track c4 $net $x]
+    set xo [lindex [stripe $r $outer] 0]
+    rect m1 [expr {min($x2, $xo) - 0.115}] [expr {$edge - 0.26}] [expr {max($x2, $xo) + 0.115}] $edge
+}
 
 # trim arrays
-# drawn once for each side as mirror images (s = -1 for INTS, 1 for INTR), u runs outward from the axis.
-# The unit rows sit level with the INTS track of the quad channel.
-set units 0
-foreach {bit count} $groups { incr units $count }
+# each array is two rows of units on either side of one node wire (s = -1 for INTS, 1 for INTR),
+# with every gate contact on the outer side of its row; the drivers sit below, outward of the quad
+proc units {s x0 yd0 dir insts} {
+    set w [wof XU]
+    set yd1 [expr {$yd0 + $w}]
+    set cols [list $x0]
+    set xc $x0
+    foreach inst $insts {
+        set l [lof [lindex [split $inst .] 0]]
+        set step [expr {max($l + 0.29, 0.48)}]
+        set xg [expr {$xc + $step / 2.0}]
+        set xc [expr {$xc + $step}]
+        lappend cols $xc
+        set x [expr {$s * $xg}]
+        if {$dir > 0} {
+            set yp [expr {$yd1 + 0.27}]
+            rect poly [expr {$x - $l / 2.0}] [expr {$yd0 - 0.13}] [expr {$x + $l / 2.0}] $yp
+        } else {
+            set yp [expr {$yd0 - 0.44}]
+            rect poly [expr {$x - $l / 2.0}] [expr {$yp + 0.17}] [expr {$x + $l / 2.0}] [expr {$yd1 + 0.13}]
+        }
+        set hp [expr {max(0.135, $l / 2.0)}]
+        rect poly [expr {$x - $hp}] [expr {$yp - 0.08}] [expr {$x + $hp}] [expr {$yp + 0.25}]
+        rect pc [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yp + 0.17}]
+        rect mcon [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yp + 0.17}]
+        rect li [expr {$x - 0.085}] [expr {$yp - 0.085}] [expr {$x + 0.085}] [expr {$yp + 0.255}]
+        set ::upad($inst) [list $x [expr {$dir > 0 ? $yp - 0.06 : $yp + 0.23}]]
+    }
+    rect ndiff [expr {$s * ($x0 - 0.145)}] $yd0 [expr {$s * ($xc + 0.145)}] $yd1
+    set ys [expr {$dir > 0 ? $yd0 - 0.25 : $yd1 + 0.25}]
+    foreach xc $cols {
+        set x [expr {$s * $xc}]
+        set c1 [expr {$yd0 + 0.06}]
+        set c2 [expr {$yd1 - 0.06}]
+        rect ndc [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+        rect mcon [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+        rect li [expr {$x - 0.085}] [expr {$c1 - 0.08}] [expr {$x + 0.085}] [expr {$c2 + 0.08}]
+        if {$dir > 0} {
+            m1v $x $ys [expr {$c2 + 0.03}]
+        } else {
+            m1v $x [expr {$c1 - 0.03}] $ys
+        }
+    }
+    return [expr {$xc + 0.145}]
+}
+
+# unit gate down or up to its bit's track
+proc ugate {inst ch net} {
+    lassign $::upad($inst) x y
+    set yt [track $ch $net $x]
+    m1v $x $y $yt
+    via1 $x $yt
+}
+
 set bits {BH B0 B1 B2 B3 B4}
-set wu [wof XU]
-# finger pitch of the generator: gate length plus one contact row
-set ustep [expr {[lof XU] + 0.29}]
-set uriser [expr {$tk + 0.7}]
-set uhalf [expr {$tapquad + 1.3}]
-set uinner [expr {$uhalf + 1.55}]
-set ucentre [expr {$uinner + ($units - 1) / 2.0 * $ustep}]
-set uouter [expr {$uinner + ($units - 1) * $ustep}]
 set wd 0
 foreach bit $bits { set wd [expr {max($wd, [wof XON$bit], [wof XIN$bit])}] }
-
-set yu $ty(cm,INTS)
-foreach side {S R} {
-    set ty(un$side,[expr {$side eq "S" ? "INTS" : "INTR"}]) $yu
-    channel bch$side [expr {$yu - $wu / 2.0 - 0.44 - 0.2 - $pitch * 5}] {GB0 GB1 GB2 GB3 GB4}
-    set y [channel nl$side [expr {$yu + $wu / 2.0 + 0.44}] {GBH GB1 GB2 GB3 GB4}]
-    set y [channel nh$side $y {GB0 GB1 GB2 GB3 GB4 GBH VSS}]
-    set nedge [expr {$y + 0.13}]
-    set y [channel dg$side [expr {$nedge + $wd + 0.275 + 0.165}] {{BHN B0N B1N B2N B3N B4N} VSS VDD}]
-    set pedge [expr {$y + $wd + 0.32 + 0.165}]
-    set y [channel pch$side [expr {$pedge + 0.13}] {{GBH GB0 GB1 GB2 GB3 GB4} VDD}]
-}
-
-# drivers: for every bit an input inverter and the output inverter, n row below the p row
+set wu [wof XU]
+set ynode $ty(c3,INTS)
+set ux [expr {$xw + 0.55}]
+set utap [expr {$xq + 0.3 + 1.3 + 0.4}]
 set dstep 1.2
-set utap [expr {$uhalf + 0.4}]
-set u [expr {$utap + 0.8}]
-foreach bit $bits {
-    set at($bit) $u
-    set u [expr {$u + $dstep * (1 + [lindex [part XON$bit] 2]) + 0.3}]
-}
-set utapout [expr {max($u, $uouter + 3.5)}]
-set utrunk [expr {$utapout + 1.0}]
 
 set inputs {B4 TRIM4 B3 TRIM3 B2 TRIM2 B1 TRIM1 B0 TRIM0 BH HALF}
 set ties {B4 VDD B3 VSS B2 VSS B1 VSS B0 VSS BH VSS}
@@ -295,50 +340,58 @@ foreach s {-1 1} {
     set in [expr {$s < 0 ? "left" : "right"}]
     set node [expr {$s < 0 ? "INTS" : "INTR"}]
 
-    # units: one shared diffusion, gate contacts alternate below (even fingers) and above (odd);
-    # every finger keeps a gate wire of its own, so each unit extracts as a device of its own
-    place XU.$side $nfet $wu [lof XU] [expr {$s * $ucentre}] $yu 0 $units
-    set finger 0
-    set d [expr {$wu / 2.0 + 0.275}]
+    # units: the B4 group below the node wire, the rest above, half unit outermost
+    set lower {}
+    set upper {}
+    set k 0
     foreach {bit count} $groups {
-        for {set k 0} {$k < $count} {incr k} {
-            set xg [expr {$s * ($uouter - $finger * $ustep)}]
-            if {$finger % 2 == 0} {
-                set yt [track bch$side G$bit $xg]
-                m1v $xg [expr {$yu - $d}] $yt
-            } else {
-                set yt [track nl$side G$bit $xg]
-                m1v $xg [expr {$yu + $d}] $yt
-            }
-            via1 $xg $yt
-            incr finger
+        for {set j 0} {$j < $count} {incr j} {
+            incr k
+            if {$bit eq "B4"} { lappend lower XU.$side$k } else { lappend upper XU.$side$k }
+            set ubit(XU.$side$k) $bit
         }
     }
-    set xs [expr {$s * ($uinner - $ustep / 2.0)}]
-    rect m1 $xs [expr {$yu - 0.13}] [expr {$s * ($uouter + $ustep / 2.0)}] [expr {$yu + 0.13}]
-    track un$side $node $xs
-    via1 $xs $yu
-    up XUH.$side $nfet [expr {$s * $uhalf}] [expr {$yu - [wof XUH] / 2.0}]
-    gate XUH.$side GBH nl$side
-    foreach k {left right} {
-        set xs [lindex [stripe XUH.$side $k] 0]
-        track un$side $node $xs
-        via1 $xs $yu
-    }
-    riser $node [expr {$s * $uriser}] [list un$side cm c3]
+    set upper [lreverse $upper]
+    lappend upper XUH.$side
+    set ubit(XUH.$side) BH
+    set ya [expr {$ynode - 0.25 - $wu}]
+    set yb [expr {$ynode + 0.25}]
+    set end [expr {max([units $s $ux $ya -1 $lower], [units $s $ux $yb 1 $upper])}]
+    rect m1 [expr {$s * ($ux - 0.115)}] [expr {$ynode - 0.115}] [expr {$s * ($end - 0.03)}] [expr {$ynode + 0.115}]
+    via1 [expr {$s * $ux}] [track c3 $node [expr {$s * $ux}]]
 
-    # bit lines from the contacts below the units to the tracks above, outside the diffusion
-    set k 0
-    foreach bit {B1 B2 B3 B4} {
-        set x [expr {$s * ($uouter + 1.2 + 0.6 * $k)}]
-        foreach ch {bch nl nh} { via1 $x [track $ch$side G$bit $x] }
-        m1v $x $ty(bch$side,G$bit) $ty(nh$side,G$bit)
-        incr k
+    channel ub$side [expr {$ya - 0.44 - 0.55 - 0.35 - $pitch}] {VSS GB4}
+    channel ua$side [expr {$yb + $wu + 0.44 + 0.55 - 0.35}] {GB3 GB2 GB1 GB0 GBH VSS}
+
+    # reset source tapped onto the VSS track below the array
+    set inst [expr {$s < 0 ? "XMRS" : "XMRR"}]
+    lassign $dev($inst) model w l x yc
+    set xt [expr {$x + $s * ([lof $inst] / 2.0 + 0.29 + 0.5)}]
+    tap psd $xt [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] VSS ub$side
+    rect m1 [lindex [stripe $inst $in] 0] [expr {$yc - 0.13}] $xt [expr {$yc + 0.13}]
+    rect m1 [expr {$xt - 0.13}] [expr {$yc - 0.13}] [expr {$xt + 0.13}] $ty(ub$side,VSS)
+
+    foreach inst $lower { ugate $inst ub$side G$ubit($inst) }
+    foreach inst $upper { ugate $inst ua$side G$ubit($inst) }
+    tap psd [expr {$s * ($end + 0.45)}] $ya [expr {$yb + $wu}] VSS ua$side
+    set uend [expr {$end + 0.45}]
+
+    # drivers: for every bit an input inverter and the output inverter, n row below the p row
+    set y [channel nh$side [expr {$ty(c1,VDD) + 0.3}] {{GB0 GB1 GB2 GB3 GB4 GBH} VSS}]
+    set nedge [expr {$y + 0.13}]
+    set y [channel dg$side [expr {$nedge + $wd + 0.275 + 0.165}] {{BHN B0N B1N B2N B3N B4N} VSS VDD}]
+    set pedge [expr {$y + $wd + 0.32 + 0.165}]
+    set y [channel pch$side [expr {$pedge + 0.13}] {{GBH GB0 GB1 GB2 GB3 GB4} VDD}]
+
+    set u [expr {$utap + 0.8}]
+    foreach bit [lreverse $bits] {
+        # the upper row's lines rise outside the array
+        if {$bit ne "B4"} { set u [expr {max($u, $uend + 0.5 + 0.22 - $dstep)}] }
+        set at($bit) $u
+        set u [expr {$u + $dstep * (1 + [lindex [part XON$bit] 2]) + 0.3}]
     }
-    foreach {x net chs} [list [expr {$s * ($uhalf + 0.765)}] GB0 {bch nh} [expr {$s * ($uhalf - 0.75)}] GBH {nl nh}] {
-        foreach ch $chs { via1 $x [track $ch$side $net $x] }
-        m1v $x $ty([lindex $chs 0]$side,$net) $ty([lindex $chs 1]$side,$net)
-    }
+    set utapout $u
+    set utrunk [expr {$utapout + 1.0}]
 
     foreach bit $bits {
         set u $at($bit)
@@ -375,7 +428,7 @@ foreach s {-1 1} {
             sd $a $out G$bit nh$side
             sd $b $out G$bit pch$side
         }
-        riser G$bit [lindex [stripe XON$bit.${side}1 $out] 0] [list nh$side pch$side]
+        riser G$bit [lindex [stripe XON$bit.${side}1 $out] 0] [list nh$side pch$side [expr {$bit eq "B4" ? "ub$side" : "ua$side"}]]
     }
 
     foreach u [list $utap $utapout] {
@@ -385,7 +438,7 @@ foreach s {-1 1} {
     rect nwell [expr {$s * ($utap - 0.4)}] [expr {$pedge - $wd - 0.7}] [expr {$s * ($utapout + 0.4)}] [expr {$pedge + 0.5}]
 
     # supply trunks, metal3
-    riser VSS [expr {$s * $utrunk}] [list c1 c5 nh$side dg$side]
+    riser VSS [expr {$s * $utrunk}] [list c1 c5 nh$side dg$side ub$side ua$side]
     riser VDD [expr {$s * ($utrunk + 0.8)}] [list g0 c1 dg$side pch$side]
 }
 
@@ -395,7 +448,7 @@ tracks
 set number 0
 pin SIG metal2 -1.1 $ty(c1,SIG) [incr number]
 pin REF metal2 1.1 $ty(c1,REF) [incr number]
-pin CLK metal1 0 [expr {($ty(c4,CLKB) + $ty(c4,OUTP)) / 2.0}] [incr number]
+pin CLK metal1 $xcp [expr {($ty(c4,CLKB) + $ty(c4,OUTP)) / 2.0}] [incr number]
 pin OUTP metal2 2 $ty(c4,OUTP) [incr number]
 pin OUTN metal2 -2 $ty(c4,OUTN) [incr number]
 foreach bit {B4 B3 B2 B1 B0 BH} {
@@ -403,9 +456,9 @@ foreach bit {B4 B3 B2 B1 B0 BH} {
 }
 pin VDD metal3 [expr {-$utrunk - 0.8}] $ty(c1,VDD) [incr number]
 pin VSS metal3 [expr {-$utrunk}] $ty(c1,VSS) [incr number]
-pin INTS metal2 -2.0 $ty(cm,INTS)
-pin INTR metal2 2.0 $ty(cm,INTR)
+pin INTS metal2 -1.0 $ty(cm,INTS)
+pin INTR metal2 1.0 $ty(cm,INTR)
 pin TAIL metal2 0 $ty(cm,TAIL)
-pin CLKB metal2 1.0 $ty(c3,CLKB)
+pin CLKB metal2 0.4 $ty(c3,CLKB)
 
 finish
