@@ -12,8 +12,8 @@ XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.01
 * input pair
 * 6.4 um2 each, 4.3 mV of threshold sigma per device from the kit's 10.89 mV um
 * w/l of 10 sets i/gm, and with it the trim lsb; every um2 more costs about 10 uW of tail charge
-XMIS INTS INS TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMIR INTR INR TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMIS INTS INS TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+XMIR INTR INR TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * cross-coupled pmos
 * lvt in the vdd well, so no well junction sits on an integrating node (it cost 3 mV of trim
@@ -31,8 +31,8 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
 * as -15 to -27 mV of offset. at w = 2 um the mean untrimmed offset of 20 samples lies
 * within 7 mV of zero at every corner on the extracted core
-XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reset switches
 * small, since their drains load the integrating nodes

@@ -6,14 +6,14 @@ array set size {
     XMCP  {2.5 0.15 1}
     XMCN  {1.25 0.15 1}
     XMT   {3.5 0.15 2}
-    XMIS  {8 0.8 2}
-    XMIR  {8 0.8 2}
+    XMIS  {7 0.7 2}
+    XMIR  {7 0.7 2}
     XMXS  {2 0.35 1}
     XMXR  {2 0.35 1}
     XMNS  {1.5 0.15 1}
     XMNR  {1.5 0.15 1}
-    XMKS  {2 0.8 1}
-    XMKR  {2 0.8 1}
+    XMKS  {1.5 0.8 1}
+    XMKR  {1.5 0.8 1}
     XMRS  {0.5 0.15 1}
     XMRR  {0.5 0.15 1}
     XMRN  {0.5 0.15 1}
