@@ -31,8 +31,8 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
 * as -15 to -27 mV of offset. at w = 2 um the mean untrimmed offset of 20 samples lies
 * within 7 mV of zero at every corner on the extracted core
-XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * reset switches
 * small, since their drains load the integrating nodes
