@@ -10,7 +10,13 @@ XLR2 REF VDD VSS gaylux_load
 
 XL SIG REF CLK INTS INTR OUTP OUTN VDD VSS gaylux_latch
 
-* trim on INTS, fixed half-scale bank on INTR with its half unit off
-XTS INTS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF VDD VSS gaylux_trim
-XTR INTR VDD VSS VSS VSS VSS VSS VDD VSS gaylux_trim
+* trim on INTS, fixed half-scale bank on INTR
+XTS INTS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF GHS VDD VSS gaylux_trim
+XTR INTR VDD VSS VSS VSS VSS HALF GHR VDD VSS gaylux_trim
+
+* half step
+* HALF turns on a longer device on INTS and a shortest one on INTR, so that their difference
+* is half a unit; no single device of minimum length comes below 0.64 of a unit
+XUHS INTS GHS INTS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUHR INTR GHR INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_core

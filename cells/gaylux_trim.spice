@@ -1,4 +1,4 @@
-.subckt gaylux_trim NODE B4 B3 B2 B1 B0 BH VDD VSS
+.subckt gaylux_trim NODE B4 B3 B2 B1 B0 BH GBH VDD VSS
 * bit line drivers
 * the last stage is scaled with the units it drives, so every line has the same rc and
 * follows NODE's ramp by the same small fraction; a common driver lets the 16-unit line
@@ -74,6 +74,6 @@ XU30 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.
 * B0, 1 units
 XU31 NODE GB0 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* half unit: shortest channel, about half the switched area of a unit
-XUH NODE GBH NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the half unit's line GBH leaves the cell, since the core puts a device of a different
+* length on each node
 .ends gaylux_trim

@@ -43,7 +43,8 @@ array set size {
     XONBH {0.42 0.15 1}
     XOPBH {0.42 0.15 1}
     XU    {0.42 0.22 1}
-    XUH   {0.42 0.15 1}
+    XUHS  {0.42 0.25 1}
+    XUHR  {0.42 0.15 1}
 }
 
 # units per trim bit, outermost group first
@@ -57,7 +58,7 @@ begin
 # dummy, reference, signal, reference, dummy, the gates facing down into their own channel;
 # the dummies match the reference loads
 set size(XLD) $size(XLR1)
-set y [channel g0 0 {VDD}]
+set y [channel g0 0 {HALF VDD}]
 set wl [wof XLR1]
 set pl [expr {[lof XLR1] + 1.0}]
 set edge [expr {$y + $wl + 0.44}]
@@ -332,7 +333,7 @@ set utap [expr {$xq + 0.3 + 1.3 + 0.4}]
 set dstep 1.2
 
 set inputs {B4 TRIM4 B3 TRIM3 B2 TRIM2 B1 TRIM1 B0 TRIM0 BH HALF}
-set ties {B4 VDD B3 VSS B2 VSS B1 VSS B0 VSS BH VSS}
+set ties {B4 VDD B3 VSS B2 VSS B1 VSS B0 VSS}
 
 foreach s {-1 1} {
     set side [expr {$s < 0 ? "S" : "R"}]
@@ -352,8 +353,8 @@ foreach s {-1 1} {
         }
     }
     set upper [lreverse $upper]
-    lappend upper XUH.$side
-    set ubit(XUH.$side) BH
+    lappend upper XUH$side
+    set ubit(XUH$side) BH
     set ya [expr {$ynode - 0.25 - $wu}]
     set yb [expr {$ynode + 0.25}]
     set end [expr {max([units $s $ux $ya -1 $lower], [units $s $ux $yb 1 $upper])}]
@@ -409,7 +410,18 @@ foreach s {-1 1} {
         m3v $x [lindex $lower 1] [lindex $upper 1]
         via2 $x [track dg$side ${bit}N $x]
 
-        if {$s > 0} {
+        # HALF drops to the bottom channel in metal3 just inside the driver
+        if {$bit eq "BH"} {
+            lassign [pad $a] x yp
+            set yp [expr {$yp + 0.1}]
+            set xr [expr {$x - $s * 0.9}]
+            via1 $x $yp
+            rect m2 [expr {min($x, $xr) - 0.19}] [expr {$yp - 0.14}] [expr {max($x, $xr) + 0.19}] [expr {$yp + 0.14}]
+            via2 $xr $yp
+            set yt [track g0 HALF $xr]
+            via2 $xr $yt
+            m3v $xr $yt $yp
+        } elseif {$s > 0} {
             set x [lindex [pad $a] 0]
             set net [dict get $ties $bit]
             via1 $x [track dg$side $net $x]
