@@ -9,16 +9,19 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^vos_untrimmed_mv = (\S+)$", re.MULTILINE)
+FIGURES = ("vos_untrimmed_mv", "vos_trimmed_mv", "code")
 BOUND_MV = 30.0  # the plan's bound on the largest untrimmed offset of 80 samples
 
 
 def read(folder):
     text = (folder / "run.log").read_text()
-    found = FIGURE.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"{folder}: {len(found)} untrimmed offsets in run.log")
-    return float(found[0])
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{folder}: {len(found)} lines of {name} in run.log")
+        values[name] = float(found[0])
+    return values
 
 
 def main():
@@ -29,25 +32,30 @@ def main():
     arguments = parser.parse_args()
 
     failed = False
-    print(f"{'corner':14s} {'n':>3s} {'least':>8s} {'largest':>8s} {'mean':>7s} {'sigma':>6s}  mV")
+    print(f"{'corner':14s} {'n':>3s} {'least':>8s} {'largest':>8s} {'mean':>7s} {'sigma':>6s}  untrimmed, mV")
     for corner in arguments.corners:
-        values = []
+        runs = {}
         for sample in range(1, arguments.samples + 1):
             folder = arguments.runs / f"{corner}_sample_{sample}"
             try:
-                values.append(read(folder))
+                runs[sample] = read(folder)
             except (OSError, ValueError) as error:
                 print(f"missing: {error}")
                 failed = True
-        if len(values) != arguments.samples:
+        if len(runs) != arguments.samples:
             failed = True
             continue
+        values = [run["vos_untrimmed_mv"] for run in runs.values()]
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-        worst = max(values, key=abs)
-        verdict = "within" if abs(worst) <= BOUND_MV else "outside"
+        worst = max(runs, key=lambda sample: abs(runs[sample]["vos_untrimmed_mv"]))
+        untrimmed = runs[worst]["vos_untrimmed_mv"]
+        verdict = "within" if abs(untrimmed) <= BOUND_MV else "outside"
+        trimmed = [run["vos_trimmed_mv"] for run in runs.values()]
         print(f"{corner:14s} {len(values):3d} {min(values):8.2f} {max(values):8.2f} {mean:7.2f} {sigma:6.2f}"
-              f"  worst {worst:.2f} mV, {verdict} +/-{BOUND_MV:g} mV")
+              f"  worst {untrimmed:.2f} mV (sample {worst}, code {runs[worst]['code']:.0f},"
+              f" trimmed {runs[worst]['vos_trimmed_mv']:.2f} mV), {verdict} +/-{BOUND_MV:g} mV;"
+              f" trimmed {min(trimmed):.2f} to {max(trimmed):.2f} mV")
     sys.exit(1 if failed else 0)
 
 

@@ -8,8 +8,14 @@ vgon gon 0 {vdd}
 vgoff goff 0 0
 von non 0 dc 0 ac 1
 voff noff 0 dc 0 ac 1
-xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* the half unit, on and off, for its share of a unit at 0 V
+vhon nhon 0 dc 0 ac 1
+vhoff nhoff 0 dc 0 ac 1
+xhon nhon gon nhon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhoff nhoff goff nhoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .csparam vsupply={vdd}
 
@@ -25,12 +31,15 @@ while node le vsupply + 0.001
   alter voff dc = node
   ac lin 1 1meg 1meg
   let value = 1e15*(imag(i(voff)) - imag(i(von)))/omega
+  let halfvalue = 1e15*(imag(i(vhoff)) - imag(i(vhon)))/omega
   set result = "$&value"
+  set halfresult = "$&halfvalue"
   setplot const
   destroy all
   let switched = $result
   if node eq 0
     let full = switched
+    let halfunit = $halfresult
   end
 
   * the node voltage at which the unit keeps half of its switched capacitance
@@ -49,6 +58,8 @@ while node le vsupply + 0.001
   let node = node + 0.05
 end
 echo "switched_ff_0 = $&full"
+let half_ratio = halfunit/full
+echo "half_unit_ratio = $&half_ratio"
 if half_mv ge 0
   echo "half_channel_mv = $&half_mv"
 end
