@@ -224,15 +224,16 @@ latch-figures: rtl layout
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }
 
 # the untrimmed offset over 80 mismatch samples at the two corners where it spreads most
-# (the plan's bound on the input pair); only the untrimmed figure is read from these runs
+# (the plan's bound on the input pair), with the trimmed offset and the dark trips at code 16
+# and at the held code
 .PHONY: offset-spread
 offset-spread: rtl layout
 	@mkdir -p $(RECORDS)
 	rm -rf $(BUILD)/signoff/spread
-	-signoff sim $(CONFIG) offset --corner tt_025C_1v80,ss_105C_1v62 --samples 80 -j 8 \
+	-signoff sim $(CONFIG) offset --corner tt_025C_1v80,ss_105C_1v62 --samples 80 --at darktrip=2 -j 8 \
 		--out $(BUILD)/signoff/spread > $(RECORDS)/offset_spread_runs.txt
 	set -o pipefail; $(PYTHON) benches/offset_spread.py $(BUILD)/signoff/spread/spec/offset \
-		--corners tt_025C_1v80 ss_105C_1v62 --samples 80 | tee $(RECORDS)/offset_spread.txt
+		--corners tt_025C_1v80 ss_105C_1v62 --samples 80 --dark | tee $(RECORDS)/offset_spread.txt
 
 # the lane as landed before the cross-coupled wells went to VDD (commit LANDED), as extracted and
 # with the kit's sidewall junction of those wells attached to the integrating nodes

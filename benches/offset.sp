@@ -135,19 +135,19 @@ while bit ge 1
 end
 
 * trip searches
-* 1 code 16, 2 code 0, 3 code 31, 4 untrimmed, 5 trimmed, all lit, and 6 untrimmed with
-* both detectors dark when darktrip is set
+* 1 code 16, 2 code 0, 3 code 31, 4 untrimmed, 5 trimmed, all lit, 6 untrimmed with
+* both detectors dark when darktrip is set, and 7 trimmed with both dark when it is 2
 * each starts from a guess built on the trips before it, steps out by a doubling
 * spread until the decisions change, then halves the bracket
 * near the trip the decisions can alternate from edge to edge (over about 2 mV at
 * ss_105C_1v62), so a step judges two edges and the trip is the centre of that range,
 * from a bracket on its lower edge (both low below) and one on its upper edge (both high above)
-let trips = vector(7)*0
-let sides = vector(7)*0
-let bases = vector(7)*0
-let references = vector(7)*0
-let ends = vector(28)*0
-let splits = vector(7)*0
+let trips = vector(8)*0
+let sides = vector(8)*0
+let bases = vector(8)*0
+let references = vector(8)*0
+let ends = vector(32)*0
+let splits = vector(8)*0
 let job = 1
 while job le lastjob and failed eq 0
   let jcode = 16
@@ -193,8 +193,16 @@ while job le lastjob and failed eq 0
     let guess = trips[4]
     let spread = 2e-3
   end
-  * codes above 16 hold the signal at the code 16 trip and raise the reference
-  if jcode gt 16
+  if job eq 7
+    let jcode = code
+    let base = 0
+    let iref0 = 0
+    let guess = trips[5] + trips[6] - trips[4]
+    let spread = 2e-3
+  end
+  * codes above 16 hold the signal at the code 16 trip and raise the reference; the dark
+  * trip keeps both detectors dark and searches on either side instead
+  if jcode gt 16 and job lt 7
     let side = 1
     let base = sigcurrent((ends[4] + ends[7])/2, 0, ione/2)
     let iref0 = 0
@@ -426,6 +434,10 @@ if failed eq 0
   if darktrip
     let vos_dark_mv = trips[6]
     echo "vos_dark_mv = $&vos_dark_mv"
+  end
+  if darktrip ge 2
+    let vos_dark_trimmed_mv = trips[7]
+    echo "vos_dark_trimmed_mv = $&vos_dark_trimmed_mv"
   end
 end
 .endc

@@ -1,6 +1,8 @@
 """Untrimmed offset over the mismatch samples of offset-bench runs, per corner.
 
-Reads vos_untrimmed_mv from each sample's run.log; a missing run or an unparsed figure fails.
+Reads the figures from each sample's run.log; a missing run or an unparsed figure fails. With
+the dark trips (darktrip=2) it also gives the residual that the change of trim gain between
+dark and lit leaves: the lit-minus-dark shift at the held code less that at code 16.
 """
 
 import argparse
@@ -10,13 +12,14 @@ import sys
 from pathlib import Path
 
 FIGURES = ("vos_untrimmed_mv", "vos_trimmed_mv", "code")
+DARK = ("vos_dark_mv", "vos_dark_trimmed_mv")
 BOUND_MV = 30.0  # the plan's bound on the largest untrimmed offset of 80 samples
 
 
-def read(folder):
+def read(folder, dark):
     text = (folder / "run.log").read_text()
     values = {}
-    for name in FIGURES:
+    for name in FIGURES + (DARK if dark else ()):
         found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise ValueError(f"{folder}: {len(found)} lines of {name} in run.log")
@@ -29,6 +32,7 @@ def main():
     parser.add_argument("runs", type=Path)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--dark", action="store_true", help="the runs carry both dark trips")
     arguments = parser.parse_args()
 
     failed = False
@@ -36,9 +40,11 @@ def main():
     for corner in arguments.corners:
         runs = {}
         for sample in range(1, arguments.samples + 1):
-            folder = arguments.runs / f"{corner}_sample_{sample}"
+            folders = sorted(arguments.runs.glob(f"{corner}*_sample_{sample}"))
             try:
-                runs[sample] = read(folder)
+                if len(folders) != 1:
+                    raise ValueError(f"{len(folders)} run folders for {corner} sample {sample}")
+                runs[sample] = read(folders[0], arguments.dark)
             except (OSError, ValueError) as error:
                 print(f"missing: {error}")
                 failed = True
@@ -56,6 +62,12 @@ def main():
               f"  worst {untrimmed:.2f} mV (sample {worst}, code {runs[worst]['code']:.0f},"
               f" trimmed {runs[worst]['vos_trimmed_mv']:.2f} mV), {verdict} +/-{BOUND_MV:g} mV;"
               f" trimmed {min(trimmed):.2f} to {max(trimmed):.2f} mV")
+        if arguments.dark:
+            def gain_residual(run):
+                return (run["vos_trimmed_mv"] - run["vos_dark_trimmed_mv"]) - (run["vos_untrimmed_mv"] - run["vos_dark_mv"])
+            largest = max(runs, key=lambda sample: abs(gain_residual(runs[sample])))
+            print(f"{'':14s} dark-to-lit gain residual {gain_residual(runs[worst]):.2f} mV at the worst sample,"
+                  f" largest {gain_residual(runs[largest]):.2f} mV (sample {largest})")
     sys.exit(1 if failed else 0)
 
 
