@@ -11,11 +11,15 @@ voff noff 0 dc 0 ac 1
 xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* the half unit, on and off, for its share of a unit at 0 V
-vhon nhon 0 dc 0 ac 1
-vhoff nhoff 0 dc 0 ac 1
-xhon nhon gon nhon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhoff nhoff goff nhoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the two half-step devices, on and off, for their difference as a share of a unit
+vlon nlon 0 dc 0 ac 1
+vloff nloff 0 dc 0 ac 1
+vson nson 0 dc 0 ac 1
+vsoff nsoff 0 dc 0 ac 1
+xlon nlon gon nlon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xloff nloff goff nloff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xson nson gon nson 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsoff nsoff goff nsoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .csparam vsupply={vdd}
 
@@ -29,17 +33,21 @@ let half_mv = -1
 while node le vsupply + 0.001
   alter von dc = node
   alter voff dc = node
+  alter vlon dc = node
+  alter vloff dc = node
+  alter vson dc = node
+  alter vsoff dc = node
   ac lin 1 1meg 1meg
   let value = 1e15*(imag(i(voff)) - imag(i(von)))/omega
-  let halfvalue = 1e15*(imag(i(vhoff)) - imag(i(vhon)))/omega
+  let halfvalue = 1e15*(imag(i(vloff)) - imag(i(vlon)) - imag(i(vsoff)) + imag(i(vson)))/omega
   set result = "$&value"
   set halfresult = "$&halfvalue"
   setplot const
   destroy all
   let switched = $result
+  let halfstep = $halfresult
   if node eq 0
     let full = switched
-    let halfunit = $halfresult
   end
 
   * the node voltage at which the unit keeps half of its switched capacitance
@@ -52,14 +60,18 @@ while node le vsupply + 0.001
   if node ge 0.595
     if node le 1.005
       let millivolts = floor(1000*node + 0.5)
+      let ratio = halfstep/switched
       echo "switched_ff_$&millivolts = $&switched"
+      echo "half_ratio_$&millivolts = $&ratio"
     end
+  end
+  if node eq 0
+    let half_ratio = halfstep/switched
   end
   let node = node + 0.05
 end
 echo "switched_ff_0 = $&full"
-let half_ratio = halfunit/full
-echo "half_unit_ratio = $&half_ratio"
+echo "half_ratio_0 = $&half_ratio"
 if half_mv ge 0
   echo "half_channel_mv = $&half_mv"
 end
