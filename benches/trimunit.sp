@@ -8,16 +8,16 @@ vgon gon 0 {vdd}
 vgoff goff 0 0
 von non 0 dc 0 ac 1
 voff noff 0 dc 0 ac 1
-xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon non gon non 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff noff goff noff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * the two half-step devices, on and off, for their difference as a share of a unit
 vlon nlon 0 dc 0 ac 1
 vloff nloff 0 dc 0 ac 1
 vson nson 0 dc 0 ac 1
 vsoff nsoff 0 dc 0 ac 1
-xlon nlon gon nlon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xloff nloff goff nloff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlon nlon gon nlon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xloff nloff goff nloff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xson nson gon nson 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsoff nsoff goff nsoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -34,45 +34,45 @@ XOPBH GBH BHN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 * small against the switched gate area; l sets the step, 6 mV at ff_n40C_1v98
 
 * B4, 16 units
-XU1 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU2 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU3 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU4 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU5 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU6 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU7 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU8 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU9 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU10 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU11 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU12 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU13 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU14 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU15 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU16 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU3 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU4 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU5 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU6 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU7 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU8 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU9 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU10 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU11 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU12 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU13 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU14 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU15 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU16 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * B3, 8 units
-XU17 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU18 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU19 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU20 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU21 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU22 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU23 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU24 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU17 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU18 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU19 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU20 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU21 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU22 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU23 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU24 NODE GB3 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * B2, 4 units
-XU25 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU26 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU27 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU28 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU25 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU26 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU27 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU28 NODE GB2 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * B1, 2 units
-XU29 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU30 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU29 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU30 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * B0, 1 units
-XU31 NODE GB0 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU31 NODE GB0 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * the half unit's line GBH leaves the cell, since the core puts a device of a different
 * length on each node
