@@ -53,7 +53,7 @@ def main():
             continue
         values = [run["vos_untrimmed_mv"] for run in runs.values()]
         mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else 0.0
         worst = max(runs, key=lambda sample: abs(runs[sample]["vos_untrimmed_mv"]))
         untrimmed = runs[worst]["vos_untrimmed_mv"]
         verdict = "within" if abs(untrimmed) <= BOUND_MV else "outside"
