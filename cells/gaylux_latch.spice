@@ -1,6 +1,6 @@
 .subckt gaylux_latch INS INR CLK INTS INTR OUTP OUTN VDD VSS
 * clock inverter
-* drives the tail gate, four reset gates and the kickback cancellers, about 50 fF
+* drives the tail gate, four reset gates and the kickback cancellers, about 30 fF
 XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
 
@@ -10,8 +10,9 @@ XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.3
 XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
 
 * input pair
-* 6.4 um2 each, 4.3 mV of threshold sigma per device from the kit's 10.89 mV um
-* w/l of 10 sets i/gm, and with it the trim lsb; every um2 more costs about 10 uW of tail charge
+* 4.9 um2 each, 4.9 mV of threshold sigma per device from the kit's 10.89 mV um, which keeps
+* the untrimmed offset of 80 samples within 30 mV (make offset-spread). w/l of 10 sets i/gm,
+* and with it the trim lsb; every um2 costs about 9 uW of tail charge
 XMIS INTS INS TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 XMIR INTR INR TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 
@@ -29,8 +30,8 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * kickback cancellers
 * the pair's channel forms as TAIL rises and lifts SIG and REF; these channels vanish as CLKB
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
-* as -15 to -27 mV of offset. at w = 2 um the mean untrimmed offset of 20 samples lies
-* within 7 mV of zero at every corner on the extracted core
+* as -15 to -27 mV of offset. scaled with the pair; each 0.5 um of width moves the untrimmed
+* offset by about 4.5 mV, and 1.2 um centres it between tt_025C_1v80 and ss_105C_1v62
 XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 

@@ -31,7 +31,7 @@ XOPBH GBH BHN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 * units: source and drain on NODE, so the channel forms while NODE sits below vdd - vt
 * separate instances, so each unit draws its own mismatch
 * minimum width and a longer channel, so overlap and junction (present in both states) stay
-* small against the switched gate area; l sets the step, 6 mV at ff_n40C_1v98
+* small against the switched gate area; l sets the step, 5.8 mV at ff_n40C_1v98
 
 * B4, 16 units
 XU1 NODE GB4 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
