@@ -30,10 +30,11 @@ XMNR OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 * kickback cancellers
 * the pair's channel forms as TAIL rises and lifts SIG and REF; these channels vanish as CLKB
 * falls and pull them down. SIG has twice the impedance of REF, so an uncancelled kick reads
-* as -15 to -27 mV of offset. scaled with the pair; each 0.5 um of width moves the untrimmed
-* offset by about 4.5 mV, and 1.2 um centres it between tt_025C_1v80 and ss_105C_1v62
-XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.8 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* as -15 to -27 mV of offset. scaled with the pair's area; at 1.2 um the shift of the offset
+* between dark calibration and lit use grew by 0.35 mV at ss_105C_1v62, and the trimmed offset
+* of 80 samples there reached 4.5 mV
+XMKS CLKB INS CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKR CLKB INR CLKB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reset switches
 * small, since their drains load the integrating nodes

@@ -12,8 +12,8 @@ array set size {
     XMXR  {2 0.35 1}
     XMNS  {1.5 0.15 1}
     XMNR  {1.5 0.15 1}
-    XMKS  {1.2 0.8 1}
-    XMKR  {1.2 0.8 1}
+    XMKS  {1.5 0.8 1}
+    XMKR  {1.5 0.8 1}
     XMRS  {0.5 0.15 1}
     XMRR  {0.5 0.15 1}
     XMRN  {0.5 0.15 1}
