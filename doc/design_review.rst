@@ -427,3 +427,50 @@ The findings V1 to V5 of the review of the lane with its wells on VDD, and the r
      - moderate
      - The dead zone is a row at 250 Mb/s at both slow corners, at most 0.4 mV, with the planted quarter-width tail that fails it. The prbs bench prints the clock driver's supply power beside the blocks'.
      - dead_zone and the quarter_tail fault, and power_clock_driver_uw of the prbs bench, in the sign-off run of commit f48fda3.
+
+Latch power re-budget
+---------------------
+
+The re-budget was reviewed on commit 431d7de (floor plan redrawn, input pair 4.9 um2, cancellers 1.2 um, units l = 0.22 um) by a reviewer given the specification, the plan and the netlists, who ran every case below. B1 of the plan's review asks for the targets to be measured after every move; the runs are named in the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The half unit of minimum length switched 0.64 of a unit of l = 0.22 um, so the residual window was -0.64 to +0.36 of a step. At ff_n40C_1v98 with a second draw of 40 samples (``--seed 2``) three samples trimmed to -4.13 to -4.43 mV.
+     - serious
+     - HALF drives a device of l = 0.24 um on INTS and one of l = 0.15 um on INTR, whose difference is half a unit of l = 0.21 um (note "Half unit larger than half a step").
+     - The trimunit bench, which prints the two devices' difference over a unit against the node's voltage, and the offset bench at ff_n40C_1v98 with ``--seed 2`` over 40 samples on the final commit (doc/records.rst, section "Latch power re-budget").
+   * - F2
+     - The mid-scale step at ff_n40C_1v98 read 6.16 / 6.06 mV dark / lit, over the plan's 6 mV.
+     - moderate
+     - Units of l = 0.21 um.
+     - ``make latch-figures`` on the final commit: 5.84 / 5.75 mV.
+   * - F3
+     - At ss_105C_1v62 the lit offset follows 0.864 of the dark one while the trim's lit step is 0.932 of its dark step, so the change of trim gain costs about 2 mV of residual at the largest offsets, against the plan's 1 mV.
+     - serious against the plan
+     - Open. The pair's area sets it, and a larger pair costs the power that the re-budget took out. It stays with input_pair_mismatch on the pending list.
+     - ``make offset-spread``, which gives the residual that the change of gain leaves at the held code of each sample (dark trips at code 16 and at the held code).
+   * - F4
+     - The trimmed offset reached +4.08 mV at ss_105C_1v62 over 80 samples. The shift between dark calibration and lit use was +2.0 mV on that sample.
+     - serious
+     - The cancellers went back to the pair's former ratio of area (1.5 um against 4.9 um2). With 1.2 um the mean of that shift over 80 samples was 0.65 mV at the held code, against 0.30 mV before the re-budget.
+     - The offset bench over 80 samples at ss_105C_1v62 and ff_n40C_1v98 on commit 9e61b18 (-3.62 to 3.97 mV), and ``make offset-spread``.
+   * - F5
+     - At tt_025C_1v80 two of 68 samples trimmed to -3.51 mV, one of them inside the sign-off's 20.
+     - minor
+     - As F1.
+     - offset_trimmed in the sign-off run, and ``make offset-spread`` at tt_025C_1v80.
+   * - B1
+     - The re-budget's targets fail before anything changes.
+     - serious
+     - Each move was measured whole: the wiring of the six nets that swing, power by block and the bench's clock supply, trim ranges, steps, decision time, dead zone, kickback residue and the offset over 80 samples.
+     - ``make latch-figures`` and ``make offset-spread`` on commits a502dc2, 3cfc6fd, 431d7de and 9e61b18 (doc/records.rst, section "Latch power re-budget"), and the sign-off run named in the README.
+
+The reviewer also checked, with runs on commit 431d7de: power at tt_025C_1v80 of 169.99 uW with the bench's clock supply unchanged at 36.66 uW, the dead zone at both slow corners, decision times and the SR latch's margin, the trim ranges, the largest untrimmed offset of 80 samples, the trim sweep's monotonicity at ff_n40C_1v98 and ss_105C_1v62, the kickback residue, and the mirrored couplings of the extracted core. The cal and prbs benches away from tt_025C_1v80, the 400 Mb/s rate, the crossing corners and the mismatch of decision time and dead zone were not run in the review.

@@ -685,3 +685,126 @@ The floor plan places the SR latch over the core's outputs, mirrored so that SET
 ``make output-load`` sums the extracted wiring on each latch output at the lane level: 4.734 fF on OUTP and 4.721 fF on OUTN in the core, 0.576 fF on SETP and 0.578 fF on RSTP in the SR latch, and 0.36 fF of route on each, 5.669 fF against 5.658 fF. The difference of 0.011 fF is about 1 mV of offset at 100 mV a femtofarad, which the trim takes up. Device gate capacitance is not in these sums, and the two inverters that load the outputs are drawn as mirror images.
 
 The SR latch is 8.44 by 4.255 um (35.9 um2, 9.69 fF of wiring) and the buffer 4.35 by 7.055 um (30.7 um2, 6.96 fF), both free of DRC errors and matched by LVS in their own configurations. A first SR latch with its nets in routing channels was 63.9 um2 and took 0.50 ns from an input edge to Q, so it was redrawn with short metal1 routes. The buffer's output nfet stays one device of 1.26 um, because two fingers of 0.63 um made its falling edge about 10 % slower.
+
+Latch power re-budget
+---------------------
+
+The lane drew 197.49 uW at tt_025C_1v80 with every block extracted, against the plan's 175 uW. The wiring of the nets that swing every cycle, the input pair's channel charge and the kickback cancellers' channels on CLKB were the levers. Each move below was measured whole by ``make latch-figures`` (decision and dead zone at both slow corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98 on the nominal sample, kickback residue at the four corners, power by block and of the bench's clock supply, and the extracted wiring of the six nets that swing every cycle) and ``make offset-spread`` (80 samples at tt_025C_1v80 and ss_105C_1v62), each on the commit that heads its column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - Before, a502dc2
+     - Floor plan, 3cfc6fd
+     - Pair and cancellers, 431d7de
+     - Kept, 9e61b18
+   * - wiring of INTS / INTR
+     - 9.63 / 9.72 fF
+     - 6.79 / 6.82 fF
+     - 6.51 / 6.55 fF
+     - 6.49 / 6.51 fF
+   * - wiring of CLKB / TAIL
+     - 11.31 / 6.24 fF
+     - 8.52 / 5.35 fF
+     - 7.87 / 5.01 fF
+     - 8.03 / 5.01 fF
+   * - wiring of OUTP / OUTN
+     - 4.73 / 4.72 fF
+     - 3.85 / 3.87 fF
+     - 3.82 / 3.84 fF
+     - 3.83 / 3.85 fF
+   * - power_typ (prbs bench, tt_025C_1v80)
+     - 197.49 uW
+     - 190.89 uW
+     - 169.99 uW
+     - 172.51 uW
+   * - core / SR latch / buffer / logic
+     - 174.71 / 8.21 / 7.98 / 6.59 uW
+     - 168.15 / 8.16 / 7.98 / 6.59 uW
+     - 147.37 / 8.05 / 7.98 / 6.59 uW
+     - 149.88 / 8.06 / 7.98 / 6.59 uW
+   * - bench's clock supply, which charges CLK
+     - 36.79 uW
+     - 36.67 uW
+     - 36.66 uW
+     - 36.67 uW
+   * - trim up / down, ss_n40C_1v62
+     - 45.03 / 59.50 mV
+     - 47.11 / 63.12 mV
+     - 45.52 / 60.12 mV
+     - 43.73 / 56.87 mV
+   * - trim up / down, ff_n40C_1v98
+     - 76.31 / 103.12 mV
+     - 80.99 / 109.12 mV
+     - 80.16 / 108.37 mV
+     - 77.32 / 102.50 mV
+   * - mid-scale step dark / lit, ss_n40C_1v62
+     - 3.48 / 3.33 mV
+     - 3.69 / 3.53 mV
+     - 3.53 / 3.41 mV
+     - 3.37 / 3.25 mV
+   * - mid-scale step dark / lit, ff_n40C_1v98
+     - 5.78 / 5.72 mV
+     - 6.11 / 6.08 mV
+     - 6.16 / 6.06 mV
+     - 5.84 / 5.75 mV
+   * - decision, 10 mV, ss_n40C_1v62 / ss_105C_1v62
+     - 1.262 / 1.360 ns
+     - 1.213 / 1.305 ns
+     - 1.146 / 1.213 ns
+     - 1.152 / 1.223 ns
+   * - decision, 1 mV
+     - 1.602 / 1.571 ns
+     - 1.536 / 1.504 ns
+     - 1.444 / 1.397 ns
+     - 1.450 / 1.408 ns
+   * - decision, 100 uV
+     - 1.832 / 1.758 ns
+     - 1.755 / 1.717 ns
+     - 1.649 / 1.571 ns
+     - 1.656 / 1.583 ns
+   * - decision, 10 uV
+     - unresolved / 1.908 ns
+     - 1.944 / 1.832 ns
+     - 1.831 / 1.727 ns
+     - 1.838 / 1.734 ns
+   * - dead zone at Q, ss_n40C_1v62 / ss_105C_1v62
+     - 0.015 / 0.095 mV
+     - 0.020 / 0.045 mV
+     - 0.025 / 0.020 mV
+     - 0.020 / 0.015 mV
+   * - kickback residue, tt / ss_105C / ss_n40C / ff_n40C
+     - -4.67 / -16.45 / -1.94 / -0.12 mV
+     - -4.56 / -17.00 / -1.93 / -0.08 mV
+     - -2.58 / -12.82 / -1.00 / 0.07 mV
+     - -2.70 / -12.75 / -1.09 / 0.09 mV
+   * - untrimmed offset, 80 samples, tt_025C_1v80
+     - -21.64 to 18.27 mV
+     - -12.60 to 26.62 mV
+     - -15.17 to 18.22 mV
+     - -19.39 to 18.20 mV
+   * - untrimmed offset, 80 samples, ss_105C_1v62
+     - -13.91 to 26.06 mV
+     - -6.17 to 34.03 mV
+     - -9.97 to 23.90 mV
+     - -14.28 to 23.28 mV
+   * - trimmed offset, 80 samples, tt_025C_1v80
+     - -3.89 to 3.14 mV
+     - -4.17 to 2.53 mV
+     - -3.64 to 2.55 mV
+     - -3.22 to 3.50 mV
+   * - trimmed offset, 80 samples, ss_105C_1v62
+     - -3.79 to 3.59 mV
+     - -3.77 to 3.22 mV
+     - -2.88 to 4.08 mV
+     - -2.48 to 3.97 mV
+
+The redrawn floor plan puts each trim array in two rows on either side of its node's wire beside the cross-coupled pfets, the cancellers beside the clock inverter with CLKB on the centre line in metal3, and the drivers of the bit lines outward of the quad. It took 11.2 fF off the six nets and 6.6 uW off the lane, and made the latch faster. The couplings from SIG to the switching nets changed (SIG to INTS from 0.48 to 0.80 fF), and since SIG has twice the impedance of REF the systematic offset rose by about 6 mV at every corner, which pushed the 80 samples at ss_105C_1v62 to 34.03 mV. The second column is therefore no design on its own.
+
+The third column shrank the input pair from 8/0.8 to 7/0.7 um (6.4 to 4.9 um2, w/l kept), the cancellers to 1.2 um and the trim units to l = 0.22 um. Cancellers of 2.0, 1.5, 1.2 and 1.0 um with that pair, in copies of commit 3cfc6fd (units of l = 0.24 um with the first two and 0.22 um with the others), run by the offset bench with the dark trip on the nominal sample, put the untrimmed offset at ss_105C_1v62 at 11.19, 6.95, 4.53 and 2.92 mV and moved the lit-minus-dark shift there from -0.90 to +0.74 mV. The independent review of that column (design review, section "Latch power re-budget") found the half unit at 0.64 of a unit and the step at ff_n40C_1v98 over 6 mV.
+
+Two further attempts led to the kept design. The half step became the difference of two devices (commit a497e01, units l = 0.22 um), and then the units went to l = 0.21 um with the long half-step device at l = 0.24 um (commit 0d91303). Both still had cancellers of 1.2 um, and the offset bench with the dark trips over 80 samples at ss_105C_1v62 gave trimmed offsets up to 4.81 and 4.47 mV. On the second, the lit-minus-dark shift at the held code averaged 0.65 mV with a spread of 0.88 mV, against 0.30 and 0.86 mV over 20 samples of commit a502dc2, and the residual that the search leaves in the dark ran from -2.30 to +2.56 mV. The kept design takes the cancellers back to 1.5 um, the ratio of area to the pair that they had before. The same 80-sample run at ss_105C_1v62 and ff_n40C_1v98 on commit 9e61b18 gave trimmed offsets from -3.62 to 3.97 mV. The sign-off's own 20 samples read -1.98 to 3.22 mV at ss_105C_1v62 and -2.17 to 2.76 mV at ff_n40C_1v98 in that run. The review's failing case for the half unit, the offset bench at ff_n40C_1v98 over 40 samples of the second draw (``--seed 2``), reads -3.47 to 2.48 mV on commit 9e61b18, where three of those samples were past -4 mV on commit 431d7de.
+
+The offset over 80 samples stays within the plan's 30 mV at both corners on the kept design, with its mean at 1.29 mV at tt_025C_1v80 and 6.95 mV at ss_105C_1v62. The residual that the change of trim gain leaves, the lit-minus-dark shift at the held code less that at code 16, is -0.62 mV on the worst sample at tt_025C_1v80 and 1.37 mV on the worst at ss_105C_1v62 (1.50 mV at most over those 80 samples), against the plan's 1 mV. input_pair_mismatch therefore stays on the pending list. The trimmed offset of 80 samples reaches 3.50 mV at tt_025C_1v80 and 3.97 mV at ss_105C_1v62, within the specification's 4 mV but past the plan's 3.5 mV in the tail. The plan's 3.5 mV is judged on the sign-off's 20 samples, on the row offset_trimmed.
