@@ -50,7 +50,7 @@ Pins
      - offset-binary trim code from gaylux_cal; a high bit adds gate capacitance on INTS
    * - HALF
      - in
-     - the INTS half unit, low during the search and high once the code is held
+     - the half step, low during the search and high once the code is held; it turns on a long device on INTS and a short one on INTR, whose difference is half a unit
    * - DOUT
      - out
      - retimed bit, high for light
@@ -123,7 +123,7 @@ The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48fda3, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1ed84, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -168,56 +168,56 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48f
      - 250 Mb/s, 50 uA
      - 43.8
      - 69.4
-     - 115.1
+     - 115.2
      - mV
      -
    * - Eye width within 90 % of the opening
      - 250 Mb/s, 50 uA
-     - 2.14
-     - 2.86
-     - 3.28
+     - 2.22
+     - 2.92
+     - 3.30
      - ns
      -
    * - IP supply power, code held, detector current excluded
      - 250 Mb/s, 50 uA, typical
      -
-     - 197.49
+     - 172.51
      -
      - uW
      - 200
    * - IP supply power, same conditions, other corners (reported)
      - ss_n40C_1v62 to ff_n40C_1v98
-     - 141.68
+     - 125.66
      -
-     - 240.65
+     - 208.43
      - uW
      -
    * - Power of the core (loads, latch, trim arrays)
      - same conditions
-     - 124.38
-     - 174.71
-     - 212.71
+     - 108.35
+     - 149.88
+     - 180.76
      - uW
      -
    * - Power of the SR latch, of the output buffer, of the logic's kit cells
      - same conditions, typical
      -
-     - 8.21, 7.98, 6.59
+     - 8.06, 7.98, 6.59
      -
      - uW
      -
    * - Power of the bench's clock driver, which charges CLK, on its own supply (reported, not in the IP's power)
      - same conditions
-     - 28.70
-     - 36.79
-     - 44.48
+     - 28.60
+     - 36.67
+     - 44.30
      - uW
      -
    * - Detector-node rise time, 0 to 90 %
      - 50 uA pulse, clock held
-     - 0.573
-     - 0.948
-     - 1.751
+     - 0.551
+     - 0.911
+     - 1.683
      - ns
      -
    * - Detector-node fall-to-rise ratio
@@ -236,30 +236,30 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48f
      -
    * - Input-referred offset before trim (reported)
      - 80 samples
-     - -18.3
+     - -10.5
      -
-     - 18.2
+     - 23.3
      - mV
      -
    * - Input-referred offset after trim
      - 80 samples
-     - -3.17
+     - -3.22
      -
-     - 3.41
+     - 3.34
      - mV
      - within 4
    * - Trim range, code 16 to code 31
      - 80 samples
-     - 43.9
-     - 69.7
-     - 77.1
+     - 42.8
+     - 69.4
+     - 78.4
      - mV
      - at least 40
    * - Trim range, code 16 to code 0
      - 80 samples
-     - 58.4
-     - 93.1
-     - 103.7
+     - 56.1
+     - 91.1
+     - 104.1
      - mV
      - at least 40
    * - Calibration code against an exhaustive 32-code sweep
@@ -271,23 +271,23 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48f
      - 1
    * - Sampling instant after the rising edge at CLK (aperture)
      - model bench
-     - 0.218
-     - 0.301
-     - 0.430
+     - 0.190
+     - 0.254
+     - 0.370
      - ns
      -
    * - DOUT delay after the rising edge at CLK, 20 fF load
      - model bench, 0.1 of 50 uA step
-     - 0.94
-     - 1.29
-     - 1.84
+     - 0.86
+     - 1.19
+     - 1.71
      - ns
      -
    * - Input-referred noise sigma, estimate from .noise
      - model bench
-     - 0.31
-     - 0.39
-     - 0.48
+     - 0.33
+     - 0.42
+     - 0.51
      - mV
      -
    * - One-level photocurrent at a BER estimate of 1e-12
@@ -301,21 +301,21 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit f48f
      - 250 Mb/s, ss_n40C_1v62 and ss_105C_1v62
      - 0.015
      -
-     - 0.095
+     - 0.020
      - mV
      - 0.4
    * - SR latch switching point above the latch outputs' level at balance
      - every corner
      - 84.2
-     - 100.4
-     - 115.6
+     - 116.3
+     - 116.3
      - mV
      - at least 75
    * - Model's detector-node rise against the extracted core
      - every corner
-     - -0.79
-     - -0.52
      - -0.30
+     - -0.15
+     - 0.04
      - %
      - within 15
 
@@ -493,9 +493,9 @@ The lane is three drawn blocks, each made by ``make layout`` from its own script
      - Area
      - Drawing
    * - gaylux_core
-     - 61.2 by 26.8 um
-     - 1640.5 um2
-     - the three load units in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair as a common-centroid quad in one well, the cross-coupled pfets mirrored in one well on VDD with the clock inverter's pfet, the two trim arrays mirrored about the latch's axis, and the clock track between the latch outputs so that both couple to CLKB alike
+     - 58.75 by 25.15 um
+     - 1477.3 um2
+     - the three load units in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair as a common-centroid quad in one well with the tail between its upper halves, the cross-coupled pfets mirrored in one well on VDD with the clock inverter's pfet, the kickback cancellers beside the clock inverter with CLKB on the centre line, each trim array in two rows about its node's wire beside the cross-coupled pfets and mirrored about the latch's axis, and the bit-line drivers outward of the quad
    * - gaylux_srlatch
      - 8.44 by 4.26 um
      - 35.9 um2
@@ -505,7 +505,7 @@ The lane is three drawn blocks, each made by ``make layout`` from its own script
      - 30.7 um2
      - the output nfet as one device and its pfet as two halves sharing their drain
 
-In the floor plan the SR latch sits over the core's outputs, mirrored so that SETP faces OUTP, with the buffer beside it, in an outline of 61.2 by 34.4 um. OUTP and OUTN reach the SR latch on metal3, and Q and DOUT run on metal4. The core's CLK pin lies under the SR latch, so the clock must arrive on metal4 or above.
+In the floor plan the SR latch sits over the core's outputs, mirrored so that SETP faces OUTP, with the buffer beside it, in an outline of 58.75 by 32.70 um. OUTP and OUTN reach the SR latch on metal3, and Q and DOUT run on metal4. The core's CLK pin lies under the SR latch, so the clock must arrive on metal4 or above.
 
 .. image:: gaylux_lane_floorplan.png
    :alt: floor plan of the lane
@@ -513,7 +513,7 @@ In the floor plan the SR latch sits over the core's outputs, mirrored so that SE
 .. image:: gaylux_core_layout.png
    :alt: gaylux_core layout
 
-Each block signs off alone in its own configuration (signoff/gaylux_core.toml, gaylux_srlatch.toml and gaylux_outbuf.toml, commit f48fda3, each SIGNOFF PASS): no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a LEF that the tool finds true of the layout, and one row on the block alone. The core's row is the detector node's fall-to-rise ratio (0.81 to 0.94). The SR latch's delay from an input edge to Q, loaded by the buffer, is at most 0.446 ns (ss_n40C_1v62, limit 0.48 ns), and the buffer's DOUT edge into 20 fF and a kit flop at most 0.146 ns (ss_105C_1v62, limit 0.18 ns).
+Each block signs off alone in its own configuration (signoff/gaylux_core.toml, gaylux_srlatch.toml and gaylux_outbuf.toml, commit be1ed84, each SIGNOFF PASS): no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a LEF that the tool finds true of the layout, and one row on the block alone. The core's row is the detector node's fall-to-rise ratio (0.81 to 0.94). The SR latch's delay from an input edge to Q, loaded by the buffer, is at most 0.446 ns (ss_n40C_1v62, limit 0.48 ns), and the buffer's DOUT edge into 20 fF and a kit flop at most 0.146 ns (ss_105C_1v62, limit 0.18 ns).
 
 Views
 -----

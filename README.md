@@ -26,29 +26,29 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | REF | analog in | anode of the reference photodiode, lit at the one-level current |
 | CLK | in | sample clock, placed by the system at the centre of the eye; high evaluates, low resets |
 | TRIM4..TRIM0 | in | offset-binary trim code; a high bit adds gate capacitance on INTS |
-| HALF | in | the INTS half unit, low during the search and high once the code is held |
+| HALF | in | the half step, low during the search and high once the code is held (a long device on INTS and a short one on INTR, half a unit apart) |
 | DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
 The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 clock cycles. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs or cal_start is still high.
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit f48fda3, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit be1ed84, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 197.49 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 197.49 | 197.49 | met |
-| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.943 | met |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 172.51 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 172.51 | 172.51 | met |
+| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.9431 | met |
 | maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | 3.411 | mV | ss_105C_1v62 sample 12 | -3.169 | 3.411 | met |
-| offset shift from mid-code to the highest code | at least 40 | 43.934 | mV | ss_n40C_1v62 sample 12 | 43.934 | 77.132 | met |
-| offset shift from mid-code to the lowest code | at least 40 | 58.373 | mV | ss_n40C_1v62 sample 3 | 58.373 | 103.75 | met |
-| input-referred offset before trim (reported, not judged) | no limit | -0.50592 | mV | tt_025C_1v80 sample 1 | -18.261 | 18.179 | measured (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.3443 | mV | tt_025C_1v80 sample 2 | -3.2177 | 3.3443 | met |
+| offset shift from mid-code to the highest code | at least 40 | 42.819 | mV | ss_n40C_1v62 sample 12 | 42.819 | 78.366 | met |
+| offset shift from mid-code to the lowest code | at least 40 | 56.128 | mV | ss_n40C_1v62 sample 7 | 56.128 | 104.12 | met |
+| input-referred offset before trim (reported, not judged) | no limit | 14.934 | mV | tt_025C_1v80 sample 1 | -10.539 | 23.279 | measured (stretch) |
 | calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met |
-| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.791 | % | ss_n40C_1v62 | -0.791 | -0.301 | met |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.3 | % | ss_n40C_1v62 | -0.3 | 0.04 | met |
 | failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
@@ -58,22 +58,22 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the cle
 | hold slack at the fast corner, 5% derate | at least 0 | 0.1072 | ns | tt_025C_1v80 | 0.1072 | 0.1072 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
 | errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
-| dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.095 | mV | ss_105C_1v62 rate=250000000.0 | 0.015 | 0.095 | met |
-| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 84.2 | mV | ss_n40C_1v62 | 84.2 | 115.6 | met |
+| dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.02 | mV | ss_n40C_1v62 rate=250000000.0 | 0.015 | 0.02 | met |
+| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 84.2 | mV | ss_n40C_1v62 | 84.2 | 116.3 | met |
 
-The lane draws 174.71 uW in the core, 8.21 uW in the SR latch, 7.98 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 36.79 uW more, which power_typ does not count. Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
+The lane draws 149.88 uW in the core, 8.06 uW in the SR latch, 7.98 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 36.67 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
 Each drawn block also signs off alone, in a configuration of kind analog with its LEF, on the same commit.
 
 | Configuration | Block | Area | DRC, LVS, LEF | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
-| signoff/gaylux_core.toml | loads, latch, trim arrays | 1640.5 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
+| signoff/gaylux_core.toml | loads, latch, trim arrays | 1477.3 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
 | signoff/gaylux_srlatch.toml | SR latch | 35.9 um2 | clean, match, pass | srlatch_delay, input edge to Q | 0.446 ns (ss_n40C_1v62) | at most 0.48 ns |
 | signoff/gaylux_outbuf.toml | output buffer | 30.7 um2 | clean, match, pass | dout_edge, 10-90 % into 20 fF and a kit flop | 0.146 ns (ss_105C_1v62) | at most 0.18 ns |
 
 The limits of the SR latch and the buffer share what is left of a 2.5 ns bit at 400 Mb/s once the core has decided 10 mV and the capture flop's setup is counted at each slow corner, as their configurations set out.
 
-The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (4.15 um, 0.36 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 61.2 by 34.4 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP carries 5.669 fF of wiring and OUTN 5.658 fF (`make output-load`).
+The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (2.71 um, 0.23 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 58.75 by 32.70 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP carries 4.634 fF of wiring and OUTN 4.658 fF (`make output-load`).
 
 ![gaylux lane floor plan](doc/gaylux_lane_floorplan.png)
 
@@ -107,7 +107,7 @@ Run the tests:
 
 Both commands work in a fresh clone: each builds what it uses (the logic's image and the layouts) and installs the pinned Python packages first.
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, runs `make typical` in the clean clone before anything else is built, builds from source, runs the sign-off of each configuration, prints the pending list and runs the tests. On commit f48fda3 a clean-clone run of `.ci/run` with an empty HOME took 1178 s on 8 cores: `make typical` ran first and made no error, all four configurations ended SIGNOFF PASS with the tables above, and all 235 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
+`make signoff` runs the whole sign-off, and `.ci/run` installs what it needs, runs `make typical` in the clean clone before anything else is built, builds from source, runs the sign-off of each configuration, prints the pending list and runs the tests. On commit be1ed84 a clean-clone run of `.ci/run` with an empty HOME took 1136 s on 8 cores: `make typical` ran first and made no error, all four configurations ended SIGNOFF PASS with the tables above, and all 237 tests passed. In a clone with nothing beside it the tool reports the lock check as not applicable, since the locked files sit outside the project.
 
 | Make target | Record |
 |---|---|
