@@ -16,7 +16,7 @@ XTR INTR VDD VSS VSS VSS VSS HALF GHR VDD VSS gaylux_trim
 
 * half step
 * HALF turns on a longer device on INTS and a shortest one on INTR, so that their difference
-* is half a unit; no single device of minimum length comes below 0.64 of a unit
+* is half a unit; a single device of minimum length is 0.67 of a unit of l = 0.21 um
 XUHS INTS GHS INTS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XUHR INTR GHR INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_core

@@ -18,12 +18,13 @@ def main():
     parser.add_argument("--netlist", type=Path, default=Path("build/extracted/gaylux_core.spice"))
     arguments = parser.parse_args()
     text = arguments.netlist.read_text()
+    # a capacitor between two of these nets counts once on each, as each net's charge sees it
     total = 0.0
     for net, node in NETS.items():
         value = node_capacitance(text, "gaylux_core", node) * 1e15
         total += value
         print(f"{net:5s} {value:6.2f} fF")
-    print(f"total {total:6.2f} fF")
+    print(f"sum   {total:6.2f} fF")
 
 
 if __name__ == "__main__":
