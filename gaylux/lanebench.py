@@ -12,6 +12,7 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborte
                     r"could not find a valid modelname")
 
 RESET_RELEASE = 5e-9
+FAST_ABOVE = 300e6
 CAL_START = 10e-9
 TRIM_NODES = "trim4 trim3 trim2 trim1 trim0 half"
 LANE_VECTORS = ["v(clk)", "v(dout)", "v(cal_done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
@@ -37,6 +38,7 @@ class Setting:
     photocurrent: float
     rate: float
     shift: float = 0.0
+    fast: bool = False
 
     @classmethod
     def from_environment(cls, photocurrent=50e-6, rate=250e6):
@@ -53,11 +55,25 @@ class Setting:
             photocurrent=float(os.environ.get("SIGNOFF_IPH", photocurrent)),
             rate=float(os.environ.get("SIGNOFF_RATE", rate)),
             shift=float(os.environ.get("SIGNOFF_SHIFT", 0.0)),
+            fast=fast_mode(os.environ.get("SIGNOFF_FAST"), float(os.environ.get("SIGNOFF_RATE", rate))),
         )
 
     @property
     def period(self):
         return 1.0 / self.rate
+
+    @property
+    def fast_level(self):
+        return self.vdd if self.fast else 0.0
+
+
+def fast_mode(given, rate):
+    """FAST as a row sets it, else high for the 400 Mb/s mode, whose rate is the only one above 300 Mb/s."""
+    if given is None:
+        return rate > FAST_ABOVE
+    if given.strip() not in ("0", "1"):
+        raise SystemExit(f"fast must be 0 or 1, not {given!r}")
+    return given.strip() == "1"
 
 
 def includes(setting, logic=True, metered=False):
