@@ -218,7 +218,7 @@ latch-figures: rtl layout
 		$(RECORDS)/latch_deadzone.txt | cat - $(RECORDS)/latch_steps.txt $(RECORDS)/latch_nets.txt \
 		| tee $(RECORDS)/latch_figures.txt
 	@test $$(grep -cE '^(decision|offset|kickback|tripsweep|trimunit|deadzone) [A-Za-z0-9_]+( rate=[0-9.e+]+)?: ' $(RECORDS)/latch_figures.txt) -eq 14 \
-		-a $$(grep -c '^net ' $(RECORDS)/latch_figures.txt) -eq 7 \
+		-a $$(grep -c '^net ' $(RECORDS)/latch_figures.txt) -eq 8 \
 		-a $$(grep -c '^prbs tt_025C_1v80.*power_core_uw' $(RECORDS)/latch_figures.txt) -eq 1 \
 		-a $$(grep -c '^trimunit .*half_channel_mv' $(RECORDS)/latch_figures.txt) -eq 2 || \
 		{ echo "latch-figures: a run printed no figures; see $(RECORDS)/latch_*.txt"; exit 1; }

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gaylux.extracted import node_capacitance  # noqa: E402
 
 # each net with its name in the extracted netlist: ports keep theirs, nets of the latch
-# instance XL come out as xl_<net>
-NETS = {"INTS": "ints", "INTR": "intr", "CLKB": "xl_clkb", "TAIL": "xl_tail", "OUTP": "OUTP", "OUTN": "OUTN"}
+# instance XL come out as xl_<net>; CLKF switches only in the 400 Mb/s mode
+NETS = {"INTS": "ints", "INTR": "intr", "CLKB": "xl_clkb", "TAIL": "xl_tail", "OUTP": "OUTP", "OUTN": "OUTN",
+        "CLKF": "xl_clkf"}
 
 
 def main():

@@ -28,20 +28,29 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc cut {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    erase $layer
+}
+
 proc m1v {x y1 y2 {half 0.115}} { rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 proc m3v {x y1 y2} { rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 }
 
 # devices
 # every device is a kit generator cell, drawn once per size and placed by its centre;
-# nf=1 cells carry their gate contact on top only, so that the other side is free for the s/d wires
-proc devcell {model w l nf} {
+# nf=1 cells carry their gate contact on top only, so that the other side is free for the s/d wires,
+# or none at all where the gate is joined in poly
+proc devcell {model w l nf {contact 1}} {
     set name [string map {. p} "${::top}_[string range $model 14 end]_w${w}_l${l}"]
     if {$nf > 1} { append name _nf$nf }
+    if {!$contact} { append name _nc }
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name
         box values 0 0 0 0
         set params [dict merge [sky130::${model}_defaults] [list w $w l $l nf $nf guard 0]]
         if {$nf == 1} { dict set params botc 0 }
+        if {!$contact} { dict set params topc 0 }
         sky130::${model}_draw $params
 
         # the generator centres the bounding box, so a one-sided gate contact moves the
@@ -56,8 +65,8 @@ proc devcell {model w l nf} {
     return $name
 }
 
-proc place {inst model w l x y {flip 0} {nf 1}} {
-    set cell [devcell $model $w $l $nf]
+proc place {inst model w l x y {flip 0} {nf 1} {contact 1}} {
+    set cell [devcell $model $w $l $nf $contact]
     lassign $::centre($cell) dx dy
     set x0 [expr {$x - $dx}]
     set y0 [expr {$flip ? $y + $dy : $y - $dy}]

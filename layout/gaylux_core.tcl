@@ -6,6 +6,7 @@ array set size {
     XMCP  {2.5 0.15 1}
     XMCN  {1.25 0.15 1}
     XMT   {3.5 0.15 2}
+    XMTF  {3.5 0.15 2}
     XMIS  {7 0.7 2}
     XMIR  {7 0.7 2}
     XMXS  {2 0.35 1}
@@ -18,6 +19,11 @@ array set size {
     XMRR  {0.5 0.15 1}
     XMRN  {0.5 0.15 1}
     XMRP  {0.5 0.15 1}
+    XMEQ  {0.5 0.15 1}
+    XMFPC {1.5 0.15 1}
+    XMFPF {1.5 0.15 1}
+    XMFNC {2 0.15 1}
+    XMFNF {2 0.15 1}
     XINB4 {0.42 0.15 1}
     XIPB4 {0.42 0.15 1}
     XONB4 {6.72 0.15 4}
@@ -53,6 +59,8 @@ set groups {B4 16 B3 8 B2 4 B1 2 B0 1}
 set top gaylux_core
 source [file join [file dirname [info script]] draw.tcl]
 begin
+
+proc half {inst} { expr {([lof $inst] + 0.58) / 2.0} }
 
 # loads
 # dummy, reference, signal, reference, dummy, the gates facing down into their own channel;
@@ -90,17 +98,19 @@ foreach s {-1 1} {
     tap psd [expr {$s * $tapload}] [expr {$edge - $wl}] $edge VSS c1
 }
 
-# input quad and tail
+# input quad and tails
 # quad halves on a diagonal, gates facing out and sources and drains facing into one channel,
-# with the two tail halves between the upper pair halves on a shared well tap. The pair sources
-# take the inner stripes, joined straight across the channel, so that the drains of the two
-# sides never face each other.
+# with the two tail halves between the upper pair halves on a shared well tap and the fast
+# tail's halves mirrored below them. The pair sources take the inner stripes, joined straight
+# across the channel, so that the drains of the two sides never face each other.
 set wq [expr {max([wof XMIS], [wof XMT])}]
 set tq [expr {[lof XMT] / 2.0 + 0.145 + 0.7}]
 set aq [expr {$tq + ([lof XMT] + 0.58) / 2.0 + 0.45 + ([lof XMIS] + 0.58) / 2.0}]
 set edge [expr {$y + 0.32 + 0.165 + $wq}]
 set wellbottom [expr {$edge - $wq - 0.5}]
 down XMIR.1 $plvt [expr {-$aq}] $edge
+down XMTF.1 $pfet [expr {-$tq}] $edge
+down XMTF.2 $pfet $tq $edge
 down XMIS.1 $plvt $aq $edge
 set lowend $edge
 set y [channel cm [expr {$edge + 0.13}] {INTS TAIL INTR}]
@@ -116,14 +126,19 @@ up XMRS $nfet [expr {-$xrs}] [expr {$top2 - [wof XMRS]}]
 up XMRR $nfet $xrs [expr {$top2 - [wof XMRR]}]
 set welltop [expr {$top2 + 0.5}]
 
-foreach {s lower tail} {-1 XMIR.1 XMT.1 1 XMIS.1 XMT.2} {
+foreach {s lower tail fast} {-1 XMIR.1 XMT.1 XMTF.1 1 XMIS.1 XMT.2 XMTF.2} {
     set inner [expr {$s < 0 ? "right" : "left"}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set x [lindex [stripe $lower $inner] 0]
     m1v $x $lowend $edge
     via1 $x [track cm TAIL $x]
     set xt [lindex [stripe $tail $outer] 0]
-    rect m1 [expr {$x - 0.115}] $edge [expr {$xt + 0.115}] [expr {$edge + 0.26}]
+    rect m1 [expr {min($x, $xt) - 0.115}] $edge [expr {max($x, $xt) + 0.115}] [expr {$edge + 0.26}]
+    set xf [lindex [stripe $fast $outer] 0]
+    rect m1 [expr {min($x, $xf) - 0.115}] [expr {$lowend - 0.26}] [expr {max($x, $xf) + 0.115}] $lowend
+
+    # tail sources joined straight across the channel
+    m1v [lindex [stripe $tail $inner] 0] $lowend $edge
 }
 sd XMIS.1 right INTS cm
 sd XMIR.1 left INTR cm
@@ -138,13 +153,21 @@ foreach {s inst net} {-1 XMIS.2 INTS 1 XMIR.2 INTR} {
     via1 $xj $ty(cm,$net)
 }
 
-set y [channel c3 [expr {$top2 + 0.32 + 0.165}] {{SIG REF} VDD CLKB {INTS INTR}}]
+set y [channel c3 [expr {$top2 + 0.32 + 0.165}] {{SIG REF} VDD CLKB {INTS INTR CLKF}}]
 gate XMIR.1 REF c1 -0.22
 gate XMIS.1 SIG c1 0.22
 gate XMIS.2 SIG c3
 gate XMIR.2 REF c3
-gate XMT.1 CLKB c3
-gate XMT.2 CLKB c3
+
+# the tail gate lines step outward, clear of the stripes that the NAND's pfets above drop to
+# the VDD and CLKF tracks
+foreach inst {XMT.1 XMT.2} {
+    lassign [pad $inst] xg yg
+    set xj [expr {$xg < 0 ? $xg - 0.58 : $xg + 0.58}]
+    rect m1 [expr {min($xj, $xg) - 0.115}] [expr {$yg - 0.115}] [expr {max($xj, $xg) + 0.115}] [expr {$yg + 0.115}]
+    m1v $xj $yg [track c3 CLKB $xj]
+    via1 $xj $ty(c3,CLKB)
+}
 gate XMRS CLKB c3
 gate XMRR CLKB c3
 
@@ -167,34 +190,65 @@ foreach {inst side net} {XMIS.2 left INTS XMIR.2 right INTR} {
     via2 $x $yt
 }
 
-# tail sources on the well tap between them, which takes VDD up from the load channel
-lassign $dev(XMT.1) model w l xt yt
-tap nsd 0 [expr {$yt - $w / 2.0}] [expr {$yt + $w / 2.0}] VDD c3
-foreach {inst side} {XMT.1 right XMT.2 left} {
-    set x [lindex [stripe $inst $side] 0]
-    rect m1 [expr {min($x, 0)}] [expr {$yt - 0.13}] [expr {max($x, 0)}] [expr {$yt + 0.13}]
+# tail sources on a well tap between each row's halves; the lower one takes VDD up from the
+# load channel, the upper one passes it on to the clock drivers
+foreach {a b ch} {XMTF.1 XMTF.2 "" XMT.1 XMT.2 c3} {
+    lassign $dev($a) model w l xt yt
+    tap nsd 0 [expr {$yt - $w / 2.0}] [expr {$yt + $w / 2.0}] VDD $ch
+    foreach {inst side} [list $a right $b left] {
+        set x [lindex [stripe $inst $side] 0]
+        rect m1 [expr {min($x, 0)}] [expr {$yt - 0.13}] [expr {max($x, 0)}] [expr {$yt + 0.13}]
+    }
 }
-m1v 0 [track c1 VDD 0] $yt
+m1v 0 [track c1 VDD 0] [lindex $dev(XMTF.1) 4]
 via1 0 $ty(c1,VDD)
 rect nwell [expr {-$xq - 0.3}] $wellbottom [expr {$xq + 0.3}] $welltop
+
+# equaliser
+# on the axis between the integrating tracks, each stripe one track away, in a strip of
+# substrate that splits the well along the channel (each row keeps its own tap)
+set yeq $ty(cm,TAIL)
+up XMEQ $nfet 0 [expr {$yeq - [wof XMEQ] / 2.0}] 1 0
+sd XMEQ left INTS cm
+sd XMEQ right INTR cm
+
+# the strip's edges are flush with the wells that the generator draws 0.31 past each row,
+# because a step of 0.01 between the two is a spacing error; the taps keep 0.19
+cut nwell [expr {-$xq - 0.3}] [expr {$lowend + 0.31}] [expr {$xq + 0.3}] [expr {$edge - 0.31}]
+
+# the gate is a poly strap from the tail gates above, since the upper tap holds the axis in
+# metal1; it adds about 1 ps behind CLKB
+set yp [expr {$edge - 0.4}]
+rect poly -0.075 [expr {$yeq + [wof XMEQ] / 2.0}] 0.075 [expr {$yp + 0.075}]
+set xg [lindex $dev(XMT.2) 3]
+rect poly [expr {-$xg - 0.075}] [expr {$yp - 0.075}] [expr {$xg + 0.075}] [expr {$yp + 0.075}]
+foreach x [list [expr {-$xg}] $xg] {
+    rect poly [expr {$x - 0.075}] [expr {$yp - 0.075}] [expr {$x + 0.075}] $edge
+}
 
 riser SIG [expr {-$aq - [lof XMIS] / 2.0 - 0.145 - 0.65}] {c1 c3}
 riser REF [expr {$aq + [lof XMIS] / 2.0 + 0.145 + 0.65}] {c1 c3}
 
-# cross-coupled pairs, kickback cancellers and clock inverter, all pfets in one well on VDD.
-# The inverter sits just right of the axis, so that its output stripe lies on the axis and the
-# outputs see the clock alike: 0.4 fF of difference reads as 45 mV of offset
-proc half {inst} { expr {([lof $inst] + 0.58) / 2.0} }
+# cross-coupled pairs, kickback cancellers, clock inverter and the fast clock's NAND, all pfets
+# in one well on VDD. The inverter sits just right of the axis, so that its output stripe lies on
+# the axis and the outputs see the clock alike: 0.4 fF of difference reads as 45 mV of offset.
+# The NAND's FAST half stands left of the inverter and its CLK half right, each a pfet over an
+# nfet on one gate line; the cancellers and pairs move out by the wider side, so the halves
+# stay mirror images
 set xcp [expr {[lof XMCP] / 2.0 + 0.145}]
-set xk [expr {$xcp + max([half XMCP], [half XMCN]) + 0.45 + [half XMKS]}]
+set xff [expr {$xcp - [half XMCP] - 0.3 - [half XMFPF]}]
+set xfc [expr {$xcp + [half XMCP] + 0.3 + [half XMFPC]}]
+set xk [expr {$xfc + [half XMFPC] + 0.45 + [half XMKS]}]
 set xx [expr {$xk + [half XMKS] + 0.45 + [half XMXS]}]
-set xrn [expr {$xcp + [half XMCN] + 0.45 + [half XMRN]}]
+set xrn [expr {$xfc + [half XMFNC] + 0.45 + [half XMRN]}]
 set xw [expr {$xx + [half XMXS] + 0.2}]
 set edge [expr {$y + 0.13}]
 set prow $edge
 set wx [expr {max([wof XMXS], [wof XMCP], [wof XMKS])}]
 up XMXS $plvt [expr {-$xx}] $edge
+up XMFPF $pfet $xff $edge
 up XMCP $pfet $xcp $edge
+up XMFPC $pfet $xfc $edge
 up XMXR $plvt $xx $edge
 
 # cancellers with their gates facing the input tracks and the joined source and drain facing
@@ -203,14 +257,19 @@ down XMKS $plvt [expr {-$xk}] [expr {$edge + $wx}]
 down XMKR $plvt $xk [expr {$edge + $wx}]
 
 # the clock track runs between the two outputs, nudged towards OUTN, because centred it left
-# OUTP 0.06 fF more coupling to the clock
+# OUTP 0.035 fF more coupling to the clock
 set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
-set ty(c4,CLKB) [expr {$ty(c4,CLKB) + 0.06}]
+set ty(c4,CLKB) [expr {$ty(c4,CLKB) + 0.03}]
+
+# the NAND's 2 um nfets reach below the row, their gate contacts under the OUTN track, so
+# the row keeps its height
 set wn [expr {max([wof XMNS], [wof XMCN], [wof XMRN])}]
 set edge [expr {$y + $wn + 0.275 + 0.165}]
 down XMNS $nfet [expr {-$xx}] $edge
 down XMRN $nfet [expr {-$xrn}] $edge
+down XMFNF $nfet $xff $edge
 down XMCN $nfet $xcp $edge
+down XMFNC $nfet $xfc $edge
 down XMRP $nfet $xrn $edge
 down XMNR $nfet $xx $edge
 
@@ -219,7 +278,7 @@ sd XMCP left CLKB c3
 sd XMCP right VDD c3
 sd XMXR right INTR c3
 foreach {inst net} {XMKS SIG XMKR REF} {
-    gate $inst $net c3
+    gate $inst $net c3 [expr {[lindex $dev($inst) 3] < 0 ? -0.2 : 0.2}]
     lassign [stripe $inst left] xa yend
     lassign [stripe $inst right] xb
     rect m1 [expr {$xa - 0.115}] [expr {$yend - 0.26}] [expr {$xb + 0.115}] $yend
@@ -247,9 +306,63 @@ via2 0 [track c4 CLKB 0]
 set y [channel c5 [expr {$edge + 0.13}] {VSS}]
 sd XMNS left VSS c5
 sd XMRN right VSS c5
+sd XMFNF left VSS c5
 sd XMCN right VSS c5
 sd XMRP left VSS c5
 sd XMNR right VSS c5
+
+# fast clock NAND
+# gate lines across the output channel as the inverter's, the CLK one tied to the inverter's
+# under the clock track, halfway between the outputs
+pair XMFPF XMFNF
+pair XMFPC XMFNC
+rect m1 [expr {$xcp - 0.115}] [expr {$ty(c4,CLKB) - 0.115}] [expr {$xfc + 0.115}] [expr {$ty(c4,CLKB) + 0.115}]
+
+# nfet stack joined over the inverter's nfet, under the VSS track
+set ystack [expr {$edge + 0.055}]
+foreach {inst side} {XMFNF right XMFNC left} {
+    lassign [stripe $inst $side] x end mid
+    m1v $x $mid $ystack
+    via1 $x $ystack
+    lappend xstack $x
+}
+rect m2 [expr {[lindex $xstack 0] - 0.16}] [expr {$ystack - 0.07}] [expr {[lindex $xstack 1] + 0.16}] [expr {$ystack + 0.07}]
+
+# CLKF: the CLK half's outer drains joined by metal3 down to the CLKF track, which also takes
+# the FAST pfet's drain; from the track CLKF drops on the axis to the fast tail's gates, so the
+# integrating nodes see it alike
+set ys {}
+foreach inst {XMFPC XMFNC} {
+    lassign [stack $inst right] x yc
+    lappend ys $yc
+}
+m3v $x [track c3 CLKF $x] [lindex $ys end]
+via2 $x $ty(c3,CLKF)
+
+# a stub of CLKF left of the axis evens the join's coupling to the outputs and the integrating
+# nodes; at the join's mirror image it left OUTP 0.05 fF more
+set stub [expr {-$x - 0.6}]
+m3v $stub [track c3 CLKF $stub] [lindex $ys end]
+via2 $stub $ty(c3,CLKF)
+
+sd XMFPF right CLKF c3
+sd XMFPF left VDD c3
+sd XMFPC left VDD c3
+
+# fast tail gates
+set ybar [lindex [pad XMTF.1] 1]
+foreach inst {XMTF.1 XMTF.2} { via1 [lindex [pad $inst] 0] $ybar }
+rect m2 [expr {[lindex [pad XMTF.1] 0] - 0.16}] [expr {$ybar - 0.07}] [expr {[lindex [pad XMTF.2] 0] + 0.16}] [expr {$ybar + 0.07}]
+via2 0 $ybar
+m3v 0 $ybar [track c3 CLKF 0]
+via2 0 $ty(c3,CLKF)
+
+# FAST comes up from the bottom edge in metal3, between the axis and the CLKF stub
+lassign [pad XMFPF] xfast yg
+via1 $xfast $yg
+via2 $xfast $yg
+set yfastend [expr {$ty(g0,HALF) - 0.17}]
+m3v $xfast $yfastend $yg
 
 # outputs: drains joined by metal3 risers that run on to the top edge for the lane, the
 # output resets joined in metal1 along the top of their row
@@ -466,11 +579,13 @@ pin OUTN metal2 -2 $ty(c4,OUTN) [incr number]
 foreach bit {B4 B3 B2 B1 B0 BH} {
     pin [dict get $inputs $bit] metal1 [lindex [pad XIN$bit.S] 0] [expr {($ty(dgS,VSS) + $ty(dgS,VDD)) / 2.0}] [incr number]
 }
+pin FAST metal3 $xfast [expr {$yfastend + 0.1}] [incr number]
 pin VDD metal3 [expr {-$utrunk - 0.8}] $ty(c1,VDD) [incr number]
 pin VSS metal3 [expr {-$utrunk}] $ty(c1,VSS) [incr number]
 pin INTS metal2 -1.0 $ty(cm,INTS)
 pin INTR metal2 1.0 $ty(cm,INTR)
 pin TAIL metal2 0 $ty(cm,TAIL)
 pin CLKB metal2 0.4 $ty(c3,CLKB)
+pin CLKF metal2 0.2 $ty(c3,CLKF)
 
 finish
