@@ -18,6 +18,9 @@ rref vpd ref 10meg
 vclk clkd 0 pulse(0 {vdd} 20n 50p 50p {0.5/rate-50p} {1/rate})
 rclk clkd clk 200
 
+* FAST high only in the 400 Mb/s mode, above 300 Mb/s
+vfast fast 0 {rate > 300e6 ? vdd : 0}
+
 * mid-code with the half unit on
 vt4 t4 0 {vdd}
 vt3 t3 0 0
@@ -26,7 +29,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 vh th 0 {vdd}
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core
 xsr outp outn q vdd 0 gaylux_srlatch
 
 .csparam vsupply={vdd}

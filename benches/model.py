@@ -68,7 +68,7 @@ def frontend_deck(setting):
               "iacs vpd sig dc 0 ac 0", "iacr vpd ref dc 0 ac 0",
               "vclk clk 0 0"]
     lines += held_code(vdd)
-    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th vdd 0 gaylux_core",
+    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th 0 vdd 0 gaylux_core",
               "xsr outp outn q vdd 0 gaylux_srlatch",
               f"vdsat dsat 0 {vdd}", "xsat dsat vdd 0 gaylux_load"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -123,7 +123,7 @@ def sampler_deck(setting):
               f"vclk clkd 0 pulse(0 {vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               "rclk clkd clk 200"]
     lines += held_code(vdd, 16, 1)
-    lines += ["xlane sig ref clk t4 t3 t2 t1 t0 th dout vdd 0 gaylux_lane", "cdout dout 0 20f",
+    lines += ["xlane sig ref clk t4 t3 t2 t1 t0 th 0 dout vdd 0 gaylux_lane", "cdout dout 0 20f",
               ".save v(clk) v(dout) v(xlane.outp) v(xlane.outn) v(sig) v(ref)",
               ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit", "setplot const"]
 
@@ -201,7 +201,7 @@ def latch_noise_deck(setting, level):
               f"vins ins 0 dc {level:.6e} ac 1", f"vinr inr 0 dc {level:.6e}",
               f"vints ints 0 {HOLD_LEVEL}", f"vintr intr 0 {HOLD_LEVEL}",
               "hs outs 0 vints 1k", "hr outr 0 vintr 1k",
-              "xlatch ins inr clk ints intr outp outn vdd 0 gaylux_latch",
+              "xlatch ins inr clk 0 ints intr outp outn vdd 0 gaylux_latch",
               ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
               "noise v(outs,outr) vins dec 10 1e3 1e12", "setplot noise1", "wrdata latch_noise.txt inoise_spectrum",
               ".endc"]

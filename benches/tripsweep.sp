@@ -18,6 +18,9 @@ rref vpd ref 10meg
 vclk clkd 0 pulse(0 {vdd} 1n 50p 50p {0.5/rate-50p} {1/rate})
 rclk clkd clk 200
 
+* FAST high only in the 400 Mb/s mode, above 300 Mb/s
+vfast fast 0 {rate > 300e6 ? vdd : 0}
+
 * trim code through gate resistance
 vt4 t4d 0 {vdd}
 vt3 t3d 0 0
@@ -32,7 +35,7 @@ rt1 t1d t1 1k
 rt0 t0d t0 1k
 rh thd th 1k
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core
 xsr outp outn q vdd 0 gaylux_srlatch
 
 * the default truncation tolerance moves the code 0 and code 31 trips by 0.3 mV at
