@@ -13,8 +13,8 @@ XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.01
 * NAND of CLK and FAST. with FAST low CLKF stays at VDD and nothing behind it switches, so at
 * 250 Mb/s the leg costs only its gate capacitance on CLK. CLKF carries about a third of
 * CLKB's load, so the stacked 2 um nfets, about one 1 um device against the inverter's
-* 1.25 um, pull it down with CLKB; the CLK pfet alone lifts it within the low phase, and the
-* FAST pfet, the same size, holds it while FAST is low
+* 1.25 um, still pull it down 50 ps ahead of CLKB at ss_n40C_1v62, and the CLK pfet alone
+* lifts it with CLKB; the FAST pfet, the same size, holds it while FAST is low
 XMFPC CLKF CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMFPF CLKF FAST VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMFNC CLKF CLK STACK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,7 +22,8 @@ XMFNF STACK FAST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 
 * fast tail
 * a copy of XMT on CLKF: at 400 Mb/s the doubled tail current decides small inputs within the
-* 1.20 ns high phase at the slow corners
+* 1.20 ns high phase at the slow corners; without it the dead zone at Q there was 4.59 mV at
+* ss_n40C_1v62
 XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
 
 * input pair
@@ -62,7 +63,7 @@ XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 * equaliser
 * the short reset at 400 Mb/s leaves a few mV of the last decision on INTS and INTR at
 * ss_105C_1v62; this switch evens the two out while CLKB is high. minimum width, because its
-* junctions load both integrating nodes: with FAST low it takes 0.8 mV off each trim range
-* at ss_n40C_1v62
+* junctions load both integrating nodes: alone, with FAST low, it took 0.8 mV off each trim
+* range at ss_n40C_1v62
 XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends gaylux_latch
