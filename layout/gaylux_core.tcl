@@ -256,10 +256,10 @@ up XMXR $plvt $xx $edge
 down XMKS $plvt [expr {-$xk}] [expr {$edge + $wx}]
 down XMKR $plvt $xk [expr {$edge + $wx}]
 
-# the clock track runs between the two outputs, nudged towards OUTN, because centred it left
-# OUTP 0.035 fF more coupling to the clock
+# the clock track runs centred between the two outputs. With the NAND beside the inverter the
+# earlier nudge of 0.06 towards OUTN put the nominal sample's untrimmed offset at -2.5 mV
+# (ss_n40C_1v62) and -2.7 mV (ff_n40C_1v98), against -0.2 and 1.5 mV centred
 set y [channel c4 [expr {$edge + $wx + 0.32 + 0.165}] {OUTP CLKB OUTN}]
-set ty(c4,CLKB) [expr {$ty(c4,CLKB) + 0.03}]
 
 # the NAND's 2 um nfets reach below the row, their gate contacts under the OUTN track, so
 # the row keeps its height
