@@ -6,8 +6,8 @@ xbuf Q DOUT VDD VSS gaylux_outbuf
 
 * wire loads
 * routes of the floor plan (make floorplan): OUTP and OUTN on metal3 as mirror images, Q and DOUT on metal4
-cw_outp OUTP VSS 0.23f
-cw_outn OUTN VSS 0.23f
+cw_outp OUTP VSS 0.32f
+cw_outn OUTN VSS 0.32f
 cw_q Q VSS 0.53f
 cw_dout DOUT VSS 0.32f
 
