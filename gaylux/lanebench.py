@@ -192,7 +192,7 @@ def calibrating_lane(setting, clock_delay):
     lines += reset_line("reset", "rst_n", setting.vdd, RESET_RELEASE)
     lines += pulse_line("start", "cal_start", setting.vdd, CAL_START, CAL_START + 20 * setting.period)
     lines += [
-        f"xlane sig ref clk {TRIM_NODES} dout vdd 0 gaylux_lane",
+        f"xlane sig ref clk {TRIM_NODES} {setting.fast_level} dout vdd 0 gaylux_lane",
         f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done vdd 0 gaylux_logic",
         "cdout dout 0 20f",
         f"xcapture clk dout 0 0 vflop vflop capture {KIT_CELLS['flop']}",
