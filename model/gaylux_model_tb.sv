@@ -56,6 +56,9 @@ module gaylux_model_tb;
     .rst_n(rst_n),
     .cal_start(cal_start),
     .dout(dout),
+    .force_code(1'b0),
+    .forced_trim(5'b00000),
+    .forced_half(1'b0),
     .trim(trim),
     .half(half),
     .cal_done(cal_done)

@@ -5,7 +5,8 @@ module gaylux_cal_reset_tb;
   localparam real PERIOD = 4.0;
 
   // only the clocks and the data inputs start with a value; rst_n and every
-  // register in the three copies of the logic start at x
+  // register in the six copies of the logic start at x. The last three copies
+  // are held in the forced-code mode from time zero
   logic running_clock = 1'b0;
   logic low_clock = 1'b0;
   logic high_clock = 1'b1;
@@ -14,26 +15,52 @@ module gaylux_cal_reset_tb;
   logic rst_n;
   logic cal_start = 1'b0;
   logic dout = 1'b0;
+  logic [4:0] forced_trim = 5'b01101;
+  logic forced_half = 1'b1;
 
   wire [4:0] running_trim, low_trim, high_trim;
   wire       running_half, low_half, high_half;
   wire       running_done, low_done, high_done;
+  wire [4:0] forced_running_trim, forced_low_trim, forced_high_trim;
+  wire       forced_running_half, forced_low_half, forced_high_half;
+  wire       forced_running_done, forced_low_done, forced_high_done;
 
   integer unknowns = 0;
 
   gaylux_cal running (
     .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(running_trim), .half(running_half), .cal_done(running_done)
   );
 
   gaylux_cal held_low (
     .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(low_trim), .half(low_half), .cal_done(low_done)
   );
 
   gaylux_cal held_high (
     .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(high_trim), .half(high_half), .cal_done(high_done)
+  );
+
+  gaylux_cal forced_running (
+    .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
+    .trim(forced_running_trim), .half(forced_running_half), .cal_done(forced_running_done)
+  );
+
+  gaylux_cal forced_low (
+    .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
+    .trim(forced_low_trim), .half(forced_low_half), .cal_done(forced_low_done)
+  );
+
+  gaylux_cal forced_high (
+    .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
+    .trim(forced_high_trim), .half(forced_high_half), .cal_done(forced_high_done)
   );
 
   // the held clocks join the free one once hold_clocks falls
@@ -75,6 +102,12 @@ module gaylux_cal_reset_tb;
     count_outputs({"running clock, ", moment}, running_trim, running_half, running_done, running.search.clock_enable);
     count_outputs({"clock held low, ", moment}, low_trim, low_half, low_done, held_low.search.clock_enable);
     count_outputs({"clock held high, ", moment}, high_trim, high_half, high_done, held_high.search.clock_enable);
+    count_outputs({"forced, running clock, ", moment}, forced_running_trim, forced_running_half, forced_running_done,
+                  forced_running.search.clock_enable);
+    count_outputs({"forced, clock held low, ", moment}, forced_low_trim, forced_low_half, forced_low_done,
+                  forced_low.search.clock_enable);
+    count_outputs({"forced, clock held high, ", moment}, forced_high_trim, forced_high_half, forced_high_done,
+                  forced_high.search.clock_enable);
   endtask
 
   // rst_n is x until it falls, so the fall is an edge that the flops see

@@ -10,6 +10,9 @@ module gaylux_cal_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       cal_start = 1'b0;
+  logic       force_code = 1'b0;
+  logic [4:0] forced_trim = 5'b00000;
+  logic       forced_half = 1'b0;
   real        offset_shift = 0.0;
   wire        dout;
   wire  [4:0] trim;
@@ -29,6 +32,9 @@ module gaylux_cal_tb;
     .rst_n(rst_n),
     .cal_start(cal_start),
     .dout(dout),
+    .force_code(force_code),
+    .forced_trim(forced_trim),
+    .forced_half(forced_half),
     .trim(trim),
     .half(half),
     .cal_done(cal_done)
@@ -56,6 +62,273 @@ module gaylux_cal_tb;
   always @(negedge cal_done) done_falls++;
 
   // watchdog in simulated time
+  // forced code helpers
+  task automatic check_outputs(input string name, input logic [4:0] code, input logic code_half, input logic done);
+    if (trim !== code || half !== code_half || cal_done !== done)
+      fail(name, $sformatf("trim %b half %b cal_done %b, expected %b %b %b", trim, half, cal_done, code, code_half, done));
+  endtask
+
+  task automatic hold_outputs(input string name, input integer cycles, input logic [4:0] code, input logic code_half,
+                              input logic done);
+    integer misses;
+    misses = 0;
+    repeat (cycles) begin
+      @(posedge clk);
+      #0.5;
+      if (trim !== code || half !== code_half || cal_done !== done)
+        misses++;
+    end
+    if (misses != 0)
+      fail(name, $sformatf("outputs left %b %b %b in %0d of %0d cycles, now trim %b half %b cal_done %b",
+                           code, code_half, done, misses, cycles, trim, half, cal_done));
+  endtask
+
+  task automatic gate_quiet(input string name);
+    integer start_count;
+    start_count = gated_edges;
+    repeat (GATE_WINDOW) @(posedge clk);
+    #0.5;
+    if (gated_edges != start_count)
+      fail(name, $sformatf("%0d gated clock edges in %0d cycles", gated_edges - start_count, GATE_WINDOW));
+  endtask
+
+  // returns half a nanosecond after the second edge, when force_sync has caught up
+  task automatic set_force(input logic value);
+    @(posedge clk);
+    #1;
+    force_code = value;
+    repeat (2) @(posedge clk);
+    #0.5;
+  endtask
+
+  // returns 1 ns after the given edge counted from the rise of cal_start
+  task automatic start_search(input real offset, input integer cycles);
+    offset_shift = offset;
+    @(posedge clk);
+    #1;
+    cal_start = 1'b1;
+    @(posedge clk);
+    #1;
+    cal_start = 1'b0;
+    repeat (cycles - 1) @(posedge clk);
+    #1;
+  endtask
+
+  // g. force while idle after a search
+  task automatic force_idle();
+    logic [4:0] searched;
+    integer falls;
+    search("force idle: search", offset_at(20, 0.15));
+    check_code("force idle: search");
+    searched = trim;
+    falls = done_falls;
+    forced_trim = ~searched;
+    forced_half = 1'b0;
+
+    set_force(1'b1);
+    check_outputs("force idle: forced", ~searched, 1'b0, 1'b1);
+    hold_outputs("force idle: held", 20, ~searched, 1'b0, 1'b1);
+
+    set_force(1'b0);
+    check_outputs("force idle: released", searched, 1'b1, 1'b1);
+    hold_outputs("force idle: after release", 20, searched, 1'b1, 1'b1);
+    if (done_falls != falls)
+      fail("force idle: cal_done", $sformatf("cal_done fell %0d times", done_falls - falls));
+  endtask
+
+  // h. force in a search: during it, across its end and falling before its end
+  task automatic force_in_search(input string name, input integer stop, input integer held);
+    integer rises;
+    forced_trim = 5'b01011;
+    forced_half = 1'b1;
+    start_search(offset_at(7, 0.2), stop);
+    rises = done_rises;
+    force_code = 1'b1;
+    repeat (2) @(posedge clk);
+    #0.5;
+    check_outputs({name, ", forced"}, 5'b01011, 1'b1, 1'b0);
+    hold_outputs({name, ", held"}, held, 5'b01011, 1'b1, 1'b0);
+
+    @(posedge clk);
+    #1;
+    force_code = 1'b0;
+    repeat (2) @(posedge clk);
+    #0.5;
+    check_reset_state({name, ", released"});
+    hold_outputs({name, ", after release"}, SEARCH_LIMIT, 5'b10000, 1'b0, 1'b0);
+    if (done_rises != rises)
+      fail(name, $sformatf("cal_done rose %0d times after the force", done_rises - rises));
+    gate_quiet({name, ", gate after release"});
+
+    search({name, ", next search"}, offset_at(23, -0.2));
+    check_code({name, ", next search"});
+  endtask
+
+  task automatic forces_in_search();
+    integer during [3] = '{2, 13, 24};
+    integer across [2] = '{30, 35};
+    integer falling [2] = '{5, 14};
+    foreach (during[i])
+      force_in_search($sformatf("force during search: %0d cycles in", during[i]), during[i], SEARCH_LIMIT);
+
+    // a force from cycle 35 is the last to reach the search before its end at cycle 38
+    foreach (across[i])
+      force_in_search($sformatf("force across search end: %0d cycles in", across[i]), across[i], 20);
+
+    foreach (falling[i])
+      force_in_search($sformatf("force falls mid-search: %0d cycles in", falling[i]), falling[i], 6);
+  endtask
+
+  // i. cal_start while forced, falling before the force or held through its fall
+  task automatic start_while_forced(input string name, input logic held);
+    logic [4:0] searched;
+    integer rises;
+    integer falls;
+    search({name, ": search"}, offset_at(10, -0.2));
+    check_code({name, ": search"});
+    searched = trim;
+    forced_trim = 5'b11010;
+    forced_half = 1'b0;
+
+    // the target moves, so that a search that starts would show
+    offset_shift = offset_at(25, 0.1);
+    rises = done_rises;
+    falls = done_falls;
+    set_force(1'b1);
+    #0.5;
+    cal_start = 1'b1;
+    hold_outputs({name, ": cal_start high"}, 10, 5'b11010, 1'b0, 1'b1);
+    if (!held) begin
+      #0.5;
+      cal_start = 1'b0;
+      hold_outputs({name, ": cal_start fallen"}, 10, 5'b11010, 1'b0, 1'b1);
+    end
+
+    set_force(1'b0);
+    check_outputs({name, ": released"}, searched, 1'b1, 1'b1);
+    hold_outputs({name, ": after release"}, SEARCH_LIMIT, searched, 1'b1, 1'b1);
+    if (held) begin
+      #0.5;
+      cal_start = 1'b0;
+      hold_outputs({name, ": cal_start fallen"}, 10, searched, 1'b1, 1'b1);
+    end
+    if (done_rises != rises || done_falls != falls)
+      fail(name, $sformatf("cal_done fell %0d and rose %0d times", done_falls - falls, done_rises - rises));
+    gate_quiet({name, ": gate"});
+
+    cal_start = 1'b1;
+    await_done({name, ": new rise"}, 1);
+    check_code({name, ": new rise"});
+  endtask
+
+  // j. reset while forced
+  task automatic reset_while_forced();
+    integer start_count;
+    search("reset while forced: search", offset_at(18, 0.25));
+    check_code("reset while forced: search");
+    forced_trim = 5'b00101;
+    forced_half = 1'b1;
+    set_force(1'b1);
+    check_outputs("reset while forced: forced", 5'b00101, 1'b1, 1'b1);
+
+    @(posedge clk);
+    #1;
+    rst_n = 1'b0;
+    #0.5;
+    check_reset_state("reset while forced: at assertion");
+    repeat (3) @(posedge clk);
+    #1;
+    check_reset_state("reset while forced: held");
+
+    start_count = gated_edges;
+    rst_n = 1'b1;
+    @(posedge clk);
+    #0.5;
+    check_reset_state("reset while forced: one edge after release");
+    @(posedge clk);
+    #0.5;
+    check_outputs("reset while forced: two edges after release", 5'b00101, 1'b1, 1'b0);
+    if (gated_edges - start_count != 2)
+      fail("reset while forced: gate", $sformatf("%0d gated clock edges in the two cycles after release",
+                                                 gated_edges - start_count));
+    #(2.0 * PERIOD);
+    gate_quiet("reset while forced: gate after release");
+
+    set_force(1'b0);
+    check_reset_state("reset while forced: force released");
+    search("reset while forced: next search", offset_at(4, 0.3));
+    check_code("reset while forced: next search");
+  endtask
+
+  // k. a forced code changed while forced, at several phases against the edge
+  task automatic forced_code_changes();
+    real phases [4] = '{0.3, 1.5, 2.5, 3.7};
+    logic [4:0] before_code;
+    logic       before_half;
+    logic       before_done;
+    integer start_count;
+    integer misses;
+    before_code = trim;
+    before_half = half;
+    before_done = cal_done;
+    forced_trim = 5'b00000;
+    forced_half = 1'b0;
+    set_force(1'b1);
+    #(3.0 * PERIOD);
+
+    start_count = gated_edges;
+    misses = 0;
+    for (integer step = 0; step < 64; step++) begin
+      @(posedge clk);
+      #(phases[step % 4]);
+      forced_trim = step[4:0] ^ 5'b10110;
+      forced_half = step[0] ^ step[5];
+      #0.1;
+      if (trim !== forced_trim || half !== forced_half)
+        misses++;
+    end
+    if (misses != 0)
+      fail("forced code changes", $sformatf("outputs missed the forced code at %0d of 64 changes", misses));
+    if (gated_edges != start_count)
+      fail("forced code changes: gate", $sformatf("%0d gated clock edges over 64 changes", gated_edges - start_count));
+
+    set_force(1'b0);
+    check_outputs("forced code changes: released", before_code, before_half, before_done);
+  endtask
+
+  // l. gate closed while forced and idle, from three cycles after force_code changed
+  task automatic forced_gate_closes();
+    real phases [4] = '{0.25, 1.0, 2.1, 3.75};
+    forced_trim = 5'b01110;
+    forced_half = 1'b1;
+    foreach (phases[i]) begin
+      @(posedge clk);
+      #(phases[i]);
+      force_code = 1'b1;
+      #(3.0 * PERIOD);
+      gate_quiet($sformatf("forced gate: force rose %.2f ns past the edge", phases[i]));
+      if (trim !== 5'b01110 || half !== 1'b1)
+        fail($sformatf("forced gate: force rose %.2f ns past the edge", phases[i]),
+             $sformatf("trim %b half %b, expected the forced 01110 1", trim, half));
+
+      @(posedge clk);
+      #(phases[i]);
+      force_code = 1'b0;
+      #(3.0 * PERIOD);
+      gate_quiet($sformatf("forced gate: force fell %.2f ns past the edge", phases[i]));
+    end
+  endtask
+
+  task automatic forced_code();
+    force_idle();
+    forces_in_search();
+    start_while_forced("start while forced", 1'b0);
+    start_while_forced("start held through the force", 1'b1);
+    reset_while_forced();
+    forced_code_changes();
+    forced_gate_closes();
+  endtask
+
   initial begin : watchdog
     integer limit_us;
     limit_us = 400;
@@ -363,6 +636,7 @@ module gaylux_cal_tb;
     pulses();
     reset_mid_search();
     gate_closes();
+    forced_code();
 
     $display("failures = %0d", failures);
     $finish;
