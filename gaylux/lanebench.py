@@ -14,6 +14,7 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborte
 RESET_RELEASE = 5e-9
 CAL_START = 10e-9
 TRIM_NODES = "trim4 trim3 trim2 trim1 trim0 half"
+FORCE_NODES = "force_code forced_trim4 forced_trim3 forced_trim2 forced_trim1 forced_trim0 forced_half"
 LANE_VECTORS = ["v(clk)", "v(dout)", "v(cal_done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
 
 KIT_CELLS = {
@@ -170,14 +171,51 @@ def pulse_line(name, node, vdd, rise, fall, resistance="1k"):
     ]
 
 
-def calibrating_lane(setting, clock_delay):
-    """The lane and its logic from reset, with one rise of cal_start, DOUT into 20 fF and a kit flop."""
+def forced_code(vdd, steps=(), edge=100e-12, resistance="1k"):
+    """Piecewise sources on the logic's force_code, forced_trim and forced_half, all low from time zero.
+
+    steps holds (time, force, code, half) rows: from each time on, force_code is force, forced_trim is
+    the 5-bit code and forced_half is half, each change taking edge. Each step must come after time
+    zero and after the edge of the step before; anything else raises ValueError.
+    """
+    nodes = FORCE_NODES.split()
+    changes = {node: [] for node in nodes}
+    levels = dict.fromkeys(nodes, 0)
+    settled = 0.0
+    for time, force, code, half in steps:
+        if time <= settled:
+            raise ValueError(f"forced code step at {time:.6e} s comes before {settled:.6e} s")
+        if force not in (0, 1) or half not in (0, 1) or code not in range(32):
+            raise ValueError(f"forced code step at {time:.6e} s: force {force}, code {code}, half {half}")
+        bits = {"force_code": force, "forced_half": half, **{f"forced_trim{bit}": (code >> bit) & 1 for bit in range(5)}}
+        for node, level in bits.items():
+            if level != levels[node]:
+                changes[node].append((time, levels[node], level))
+                levels[node] = level
+        settled = time + edge
+
+    lines = []
+    for node in nodes:
+        points = ["0 0"]
+        for time, before, after in changes[node]:
+            points += [f"{time:.6e} {before * vdd:.6g}", f"{time + edge:.6e} {after * vdd:.6g}"]
+        source = f"pwl({' '.join(points)})" if changes[node] else "0"
+        lines += [f"v{node} {node}_drive 0 {source}", f"r{node} {node}_drive {node} {resistance}"]
+    return lines
+
+
+def calibrating_lane(setting, clock_delay, force_steps=()):
+    """The lane and its logic from reset, with one rise of cal_start, DOUT into 20 fF and a kit flop.
+
+    force_steps drives the forced-code inputs as forced_code() reads them; without it they stay low.
+    """
     lines = clock_driver(setting, clock_delay)
     lines += reset_line("reset", "rst_n", setting.vdd, RESET_RELEASE)
     lines += pulse_line("start", "cal_start", setting.vdd, CAL_START, CAL_START + 20 * setting.period)
+    lines += forced_code(setting.vdd, force_steps)
     lines += [
         f"xlane sig ref clk {TRIM_NODES} dout vdd 0 gaylux_lane",
-        f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done vdd 0 gaylux_logic",
+        f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done {FORCE_NODES} vdd 0 gaylux_logic",
         "cdout dout 0 20f",
         f"xcapture clk dout 0 0 vflop vflop capture {KIT_CELLS['flop']}",
     ]

@@ -59,3 +59,63 @@ def test_supply_names_match_whatever_their_case():
 def test_garbled_netlists_fail(text, reason):
     with pytest.raises(ValueError, match=reason):
         lanebench.meter_supply(text)
+
+
+# forced-code sources
+
+def sources(lines):
+    """{node: source text} from the voltage sources that forced_code writes."""
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if line.startswith("v"):
+            found[words[1].removesuffix("_drive")] = words[3]
+    return found
+
+
+def test_forced_inputs_held_low_by_default():
+    found = sources(lanebench.forced_code(1.8))
+    assert list(found) == lanebench.FORCE_NODES.split()
+    assert set(found.values()) == {"0"}
+
+
+def test_forced_steps_known_answer():
+    found = sources(lanebench.forced_code(1.8, [(200e-9, 1, 0b10110, 1), (400e-9, 0, 0b10110, 1)]))
+    assert found["force_code"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8 4.000000e-07 1.8 4.001000e-07 0)"
+    assert found["forced_trim4"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8)"
+    assert found["forced_trim0"] == "0"
+    assert found["forced_trim3"] == "0"
+    assert found["forced_half"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8)"
+
+
+def test_forced_code_changed_while_forced():
+    found = sources(lanebench.forced_code(1.62, [(1e-7, 1, 0b00001, 0), (2e-7, 1, 0b00010, 0)], edge=50e-12))
+    assert found["force_code"] == "pwl(0 0 1.000000e-07 0 1.000500e-07 1.62)"
+    assert found["forced_trim0"] == "pwl(0 0 1.000000e-07 0 1.000500e-07 1.62 2.000000e-07 1.62 2.000500e-07 0)"
+    assert found["forced_trim1"] == "pwl(0 0 2.000000e-07 0 2.000500e-07 1.62)"
+
+
+@pytest.mark.parametrize("steps", [
+    [(0.0, 1, 3, 0)],
+    [(1e-7, 1, 3, 0), (1e-7, 0, 3, 0)],
+    [(1e-7, 1, 3, 0), (1e-7 + 50e-12, 0, 3, 0)],
+    [(2e-7, 1, 3, 0), (1e-7, 0, 3, 0)],
+    [(1e-7, 1, 32, 0)],
+    [(1e-7, 2, 3, 0)],
+    [(1e-7, 1, 3, -1)],
+])
+def test_bad_forced_steps_raise(steps):
+    with pytest.raises(ValueError):
+        lanebench.forced_code(1.8, steps)
+
+
+def test_logic_instance_matches_the_wrapper():
+    text = (lanebench.ROOT / "benches" / "lib" / "gaylux_logic.spice").read_text()
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt gaylux_logic"))
+    setting = lanebench.Setting(folder=None, header=None, netlist=None, vdd=1.8, vpd=1.8, photocurrent=50e-6,
+                                rate=250e6)
+    instance = next(line.split() for line in lanebench.calibrating_lane(setting, 1e-9) if line.startswith("xlogic"))
+    assert instance[-3:] == ["vdd", "0", "gaylux_logic"]
+    assert ports[-2:] == ["VDD", "VSS"]
+    assert [node.upper() for node in instance[1:-3]] == ports[:-2]
+    lanebench.meter_supply(text)
