@@ -18,6 +18,15 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
+# outputs go unbuffered to the lane's own kit buffers, which saves a buffer's delay on the
+# forced-code mux at the cold slow corner
+export BUFFER_PORTS_ARGS = -inputs
+
+# the hold repair runs again after clock tree synthesis with setup violations allowed, because
+# the 2.5 ns setup that the cold slow corner misses blocks the stock repair on rst_n, which also
+# feeds the clock gate; hold is the same at both clocks
+export POST_CTS_TCL = $(FLOW_DIR)cts_hold.tcl
+
 # floorplan
 # 30 % before repair is about 40 % after, and routes clean in four iterations
 export CORE_UTILIZATION = 30

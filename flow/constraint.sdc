@@ -1,6 +1,11 @@
 current_design gaylux_cal
 
-set clk_period 4.0
+# the flow repairs at 2.5 ns, the clock of the 400 Mb/s mode and the tightest that the logic
+# sees; flow/corner_sta.tcl sets ::gaylux_clock_period to time the routed logic at 4 ns as well
+set clk_period 2.5
+if {[info exists ::gaylux_clock_period]} {
+  set clk_period $::gaylux_clock_period
+}
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 

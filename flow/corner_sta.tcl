@@ -17,15 +17,36 @@ proc heading {title} {
 }
 close [open $report w]
 
+# the flow's own constraints, at the clock it repaired for
+set period [format %.1f [get_property [get_clocks clk] period]]
+heading "report_worst_slack at $period ns"
+report_worst_slack -max -digits 4 >> $report
+report_worst_slack -min -digits 4 >> $report
+
+heading "report_tns at $period ns"
+report_tns -digits 4 >> $report
+
+heading "report_checks -path_delay max at $period ns"
+report_checks -path_delay max -fields {slew cap input net fanout} -format full_clock_expanded -digits 4 >> $report
+
+heading "report_checks -path_delay min at $period ns"
+report_checks -path_delay min -fields {slew cap input net fanout} -format full_clock_expanded -digits 4 >> $report
+
+heading "report_parasitic_annotation"
+report_parasitic_annotation -report_unannotated >> $report
+
+# the 250 Mb/s clock, the project's constraints read again at 4 ns; these sections keep
+# their titles without a period
+set ::gaylux_clock_period 4.0
+read_sdc [file join [file dirname [file normalize [info script]]] constraint.sdc]
+set_propagated_clock [all_clocks]
+
 heading "report_worst_slack"
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
 
 heading "report_tns"
 report_tns -digits 4 >> $report
-
-heading "report_parasitic_annotation"
-report_parasitic_annotation -report_unannotated >> $report
 
 heading "report_checks -path_delay max"
 report_checks -path_delay max -fields {slew cap input net fanout} -format full_clock_expanded -digits 4 >> $report

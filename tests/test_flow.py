@@ -41,6 +41,43 @@ def test_worst_slacks_bad_reports_raise(name):
         flowreport.worst_slacks(CASES / name)
 
 
+# the 400 Mb/s clock's sections beside the 4 ns ones
+
+def test_fast_clock_slacks_known_answer():
+    section = flowreport.FAST_CLOCK_SECTION
+    assert flowreport.worst_slacks(CASES / "flow_sta_slow_known.rpt", section) == (pytest.approx(-1.5412),
+                                                                                  pytest.approx(0.3871))
+    assert flowreport.worst_slacks(CASES / "flow_sta_fast_hot_known.rpt", section) == (pytest.approx(0.6000),
+                                                                                      pytest.approx(0.0950))
+    assert flowreport.worst_slacks(CASES / "flow_sta_2p5ns_only.rpt", section)[0] == pytest.approx(-1.5412)
+
+
+def test_fast_clock_section_missing_raises():
+    with pytest.raises(flowreport.ReportError, match="no section 'report_worst_slack at 2.5 ns'"):
+        flowreport.worst_slacks(CASES / "flow_sta_4ns_only.rpt", flowreport.FAST_CLOCK_SECTION)
+
+
+def test_slow_clock_is_not_read_from_the_fast_clock_section():
+    with pytest.raises(flowreport.ReportError, match="no section 'report_worst_slack'"):
+        flowreport.worst_slacks(CASES / "flow_sta_2p5ns_only.rpt")
+
+
+@pytest.mark.parametrize("change", [{"slow": "flow_sta_4ns_only.rpt"}, {"fast_hot": "flow_sta_4ns_only.rpt"},
+                                    {"slow_hot": "flow_sta_2p5ns_only.rpt"}])
+def test_figures_need_both_clocks(tmp_path, change):
+    with pytest.raises(flowreport.ReportError, match="no section"):
+        flowreport.figures(*tree(tmp_path, **change))
+
+
+def test_combined_is_checked_at_the_fast_clock(tmp_path):
+    # the flow's own figure is at 2.5 ns, so a combined slack that only the 4 ns replay matches fails
+    reports, logs, results = tree(tmp_path)
+    text = (logs / "6_report.json").read_text().replace("-1.5431", "-0.0431")
+    (logs / "6_report.json").write_text(text)
+    with pytest.raises(flowreport.ReportError, match="setup"):
+        flowreport.figures(reports, logs, results)
+
+
 def test_flow_combined_section_has_no_hold():
     # the flow's own report_worst_slack gives setup only, so it cannot stand in for a corner's report
     with pytest.raises(flowreport.ReportError, match="worst slack min"):
@@ -75,7 +112,7 @@ def test_drv_bad_reports_raise(name):
 
 def test_metric_read_and_garbled():
     data = flowreport.metrics(CASES / "flow_metrics_finish.json")
-    assert flowreport.metric(data, "finish__timing__setup__ws", "case") == pytest.approx(-0.0431)
+    assert flowreport.metric(data, "finish__timing__setup__ws", "case") == pytest.approx(-1.5431)
     garbled = flowreport.metrics(CASES / "flow_metrics_garbled.json")
     with pytest.raises(flowreport.ReportError):
         flowreport.metric(garbled, "finish__timing__setup__ws", "case")
@@ -121,6 +158,12 @@ def test_figures_known_answer(tmp_path):
         "hold_slack_ff_n40C_1v95_ns": pytest.approx(0.0627),
         "setup_slack_ff_100C_1v95_ns": pytest.approx(2.1000),
         "hold_slack_ff_100C_1v95_ns": pytest.approx(0.0950),
+        "setup_slack_slow_400mbps_ns": pytest.approx(-1.5412),
+        "setup_slack_fast_400mbps_ns": pytest.approx(0.4034),
+        "setup_slack_ss_n40C_1v60_400mbps_ns": pytest.approx(-1.5412),
+        "setup_slack_ss_100C_1v60_400mbps_ns": pytest.approx(-1.2500),
+        "setup_slack_ff_n40C_1v95_400mbps_ns": pytest.approx(0.4034),
+        "setup_slack_ff_100C_1v95_400mbps_ns": pytest.approx(0.6000),
         "area_um2": pytest.approx(1254.95),
         "cells": 151,
     }
