@@ -76,6 +76,12 @@ The calibration logic has the following ports.
    * - dout
      - in
      - the lane's DOUT, through a two-flop synchroniser
+   * - force_code
+     - in
+     - test mode, asynchronous to clk like cal_start; while high, trim and half show the forced code
+   * - forced_trim[4:0], forced_half
+     - in
+     - the forced code, passed to trim and half with no clock edge while the synchronised force is high
    * - trim[4:0], half
      - out
      - the trim code and the half unit, to TRIM4..TRIM0 and HALF
@@ -119,6 +125,29 @@ Calibration
 After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset.
 
 The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_1. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
+
+A code can be forced for test. force_code passes a two-flop synchroniser on the gated clock, and the gate opens while force_code differs from the synchroniser's second stage. Once the synchronised force is high, trim and half are forced_trim and forced_half through a mux after the search registers, so a new forced code reaches the outputs with no clock edge. The outputs follow the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Outputs
+   * - rst_n low, whatever force_code is
+     - trim 10000, half low and cal_done low, with the synchroniser cleared
+   * - force_code rises while idle
+     - the forced code from the second edge of the gated clock, with cal_done unchanged
+   * - force_code rises during a search
+     - the forced code from the second edge. At the third the search is abandoned and its registers return to 10000 with half low. cal_done stays low
+   * - cal_start rises while forced
+     - no change. The rise is consumed, and a new rise is needed once the force has fallen
+   * - force_code falls
+     - the search registers again from the second edge, which hold the searched code with cal_done high if a search had finished before the force, and otherwise 10000 with half and cal_done low
+   * - rst_n released with force_code high
+     - the gate opens, and the forced code is back after two edges of the gated clock
+
+With cal_start low and no search running, the gated clock has no edge from three cycles after the last change of force_code, forced or not. A search that the force abandoned does not resume when the force falls. forced_trim and forced_half are not synchronised, so a change while forced reaches trim and half at once, with any glitch it carries.
 
 Electrical characteristics
 --------------------------
@@ -447,7 +476,7 @@ The paper's m-below-one closed forms for a square-law triode load, with m from t
 Calibration logic implementation
 --------------------------------
 
-The calibration logic goes through the kit's stock OpenROAD flow (platform sky130hd) by ``make flow`` or the flow bench, with flow/config.mk and flow/constraint.sdc. The clock is 4 ns on clk with 0.1 ns of uncertainty, inputs and outputs carry a fifth of the period outside, and a 5 % derate applies early and late. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95. The bench then times the routed design at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each Liberty alone, and reports each corner's worse pair. The flow's make lvs target fails as installed and is not run.
+The calibration logic goes through the kit's stock OpenROAD flow (platform sky130hd) by ``make flow`` or the flow bench, with flow/config.mk and flow/constraint.sdc. The flow repairs at 2.5 ns on clk, the clock of the 400 Mb/s mode, with 0.1 ns of uncertainty. Inputs and outputs carry a fifth of the period outside, and a 5 % derate applies early and late. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95. The bench then times the routed design at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each Liberty alone, once with the flow's 2.5 ns constraints and once with the same constraints at 4 ns, and reports each corner's worse figures. The outputs are left without port buffers, because the lane's kit buffers follow them. The hold repair runs a second time after clock tree synthesis with setup violations allowed (flow/cts_hold.tcl). The flow's make lvs target fails as installed and is not run.
 
 .. list-table::
    :header-rows: 1
@@ -458,26 +487,32 @@ The calibration logic goes through the kit's stock OpenROAD flow (platform sky13
    * - routing and DRC violations
      - 0
      - 0
-   * - setup slack, slow (ss_n40C_1v60; ss_100C_1v60 reads 0.603)
-     - 0.244 ns
+   * - setup slack, slow, 4 ns (ss_n40C_1v60; ss_100C_1v60 reads 0.389)
+     - 0.136 ns
      - at least 0
-   * - hold slack, slow (ss_100C_1v60; ss_n40C_1v60 reads 0.591)
-     - 0.576 ns
+   * - hold slack, slow (ss_100C_1v60; ss_n40C_1v60 reads 0.128)
+     - 0.071 ns
      - at least 0
-   * - setup slack, fast (ff_100C_1v95; ff_n40C_1v95 reads 2.287)
-     - 2.276 ns
+   * - setup slack, fast, 4 ns (ff_100C_1v95; ff_n40C_1v95 reads 1.973)
+     - 1.961 ns
      - at least 0
-   * - hold slack, fast (ff_n40C_1v95; ff_100C_1v95 reads 0.121)
-     - 0.107 ns
+   * - hold slack, fast (ff_100C_1v95; ff_n40C_1v95 reads 0.066)
+     - 0.052 ns
+     - at least 0
+   * - setup slack, slow, 2.5 ns (ss_n40C_1v60; ss_100C_1v60 reads -0.811)
+     - -1.093 ns
+     - at least 0, not met
+   * - setup slack, fast, 2.5 ns (ff_100C_1v95; ff_n40C_1v95 reads 0.999)
+     - 0.965 ns
      - at least 0
    * - standard-cell area, with tap cells
-     - 1318.8 um2
+     - 1853.0 um2
      -
    * - standard cells, with tap cells
-     - 154
+     - 192
      -
 
-The figures come from the flow bench in the sign-off run of commit 4a90962. The worst setup path runs from a flop of the gated clock into the clock gate's enable.
+The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on commit 9048955. Hold does not depend on the clock period under these constraints, so one hold figure serves both clocks. At 2.5 ns the slow corner misses setup on the clock gate's enable and on the trim and half outputs, which the note "Logic setup at 2.5 ns out of reach at the cold slow corner" explains.
 
 Layout
 ------
