@@ -35,8 +35,8 @@ report_checks -path_delay min -fields {slew cap input net fanout} -format full_c
 heading "report_parasitic_annotation"
 report_parasitic_annotation -report_unannotated >> $report
 
-# the 250 Mb/s clock, the project's constraints read again at 4 ns; these sections keep
-# their titles without a period
+# the 250 Mb/s clock, with the project's constraints read again at 4 ns, in sections that
+# keep their titles without a period
 set ::gaylux_clock_period 4.0
 read_sdc [file join [file dirname [file normalize [info script]]] constraint.sdc]
 set_propagated_clock [all_clocks]

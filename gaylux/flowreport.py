@@ -18,10 +18,10 @@ KIT_CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 # the flow's tolerance against a replay of one corner: several corners in one session mix a little
 COMBINED_TOLERANCE_NS = 0.025
 
-# the flow repairs at the 400 Mb/s mode's clock, which the replays time under their own section
-# titles; the 4 ns sections keep the titles without a period
-FAST_CLOCK_SECTION = "report_worst_slack at 2.5 ns"
-SLOW_CLOCK_SECTION = "report_worst_slack"
+# the replays time the 2.5 ns clock of the 400 Mb/s mode, which the flow repairs at, under section
+# titles of its own, and the 4 ns clock of the 250 Mb/s mode under the titles without a period
+SECTION_400MBPS = "report_worst_slack at 2.5 ns"
+SECTION_250MBPS = "report_worst_slack"
 
 RULE = re.compile(r"^={20,}\s*$")
 DASHES = re.compile(r"^-{20,}\s*$")
@@ -100,7 +100,7 @@ def labelled(body, label, where):
     return values[0]
 
 
-def worst_slacks(path, name=SLOW_CLOCK_SECTION):
+def worst_slacks(path, name=SECTION_250MBPS):
     """(setup, hold) worst slack in ns from the section NAME: 'worst slack max' and 'worst slack min'."""
     where = str(path)
     body = section(read_text(path), name, where)
@@ -210,10 +210,10 @@ def figures(reports, logs, results):
     # own pair, at the clock it repaired for, must agree with that worst
     libraries = [library for corner in CORNERS for library in LIBRARIES[corner]]
     per_library = {library: worst_slacks(reports / f"flow_sta_{library}.rpt") for library in libraries}
-    fast_clock = {library: worst_slacks(reports / f"flow_sta_{library}.rpt", FAST_CLOCK_SECTION)
+    at_400mbps = {library: worst_slacks(reports / f"flow_sta_{library}.rpt", SECTION_400MBPS)
                   for library in libraries}
     finish = metrics(logs / "6_report.json")
-    check_combined({corner: fast_clock[LIBRARIES[corner][0]] for corner in CORNERS},
+    check_combined({corner: at_400mbps[LIBRARIES[corner][0]] for corner in CORNERS},
                    metric(finish, "finish__timing__setup__ws", logs / "6_report.json"),
                    metric(finish, "finish__timing__hold__ws", logs / "6_report.json"))
 
@@ -221,12 +221,12 @@ def figures(reports, logs, results):
     for corner, (setup, hold) in corner_slacks(per_library).items():
         found[f"setup_slack_{corner}_ns"] = setup
         found[f"hold_slack_{corner}_ns"] = hold
-    for corner, (setup, _) in corner_slacks(fast_clock).items():
+    for corner, (setup, _) in corner_slacks(at_400mbps).items():
         found[f"setup_slack_{corner}_400mbps_ns"] = setup
     for library, (setup, hold) in per_library.items():
         found[f"setup_slack_{library}_ns"] = setup
         found[f"hold_slack_{library}_ns"] = hold
-    for library, (setup, _) in fast_clock.items():
+    for library, (setup, _) in at_400mbps.items():
         found[f"setup_slack_{library}_400mbps_ns"] = setup
     found["area_um2"] = metric(finish, "finish__design__instance__area__stdcell", logs / "6_report.json")
     found["cells"] = count_metric(finish, "finish__design__instance__count__stdcell", logs / "6_report.json")

@@ -44,7 +44,7 @@ def test_worst_slacks_bad_reports_raise(name):
 # the 400 Mb/s clock's sections beside the 4 ns ones
 
 def test_fast_clock_slacks_known_answer():
-    section = flowreport.FAST_CLOCK_SECTION
+    section = flowreport.SECTION_400MBPS
     assert flowreport.worst_slacks(CASES / "flow_sta_slow_known.rpt", section) == (pytest.approx(-1.5412),
                                                                                   pytest.approx(0.3871))
     assert flowreport.worst_slacks(CASES / "flow_sta_fast_hot_known.rpt", section) == (pytest.approx(0.6000),
@@ -54,7 +54,7 @@ def test_fast_clock_slacks_known_answer():
 
 def test_fast_clock_section_missing_raises():
     with pytest.raises(flowreport.ReportError, match="no section 'report_worst_slack at 2.5 ns'"):
-        flowreport.worst_slacks(CASES / "flow_sta_4ns_only.rpt", flowreport.FAST_CLOCK_SECTION)
+        flowreport.worst_slacks(CASES / "flow_sta_4ns_only.rpt", flowreport.SECTION_400MBPS)
 
 
 def test_slow_clock_is_not_read_from_the_fast_clock_section():
