@@ -235,16 +235,27 @@ offset-spread: rtl layout
 	set -o pipefail; $(PYTHON) benches/offset_spread.py $(BUILD)/signoff/spread/spec/offset \
 		--corners tt_025C_1v80 ss_105C_1v62 --samples 80 --dark | tee $(RECORDS)/offset_spread.txt
 
+# the dark trip at 250 and at 400 Mb/s, which tells an offset that moves with the rate from a search
+# that reads stale bits
+.PHONY: rate-trips
+rate-trips: rtl layout
+	@mkdir -p $(RECORDS)
+	set -o pipefail; signoff sim $(CONFIG) offset --corner tt_025C_1v80,ss_105C_1v62 --samples 0 \
+		--at rate=250e6,400e6 --at darktrip=1 --out $(BUILD)/signoff/rate_trips | tee $(RECORDS)/rate_trips.txt
+
 # the lane as landed before the cross-coupled wells went to VDD (commit LANDED), as extracted and
 # with the kit's sidewall junction of those wells attached to the integrating nodes
 # (records/wells_junction.patch), each in a copy of the tree with the landed latch and core script
+# The rest of the tree is taken at commit BENCHES, the last before the latch gained FAST, since the
+# benches since then drive a port that the landed latch lacks
 LANDED := 1b76aac
+BENCHES := 82c44fc
 WELLS := $(BUILD)/wells
 .PHONY: wells-baseline
 wells-baseline:
 	@mkdir -p $(RECORDS)
 	rm -rf $(WELLS) && mkdir -p $(WELLS)/extracted
-	git ls-files -z | xargs -0 cp --parents -t $(WELLS)/extracted
+	git archive $(BENCHES) | tar -x -C $(WELLS)/extracted
 	for file in cells/gaylux_latch.spice layout/gaylux_core.tcl; do \
 		git show $(LANDED):$$file > $(WELLS)/extracted/$$file || exit 1; \
 	done

@@ -119,3 +119,14 @@ def test_logic_instance_matches_the_wrapper():
     assert ports[-2:] == ["VDD", "VSS"]
     assert [node.upper() for node in instance[1:-3]] == ports[:-2]
     lanebench.meter_supply(text)
+
+
+# FAST as a number in an instance line would be a floating node of that name
+@pytest.mark.parametrize("rate, level", [(250e6, "0.0"), (400e6, "1.62")])
+def test_fast_is_a_driven_node(tmp_path, rate, level):
+    setting = lanebench.Setting(folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", vdd=1.62, vpd=1.62,
+                                photocurrent=50e-6, rate=rate, fast=lanebench.fast_mode(None, rate))
+    assert f"vfast fast 0 {level}" in lanebench.supplies(setting)
+    lane = next(line for line in lanebench.calibrating_lane(setting, 1e-9) if line.startswith("xlane"))
+    words = lane.split()
+    assert words[-1] == "gaylux_lane" and words[10] == "fast"
