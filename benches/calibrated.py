@@ -177,6 +177,9 @@ def main():
     print(f"trip_up_mv = {rising * 1e3:.4f}")
     print(f"trip_down_mv = {falling * 1e3:.4f}")
     print(f"offset_mv = {worst * 1e3:.4f}")
+
+    # the same width as the dead-zone bench's, with the detectors' memory of the last decision in it
+    print(f"dead_zone_mv = {abs(rising - falling) * 1e3:.4f}")
     print(f"trials = {count}")
 
 
