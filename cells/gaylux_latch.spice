@@ -1,8 +1,10 @@
 .subckt gaylux_latch INS INR CLK FAST INTS INTR OUTP OUTN VDD VSS
 * clock inverter
-* drives the tail gate, four reset gates, the kickback cancellers and the equaliser, about 30 fF
-XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
+* drives the tail gate, four reset gates, the kickback cancellers and the equaliser, about 30 fF.
+* two fingers on one output stripe halve the drain junction on CLKB; the nfet's fingers are
+* 0.63 um, the grid's nearest to the former 1.25 um device
+XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.362 as=0.725 pd=3.08 ps=6.16
+XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.183 as=0.365 pd=1.84 ps=3.68
 
 * tail
 * minimum length: against 8/0.35 it puts a fifth of the gate area on CLKB, which cut the

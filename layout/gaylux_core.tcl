@@ -3,8 +3,8 @@ array set size {
     XLS   {1.49 1 1}
     XLR1  {1.49 1 1}
     XLR2  {1.49 1 1}
-    XMCP  {2.5 0.15 1}
-    XMCN  {1.25 0.15 1}
+    XMCP  {2.5 0.15 2}
+    XMCN  {1.26 0.15 2}
     XMT   {3.5 0.15 2}
     XMTF  {3.5 0.15 2}
     XMIS  {7 0.7 2}
@@ -160,12 +160,15 @@ gate XMIS.2 SIG c3
 gate XMIR.2 REF c3
 
 # the tail gate lines step outward, clear of the stripes that the NAND's pfets above drop to
-# the VDD and CLKF tracks
+# the VDD and CLKF tracks. They rise past the top of the pair before the step, because a step
+# at the gate contacts ran beside the pair's source stripes and added 0.23 fF to TAIL
 foreach inst {XMT.1 XMT.2} {
     lassign [pad $inst] xg yg
     set xj [expr {$xg < 0 ? $xg - 0.58 : $xg + 0.58}]
-    rect m1 [expr {min($xj, $xg) - 0.115}] [expr {$yg - 0.115}] [expr {max($xj, $xg) + 0.115}] [expr {$yg + 0.115}]
-    m1v $xj $yg [track c3 CLKB $xj]
+    set yj [expr {$top2 + 0.3}]
+    m1v $xg $yg $yj
+    rect m1 [expr {min($xj, $xg) - 0.115}] [expr {$yj - 0.115}] [expr {max($xj, $xg) + 0.115}] [expr {$yj + 0.115}]
+    m1v $xj $yj [track c3 CLKB $xj]
     via1 $xj $ty(c3,CLKB)
 }
 gate XMRS CLKB c3
@@ -230,14 +233,14 @@ riser SIG [expr {-$aq - [lof XMIS] / 2.0 - 0.145 - 0.65}] {c1 c3}
 riser REF [expr {$aq + [lof XMIS] / 2.0 + 0.145 + 0.65}] {c1 c3}
 
 # cross-coupled pairs, kickback cancellers, clock inverter and the fast clock's NAND, all pfets
-# in one well on VDD. The inverter sits just right of the axis, so that its output stripe lies on
-# the axis and the outputs see the clock alike: 0.4 fF of difference reads as 45 mV of offset.
-# The NAND's FAST half stands left of the inverter and its CLK half right, each a pfet over an
-# nfet on one gate line; the cancellers and pairs move out by the wider side, so the halves
-# stay mirror images
+# in one well on VDD. The inverter's two halves share their output stripe on the axis, so that
+# the outputs see the clock alike (0.4 fF of difference reads as 45 mV of offset) and CLKB
+# carries one drain junction instead of two. The NAND's FAST half stands left of the inverter
+# and its CLK half right, each a pfet over an nfet on one gate line and each the mirror image
+# of the other
 set xcp [expr {[lof XMCP] / 2.0 + 0.145}]
-set xff [expr {$xcp - [half XMCP] - 0.3 - [half XMFPF]}]
 set xfc [expr {$xcp + [half XMCP] + 0.3 + [half XMFPC]}]
+set xff [expr {-$xfc}]
 set xk [expr {$xfc + [half XMFPC] + 0.45 + [half XMKS]}]
 set xx [expr {$xk + [half XMKS] + 0.45 + [half XMXS]}]
 set xrn [expr {$xfc + [half XMFNC] + 0.45 + [half XMRN]}]
@@ -247,7 +250,8 @@ set prow $edge
 set wx [expr {max([wof XMXS], [wof XMCP], [wof XMKS])}]
 up XMXS $plvt [expr {-$xx}] $edge
 up XMFPF $pfet $xff $edge
-up XMCP $pfet $xcp $edge
+up XMCP.1 $pfet [expr {-$xcp}] $edge 1 0
+up XMCP.2 $pfet $xcp $edge
 up XMFPC $pfet $xfc $edge
 up XMXR $plvt $xx $edge
 
@@ -268,14 +272,16 @@ set edge [expr {$y + $wn + 0.275 + 0.165}]
 down XMNS $nfet [expr {-$xx}] $edge
 down XMRN $nfet [expr {-$xrn}] $edge
 down XMFNF $nfet $xff $edge
-down XMCN $nfet $xcp $edge
+down XMCN.1 $nfet [expr {-$xcp}] $edge 1 0
+down XMCN.2 $nfet $xcp $edge
 down XMFNC $nfet $xfc $edge
 down XMRP $nfet $xrn $edge
 down XMNR $nfet $xx $edge
 
 sd XMXS left INTS c3
-sd XMCP left CLKB c3
-sd XMCP right VDD c3
+sd XMCP.2 left CLKB c3
+sd XMCP.1 left VDD c3
+sd XMCP.2 right VDD c3
 sd XMXR right INTR c3
 foreach {inst net} {XMKS SIG XMKR REF} {
     gate $inst $net c3 [expr {[lindex $dev($inst) 3] < 0 ? -0.2 : 0.2}]
@@ -290,13 +296,23 @@ foreach {inst net} {XMKS SIG XMKR REF} {
 rect nwell [expr {-$xw}] [expr {$welltop - 0.1}] $xw [expr {$prow + $wx + 0.6}]
 
 pair XMXS XMNS
-pair XMCP XMCN
+pair XMCP.2 XMCN.2
+
+# the left halves have no contact of their own: each gate runs on in poly into the right
+# half's contact head, so that no second contact faces the output stripe
+foreach inst {XMCP XMCN} {
+    lassign [pad $inst.2] xh yh
+    lassign $dev($inst.1) model w l x y flip
+    set yd [expr {$flip ? $y - $w / 2.0 : $y + $w / 2.0}]
+    rect poly [expr {$x - 0.075}] $yd [expr {$x + 0.075}] $yh
+    rect poly [expr {$x - 0.075}] [expr {$yh - 0.175}] $xh [expr {$yh + 0.175}]
+}
 pair XMXR XMNR
 foreach inst {XMRN XMRP} { gate $inst CLKB c4 }
 
 # inverter output: both drains and the clock track joined by metal3 on the axis
 set ys {}
-foreach inst {XMCP XMCN} {
+foreach inst {XMCP.2 XMCN.2} {
     lassign [stack $inst left] x yc
     lappend ys $yc
 }
@@ -307,7 +323,8 @@ set y [channel c5 [expr {$edge + 0.13}] {VSS}]
 sd XMNS left VSS c5
 sd XMRN right VSS c5
 sd XMFNF left VSS c5
-sd XMCN right VSS c5
+sd XMCN.1 left VSS c5
+sd XMCN.2 right VSS c5
 sd XMRP left VSS c5
 sd XMNR right VSS c5
 
@@ -328,8 +345,9 @@ foreach {inst side} {XMFNF right XMFNC left} {
 }
 rect m2 [expr {[lindex $xstack 0] - 0.16}] [expr {$ystack - 0.07}] [expr {[lindex $xstack 1] + 0.16}] [expr {$ystack + 0.07}]
 
-# CLKF: the CLK half's outer drains joined by metal3 down to the CLKF track, which also takes
-# the FAST pfet's drain; from the track CLKF drops on the axis to the fast tail's gates, so the
+# CLKF: the CLK half's outer drains joined by metal3 down to the CLKF track, and the FAST pfet's
+# outer drain by the mirror image of that riser, which ends over the FAST nfet so that the
+# outputs see both alike; from the track CLKF drops on the axis to the fast tail's gates, so the
 # integrating nodes see it alike
 set ys {}
 foreach inst {XMFPC XMFNC} {
@@ -339,14 +357,11 @@ foreach inst {XMFPC XMFNC} {
 m3v $x [track c3 CLKF $x] [lindex $ys end]
 via2 $x $ty(c3,CLKF)
 
-# a stub of CLKF left of the axis evens the join's coupling to the outputs and the integrating
-# nodes; at the join's mirror image it left OUTP 0.05 fF more
-set stub [expr {-$x - 0.6}]
-m3v $stub [track c3 CLKF $stub] [lindex $ys end]
-via2 $stub $ty(c3,CLKF)
+lassign [stack XMFPF left] x
+m3v $x [track c3 CLKF $x] [lindex $ys end]
+via2 $x $ty(c3,CLKF)
 
-sd XMFPF right CLKF c3
-sd XMFPF left VDD c3
+sd XMFPF right VDD c3
 sd XMFPC left VDD c3
 
 # fast tail gates
@@ -357,10 +372,13 @@ via2 0 $ybar
 m3v 0 $ybar [track c3 CLKF 0]
 via2 0 $ty(c3,CLKF)
 
-# FAST comes up from the bottom edge in metal3, between the axis and the CLKF stub
-lassign [pad XMFPF] xfast yg
-via1 $xfast $yg
+# FAST comes up from the bottom edge in metal3, midway between the axis and the FAST pfet's
+# CLKF riser, and steps across to the gate contact in metal2
+lassign [pad XMFPF] xg yg
+set xfast [expr {$x / 2.0}]
+via1 $xg $yg
 via2 $xfast $yg
+rect m2 [expr {$xg - 0.19}] [expr {$yg - 0.14}] [expr {$xfast + 0.19}] [expr {$yg + 0.14}]
 set yfastend [expr {$ty(g0,HALF) - 0.17}]
 m3v $xfast $yfastend $yg
 
