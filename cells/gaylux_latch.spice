@@ -64,8 +64,8 @@ XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 
 * equaliser
 * the short reset at 400 Mb/s leaves a few mV of the last decision on INTS and INTR at
-* ss_105C_1v62; this switch evens the two out while CLKB is high. minimum width, because its
-* junctions load both integrating nodes: alone, with FAST low, it took 0.8 mV off each trim
-* range at ss_n40C_1v62
-XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ss_105C_1v62; this switch evens the two out while CLKB is high. the kit's minimum width,
+* because its gate loads CLKB and its junctions both integrating nodes at every rate: at 0.5 um,
+* with FAST low, it took 0.8 mV off each trim range at ss_n40C_1v62
+XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_latch
