@@ -808,3 +808,60 @@ The third column shrank the input pair from 8/0.8 to 7/0.7 um (6.4 to 4.9 um2, w
 Two further attempts led to the kept design. The half step became the difference of two devices (commit a497e01, units l = 0.22 um), and then the units went to l = 0.21 um with the long half-step device at l = 0.24 um (commit 0d91303). Both still had cancellers of 1.2 um, and the offset bench with the dark trips over 80 samples at ss_105C_1v62 gave trimmed offsets up to 4.81 and 4.47 mV. On the second, the lit-minus-dark shift at the held code averaged 0.65 mV with a spread of 0.88 mV, against 0.30 and 0.86 mV over 20 samples of commit a502dc2, and the residual that the search leaves in the dark ran from -2.30 to +2.56 mV. The kept design takes the cancellers back to 1.5 um, the ratio of area to the pair that they had before. The same 80-sample run at ss_105C_1v62 and ff_n40C_1v98 on commit 9e61b18 gave trimmed offsets from -3.62 to 3.97 mV. The sign-off's own 20 samples read -1.98 to 3.22 mV at ss_105C_1v62 and -2.17 to 2.76 mV at ff_n40C_1v98 in that run. The review's failing case for the half unit, the offset bench at ff_n40C_1v98 over 40 samples of the second draw (``--seed 2``), reads -3.47 to 2.48 mV on commit 9e61b18, where three of those samples were past -4 mV on commit 431d7de.
 
 The offset over 80 samples stays within the plan's 30 mV at both corners on the kept design, with its mean at 1.29 mV at tt_025C_1v80 and 6.95 mV at ss_105C_1v62. The residual that the change of trim gain leaves, the lit-minus-dark shift at the held code less that at code 16, is -0.62 mV on the worst sample at tt_025C_1v80 and 1.37 mV on the worst at ss_105C_1v62 (1.50 mV at most over those 80 samples), against the plan's 1 mV. input_pair_mismatch therefore stays on the pending list. The trimmed offset of 80 samples reaches 3.50 mV at tt_025C_1v80 and 3.97 mV at ss_105C_1v62, within the specification's 4 mV but past the plan's 3.5 mV in the tail. The plan's 3.5 mV is judged on the sign-off's 20 samples, on the row offset_trimmed.
+
+Fast mode at 250 Mb/s
+---------------------
+
+The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 and 250 Mb/s from 172.51 to 179.55 uW, against the plan's 175 uW, although nothing of the fast leg switches with FAST low. Three changes were measured in turn, each on top of the one before. The first redrew the core only: the clock inverter became two halves sharing one output stripe on the axis, the NAND's FAST half became the mirror image of its CLK half with a CLKF riser of its own in place of the stub, and the tail gate lines step outward above the pair instead of beside its source stripes. The second narrowed the fast tail from 3.5 to 2 um, and the third took the equaliser to the kit's minimum width of 0.42 um. Power and errors come from ``make typical``, the dead zone from the deadzone bench at 400 Mb/s, the trim range from the offset bench on the nominal sample, and the wiring from ``layout/core_nets.py``. Every design passed DRC and LVS, and the last one the whole sign-off of ``signoff/gaylux_core.toml``. The dead zone and trim range of commit f6b5683 are those of the runs that reported the rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - Before, f6b5683
+     - Core redrawn, 2022b14
+     - Fast tail 2 um, bcd0dca
+     - Equaliser 0.42 um, ad0fd21
+   * - wiring of INTS / INTR
+     - 7.12 / 7.08 fF
+     - 7.10 / 7.08 fF
+     - 7.11 / 7.09 fF
+     - 7.09 / 7.06 fF
+   * - wiring of CLKB / TAIL
+     - 10.47 / 6.11 fF
+     - 10.15 / 5.87 fF
+     - 10.15 / 5.66 fF
+     - 10.15 / 5.66 fF
+   * - wiring of OUTP / OUTN
+     - 4.24 / 4.27 fF
+     - 4.15 / 4.14 fF
+     - 4.15 / 4.14 fF
+     - 4.15 / 4.14 fF
+   * - wiring of CLKF
+     - 6.84 fF
+     - 6.71 fF
+     - 6.55 fF
+     - 6.55 fF
+   * - power_typ, lane / core
+     - 179.55 / 156.90 uW
+     - 177.95 / 155.32 uW
+     - 177.48 / 154.85 uW
+     - 177.16 / 154.53 uW
+   * - errors, tt_025C_1v80
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dead zone at Q, 400 Mb/s, ss_n40C_1v62 / ss_105C_1v62
+     - 0.105 / 0.045 mV
+     - 0.110 / 0.050 mV
+     - 0.365 / 0.205 mV
+     - 0.360 / 0.185 mV
+   * - trim up, ss_n40C_1v62
+     - 42.48 mV
+     - 42.30 mV
+     - 42.43 mV
+     - 42.62 mV
+
+The kept design draws 177.16 uW, still 2.16 uW over the plan. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. The dead zone at ss_n40C_1v62 and 400 Mb/s now uses nine tenths of its limit. A fast tail between 2 and 3.5 um was not tried.
