@@ -25,7 +25,8 @@ XMFNF STACK FAST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * fast tail
 * a second leg on CLKF: at 400 Mb/s the added tail current decides small inputs within the
 * 1.20 ns high phase at the slow corners; without it the dead zone at Q there was 4.59 mV at
-* ss_n40C_1v62. its drains and overlap sit on TAIL at 250 Mb/s too, so it is held to 2 um
+* ss_n40C_1v62. its drains and overlap load TAIL at 250 Mb/s too, so it is held to 2 um,
+* which leaves 0.36 mV there against the 0.4 mV allowed
 XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * input pair
@@ -64,8 +65,9 @@ XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 
 * equaliser
 * the short reset at 400 Mb/s leaves a few mV of the last decision on INTS and INTR at
-* ss_105C_1v62; this switch evens the two out while CLKB is high. the kit's minimum width,
-* because its gate loads CLKB and its junctions both integrating nodes at every rate: at 0.5 um,
-* with FAST low, it took 0.8 mV off each trim range at ss_n40C_1v62
+* ss_105C_1v62 (a dead zone at Q of 3.2 mV without it); this switch evens the two out while
+* CLKB is high. the kit's minimum width, because its gate loads CLKB and its junctions both
+* integrating nodes at every rate: at 0.5 um, with FAST low, it took 0.8 mV off each trim range
+* at ss_n40C_1v62
 XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_latch
