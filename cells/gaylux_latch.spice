@@ -1,8 +1,10 @@
 .subckt gaylux_latch INS INR CLK FAST INTS INTR OUTP OUTN VDD VSS
 * clock inverter
-* drives the tail gate, four reset gates, the kickback cancellers and the equaliser, about 30 fF
-XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
+* drives the tail gate, four reset gates, the kickback cancellers and the equaliser, about 30 fF.
+* two fingers on one output stripe halve the drain junction on CLKB; the nfet's fingers are
+* 0.63 um, the grid's nearest to the former 1.25 um device
+XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.362 as=0.725 pd=3.08 ps=6.16
+XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.183 as=0.365 pd=1.84 ps=3.68
 
 * tail
 * minimum length: against 8/0.35 it puts a fifth of the gate area on CLKB, which cut the
@@ -21,10 +23,11 @@ XMFNC CLKF CLK STACK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMFNF STACK FAST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast tail
-* a copy of XMT on CLKF: at 400 Mb/s the doubled tail current decides small inputs within the
+* a second leg on CLKF: at 400 Mb/s the added tail current decides small inputs within the
 * 1.20 ns high phase at the slow corners; without it the dead zone at Q there was 4.59 mV at
-* ss_n40C_1v62
-XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
+* ss_n40C_1v62. its drains and overlap load TAIL at 250 Mb/s too, so it is held to 2 um,
+* which leaves 0.36 mV there against the 0.4 mV allowed
+XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * input pair
 * 4.9 um2 each, 4.9 mV of threshold sigma per device from the kit's 10.89 mV um, which keeps
@@ -62,8 +65,9 @@ XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 
 * equaliser
 * the short reset at 400 Mb/s leaves a few mV of the last decision on INTS and INTR at
-* ss_105C_1v62; this switch evens the two out while CLKB is high. minimum width, because its
-* junctions load both integrating nodes: alone, with FAST low, it took 0.8 mV off each trim
-* range at ss_n40C_1v62
-XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ss_105C_1v62 (a dead zone at Q of 3.2 mV without it); this switch evens the two out while
+* CLKB is high. the kit's minimum width, because its gate loads CLKB and its junctions both
+* integrating nodes at every rate: at 0.5 um, with FAST low, it took 0.8 mV off each trim range
+* at ss_n40C_1v62
+XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_latch
