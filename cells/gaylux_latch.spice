@@ -25,9 +25,9 @@ XMFNF STACK FAST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * fast tail
 * a second leg on CLKF: at 400 Mb/s the added tail current decides small inputs within the
 * 1.20 ns high phase at the slow corners; without it the dead zone at Q there was 4.59 mV at
-* ss_n40C_1v62. its drains and overlap load TAIL at 250 Mb/s too, so it is held to 2 um,
-* which leaves 0.36 mV there against the 0.4 mV allowed
-XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* ss_n40C_1v62. the size of XMT: at 2 um it saved 0.5 uW at 250 Mb/s and left 0.36 mV there
+* against the 0.4 mV allowed
+XMTF TAIL CLKF VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.507 as=1.015 pd=4.08 ps=8.16
 
 * input pair
 * 4.9 um2 each, 4.9 mV of threshold sigma per device from the kit's 10.89 mV um, which keeps

@@ -6,7 +6,7 @@ array set size {
     XMCP  {2.5 0.15 2}
     XMCN  {1.26 0.15 2}
     XMT   {3.5 0.15 2}
-    XMTF  {2 0.15 2}
+    XMTF  {3.5 0.15 2}
     XMIS  {7 0.7 2}
     XMIR  {7 0.7 2}
     XMXS  {2 0.35 1}
