@@ -816,25 +816,29 @@ The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 an
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 17
+   :widths: 25 15 15 15 15 15
 
    * - Figure
      - Before, f6b5683
      - Core redrawn, 2022b14
      - Fast tail 2 um, bcd0dca
      - Equaliser 0.42 um, ad0fd21
+     - Fast tail 3.5 um again, 71863d4
    * - wiring of INTS / INTR
      - 7.12 / 7.08 fF
      - 7.10 / 7.08 fF
      - 7.11 / 7.09 fF
      - 7.09 / 7.06 fF
+     - 7.08 / 7.06 fF
    * - wiring of CLKB / TAIL
      - 10.47 / 6.11 fF
      - 10.15 / 5.87 fF
      - 10.15 / 5.66 fF
      - 10.15 / 5.66 fF
+     - 10.15 / 5.87 fF
    * - wiring of OUTP / OUTN
      - 4.24 / 4.27 fF
+     - 4.15 / 4.14 fF
      - 4.15 / 4.14 fF
      - 4.15 / 4.14 fF
      - 4.15 / 4.14 fF
@@ -843,12 +847,15 @@ The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 an
      - 6.71 fF
      - 6.55 fF
      - 6.55 fF
+     - 6.71 fF
    * - power_typ, lane / core
      - 179.55 / 156.90 uW
      - 177.95 / 155.32 uW
      - 177.48 / 154.85 uW
      - 177.16 / 154.53 uW
+     - 177.63 / 155.00 uW
    * - errors, tt_025C_1v80
+     - 0
      - 0
      - 0
      - 0
@@ -858,10 +865,12 @@ The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 an
      - 0.110 / 0.050 mV
      - 0.365 / 0.205 mV
      - 0.360 / 0.185 mV
+     - 0.105 / 0.020 mV
    * - trim up, ss_n40C_1v62
      - 42.48 mV
      - 42.30 mV
      - 42.43 mV
      - 42.62 mV
+     - 42.37 mV
 
-The kept design draws 177.16 uW, still 2.16 uW over the plan. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. The dead zone at ss_n40C_1v62 and 400 Mb/s now uses nine tenths of its limit. A fast tail between 2 and 3.5 um was not tried.
+The narrower fast tail saved 0.5 uW but left the dead zone at ss_n40C_1v62 and 400 Mb/s at nine tenths of its limit, so the kept design (the last column) has the fast tail at the main tail's size again and keeps the redrawn core and the narrower equaliser. It draws 177.63 uW, 2.63 uW over the plan, and the budget stands on the pending list. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. A gate driven by an inverter of CLK on a FAST-switched supply would stand still at 250 Mb/s, but it could not be routed to the equaliser across the axis of the quad. The last column's power comes from the prbs bench at tt_025C_1v80 and 250 Mb/s on commit 71863d4, its dead zones from the deadzone bench at 400 Mb/s and its trim range from the offset bench on the nominal sample, on the same commit.
