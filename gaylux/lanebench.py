@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                     r"interrupted due to error|no such command|Unable to open input file|"
-                    r"could not find a valid modelname")
+                    r"could not find a valid modelname|singular matrix|stepping failed")
 
 RESET_RELEASE = 5e-9
 FAST_ABOVE = 300e6

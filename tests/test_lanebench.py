@@ -130,3 +130,10 @@ def test_fast_is_a_driven_node(tmp_path, rate, level):
     lane = next(line for line in lanebench.calibrating_lane(setting, 1e-9) if line.startswith("xlane"))
     words = lane.split()
     assert words[-1] == "gaylux_lane" and words[10] == "fast"
+
+
+# a floating node leaves ngspice to carry on from a failed operating point
+@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node 1.8", "Warning: gmin stepping failed",
+                                  "Warning: source stepping failed"])
+def test_failed_operating_point_is_an_error(line):
+    assert lanebench.ERRORS.search(f"Circuit: lane\n{line}\nDoing analysis at TEMP = 25\n")

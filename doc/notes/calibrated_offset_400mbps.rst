@@ -1,0 +1,29 @@
+Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner
+=================================================================
+
+The calibrated-offset bench runs the lane's own dark search at 400 Mb/s with FAST high, forces the code that it found through the test mode, lights both detectors and reads the trip at Q from a low bit and from a high bit. At ss_105C_1v62 the search holds code 20 and both trips sit near -5.3 mV, past the 4 mV that the specification allows the trimmed offset (commit 1cff799). The other corners read 0.44 mV (ss_n40C_1v62), 0.34 mV (tt_025C_1v80) and 0.64 mV (ff_n40C_1v98) on the nominal sample.
+
+Cause: the offset moves between dark calibration and lit use far more at 400 Mb/s than at 250 Mb/s. At code 16 with HALF low, the offset bench at ss_105C_1v62 reads a dark trip of 7.62 mV against a lit one of 7.36 mV at 250 Mb/s, and 19.52 mV against 15.40 mV at 400 Mb/s with FAST high (``make rate-trips`` on commit adb2c2e). The detector nodes carry the kick of each evaluation into the next. Their time constant, about 0.5 ns with the bench photodiode's 100 fF at the hot slow corner, is a fifth of the 2.5 ns period, so the residue at the next aperture is several times that at 250 Mb/s. The residue differs between dark and lit, because the load's triode resistance rises with its current, and it differs between SIG and REF, because REF has two loads. The dead-zone bench drives the core from stiff sources, so it sees none of this.
+
+Attempts, each a run of the calibrated-offset bench at ss_105C_1v62 and ss_n40C_1v62 on the extracted core of commit 1cff799, edited in a copy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Change
+     - ss_105C_1v62
+     - ss_n40C_1v62
+   * - none
+     - code 20, -5.30 mV
+     - code 16, 0.44 mV
+   * - a second pair of kickback cancellers (1.5/0.8 um) driven by CLKF, so that the fast tail's edge is cancelled as the main tail's is
+     - code 21, -4.70 mV
+     - code 19, -2.24 mV
+   * - half the fast tail (1.75 um)
+     - code 20, -5.28 mV
+     - code 16, 0.84 mV
+
+The second is the best figure at the hot corner, but it moved the systematic offset by three codes at the cold one and was not kept. Before FAST was driven in the lane benches (it floated low until commit 1cff799), the same bench read -4.56 mV at ss_105C_1v62 with 6.1 mV between the two trips, since the latch then left small inputs to the reset.
+
+The row offset_calibrated_400mbps stands on the pending list with its figure from the sign-off run. Closing it needs the residue that the detector nodes carry into the next decision to fall, for example a canceller of the charge that the integrating nodes' swing puts on SIG and REF through the pair's gate-drain capacitance, which is a change of the latch with a review of its own.
