@@ -279,13 +279,13 @@ The plan's section beyond the specification was reviewed by reading the landed n
    * - B2
      - At 400 Mb/s the extracted latch cannot finish a decision near the trip within the 1.20 ns high phase at the slow corners.
      - serious
-     - Open: the 400 Mb/s mode and its rows are not built yet.
-     - The 400 Mb/s rows, when built.
+     - A FAST input of the lane turns on a second tail leg through a NAND of CLK and FAST, and an equaliser joins INTS and INTR during reset (section "400 Mb/s mode and forced-code test mode" below). The dead zone at Q at 400 Mb/s went from 4.59 to 0.105 mV at ss_n40C_1v62 and from 2.865 to 0.020 mV at ss_105C_1v62 (deadzone bench on commits 82c44fc and 71863d4).
+     - dead_zone_400mbps and ber_400mbps at every corner in the sign-off run named in the README.
    * - B3
      - The calibration logic is timed at 4 ns but would run at 2.5 ns in the 400 Mb/s mode.
      - serious
-     - Open, with the 400 Mb/s mode.
-     - The flow's slack rows in that mode, when built.
+     - The flow now repairs for the 400 Mb/s mode and times both modes (note "Logic setup at 2.5 ns out of reach at the cold slow corner", which records the attempts and what stands).
+     - flow_setup_slow_400mbps and flow_setup_fast_400mbps of the flow bench in the sign-off run named in the README.
    * - B4
      - The least input level would come from noiseless runs on the nominal sample.
      - moderate
@@ -405,13 +405,13 @@ The findings V1 to V5 of the review of the lane with its wells on VDD, and the r
    * - V1
      - At 400 Mb/s and ss_n40C_1v62 the lane keeps the previous bit for inputs of 1 mV.
      - serious
-     - Open, with the 400 Mb/s mode. The dead-zone bench that its row needs exists and runs at any rate.
-     - The dead-zone row at 400 Mb/s, when the mode is built.
+     - FAST, as for B2. With the bench photodiodes in place of stiff sources the width between the two trips read at Q is a second row, since the detector nodes carry charge from one decision into the next (M1 below).
+     - dead_zone_400mbps (deadzone bench) and dead_zone_lit_400mbps (calibrated bench) at every corner in the sign-off run named in the README.
    * - V2
      - The offset, sweep and decision benches judge OUTP minus OUTN, so they would not see stale bits.
      - serious
-     - Open, with the 400 Mb/s mode and the forced-code test mode.
-     - The calibrated-offset row at 400 Mb/s, when built.
+     - The calibrated bench runs the lane's own dark search at the row's rate through DOUT and the logic, forces the code that it held through the test mode, lights both detectors and reads the trip at Q from a low bit and from a high bit. It misses 4 mV at ss_105C_1v62 (note "Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner"), and the row stands on the pending list.
+     - offset_calibrated_400mbps at every corner in the sign-off run named in the README.
    * - V3
      - The SR latch's input inverters switched 18 mV below the level of an unresolved decision at ss_n40C_1v62, so both NAND inputs fell together and a decision unresolved at reset ended in a race.
      - moderate
@@ -420,8 +420,8 @@ The findings V1 to V5 of the review of the lane with its wells on VDD, and the r
    * - V4
      - The plan read a dark code that moves with the rate as an offset that moves.
      - serious for the plan
-     - Open, with the dark-trip record of the 400 Mb/s mode.
-     - The dark-trip record, when made.
+     - The dark trip itself moves with the rate: at code 16 with HALF low it reads 2.13 mV at 250 Mb/s and 7.03 mV at 400 Mb/s at tt_025C_1v80, and 7.62 and 19.52 mV at ss_105C_1v62, so the code that moves with the rate follows an offset that moves, and with FAST the decisions near the trip are taken, not stale (doc/records.rst, section "400 Mb/s mode").
+     - ``make rate-trips`` on commit adb2c2e.
    * - V5
      - A power cut that slows the latch would pass every row while the search reads stale bits, and a larger clock inverter could move power onto the bench's clock supply unseen.
      - moderate
@@ -474,3 +474,53 @@ The re-budget was reviewed on commit 431d7de (floor plan redrawn, input pair 4.9
      - ``make latch-figures`` and ``make offset-spread`` on commits a502dc2, 3cfc6fd, 431d7de and 9e61b18 (doc/records.rst, section "Latch power re-budget"), and the sign-off run named in the README.
 
 The reviewer also checked, with runs on commit 431d7de: power at tt_025C_1v80 of 169.99 uW with the bench's clock supply unchanged at 36.66 uW, the dead zone at both slow corners, decision times and the SR latch's margin, the trim ranges, the largest untrimmed offset of 80 samples, the trim sweep's monotonicity at ff_n40C_1v98 and ss_105C_1v62, the kickback residue, and the mirrored couplings of the extracted core. The cal and prbs benches away from tt_025C_1v80, the 400 Mb/s rate, the crossing corners and the mismatch of decision time and dead zone were not run in the review.
+
+400 Mb/s mode and forced-code test mode
+---------------------------------------
+
+FAST (a second tail leg and the equaliser) and the forced-code test mode were reviewed on commit f6b5683 by a reviewer given the specification, the plan and the netlists, with the RTL of the test mode before it was merged. The reviewer ran the deadzone, decision, offset, kickback and prbs benches and decks of its own, read the RTL, and did not run the cal bench with FAST driven, any Icarus sequence, the flow or the records of drift, standby and input range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss_105C_1v62, 400 Mb/s and FAST high, the offset bench's own dark search over 20 samples leaves a lit trimmed offset of -8.33 to 0.67 mV, 6 samples past 4 mV. With FAST low at 400 Mb/s it reads -5.40 to -0.06 mV, and at 250 Mb/s -1.41 to 2.11 mV. The stiff sources of the dead-zone bench hide the detector nodes' memory.
+     - serious
+     - Open. The cause, the shift between dark and lit at 400 Mb/s from the kick that the detector nodes carry into the next aperture, and three attempts are in the note "Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner". offset_calibrated_400mbps misses on the nominal sample and stands on the pending list. The dead zone read at Q with the photodiodes in place is the row dead_zone_lit_400mbps. The calibrated bench runs on the nominal sample, because its samples would take CI past 30 minutes.
+     - offset_calibrated_400mbps and dead_zone_lit_400mbps in the sign-off run named in the README.
+   * - M2
+     - The prbs bench and the calibrating lane gave the lane's FAST pin a number as its node, so FAST floated near 0 V and every 400 Mb/s figure of those benches was a FAST-low figure. ngspice reported a singular matrix and carried on.
+     - serious
+     - FAST is driven from a source of its own in every lane bench (commit 1cff799), and the lane benches stop on a singular matrix or a failed stepping (commit 26fd9c3). Every 400 Mb/s figure in the documents comes from a run after commit 1cff799.
+     - tests/test_lanebench.py (a driven FAST node, and a failed operating point as an error).
+   * - M3
+     - At 400 Mb/s the latch's outputs keep rising after CLK falls for inputs below 2.56 mV at the slow corners, and Q crosses mid-rail 1.24 to 1.78 ns after the rising edge. At 71.67 uV about the balance point at ss_105C_1v62, Q sat at 0.56 VDD 50 ps before the next edge.
+     - moderate
+     - Open. The dead zone passes because these late pulses carry the decision. The SR latch's inputs clocked so that nothing after the falling edge reaches Q, with a row on Q's level before the next edge, stay with srlatch_runt_400mbps on the pending list.
+     - srlatch_runt_400mbps on the pending list.
+   * - M4
+     - Nothing recalibrates when FAST or the rate changes. At ss_105C_1v62, a lane calibrated at 250 Mb/s with FAST low reads 0.23 mV, and -2.83 mV once FAST rises. The logic does not see FAST, so cal_done stays high.
+     - moderate
+     - The datasheet requires cal_start after any change of FAST or of the clock's rate. A logic that clears cal_done on a change of FAST is open on the pending list.
+     - The datasheet's calibration section.
+   * - M5
+     - With FAST low the lane drew 179.55 uW at tt_025C_1v80 and 250 Mb/s, against the plan's 175 uW, and the bench's clock supply 40.14 uW against 36.67 uW. The kickback residue at 400 Mb/s with FAST high reads -17.17, -23.23, -9.91 and -4.05 mV at tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+     - moderate
+     - Three recorded attempts took the power to 177.63 uW (doc/records.rst, section "Fast mode at 250 Mb/s"). The equaliser, the largest remaining cost, is needed at 400 Mb/s. The budget stands on the pending list. The residue is recorded.
+     - power_typ in the sign-off run named in the README.
+   * - M6
+     - At ff_n40C_1v98 and 400 Mb/s with FAST high the trim step averages 6.7 mV over 20 samples, against 5.6 mV at 250 Mb/s, over the plan's 6 mV. The trimmed offset there is -3.25 to 3.43 mV.
+     - minor
+     - Recorded with trim_step_spread on the pending list.
+     - doc/records.rst, section "400 Mb/s mode".
+   * - M7
+     - A forced code reaches the trim lines only from the second edge of the gated clock, so with CLK held low force_code does nothing. Trim and half switch at a rising edge, inside the decision that follows.
+     - minor
+     - The datasheet says that CLK must run for a force to take effect and that the two decisions after a change of force_code are to be dropped.
+     - The datasheet's calibration section.
