@@ -36,7 +36,8 @@ def eye_run(setting, pattern):
     lines += lanebench.photodiode("ref", "ref", f"dc {setting.photocurrent}")
     lines += [
         "vheld clk 0 0",
-        f"xlane sig ref clk vdd 0 0 0 0 0 {setting.fast_level} dout vdd 0 gaylux_lane",
+        f"vfast fast 0 {setting.fast_level}",
+        "xlane sig ref clk vdd 0 0 0 0 0 fast dout vdd 0 gaylux_lane",
     ]
     lines += lanebench.clock_driver(setting, 1e-9, output="clkprobe")
     lines += [

@@ -230,7 +230,8 @@ def calibrating_lane(setting, clock_delay, force_steps=()):
     lines += pulse_line("start", "cal_start", setting.vdd, CAL_START, CAL_START + 20 * setting.period)
     lines += forced_code(setting.vdd, force_steps)
     lines += [
-        f"xlane sig ref clk {TRIM_NODES} {setting.fast_level} dout vdd 0 gaylux_lane",
+        f"vfast fast 0 {setting.fast_level}",
+        f"xlane sig ref clk {TRIM_NODES} fast dout vdd 0 gaylux_lane",
         f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done {FORCE_NODES} vdd 0 gaylux_logic",
         "cdout dout 0 20f",
         f"xcapture clk dout 0 0 vflop vflop capture {KIT_CELLS['flop']}",
