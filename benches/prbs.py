@@ -21,8 +21,10 @@ BLOCK_METERS = {
     "core": ["i(v.xlane.vmeter_xcore)"],
     "srlatch": ["i(v.xlane.vmeter_xsr)"],
     "outbuf": ["i(v.xlane.vmeter_xbuf)"],
-    "logic": ["i(v.xlogic.vmeter_xclock_gate)"] + [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in
-                                                   ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "cal_done")],
+    "logic": [f"i(v.xlogic.vmeter_x{cell})" for cell in
+              ("divider_reset", "divider", "divider_inverter", "clock_mux", "clock_gate")] +
+             [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in ("trim4", "trim3", "trim2", "trim1", "trim0", "half",
+                                                                "cal_done")],
 }
 
 
@@ -68,7 +70,8 @@ def measure_value(log, name):
 
 def lane_run(setting, pattern, eye, driver_delay):
     period = setting.period
-    light = lanebench.CAL_START + CALIBRATION_CYCLES * period
+    # with FAST high the search runs on CLK divided by two
+    light = lanebench.CAL_START + CALIBRATION_CYCLES * (2 if setting.fast else 1) * period
     data_start = light + 4 * period
     first_bit = data_start + len(PREAMBLE) * period
     stop = first_bit + (len(pattern) + 2) * period
