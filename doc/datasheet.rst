@@ -527,7 +527,7 @@ The registers have 5 ns in the 400 Mb/s mode and 4 ns in the 250 Mb/s mode, so t
      - 177
      -
 
-The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on the commit that added the divider. The slowest path of the 250 Mb/s mode runs from the force synchroniser's copy through the output mux's select to trim, and its 0.006 ns leaves no room for a change of the logic without a new run. In the 400 Mb/s mode the slowest path is rst_n to the divider's recovery check, and the next is forced_trim through the output mux to trim, at 0.603 ns. In the flow's own session of both corners OpenSTA takes the divider's clock to Q, which is the generated clock's source latency, from the other corner. Its combined figures (0.143 ns setup, 0.002 ns hold) are therefore below every single corner's, and the bench requires only that they are not above them.
+The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on commit d0d5af5. The slowest path of the 250 Mb/s mode runs from the force synchroniser's copy through the output mux's select to trim, and its 0.006 ns leaves no room for a change of the logic without a new run. In the 400 Mb/s mode the slowest path is rst_n to the divider's recovery check, and the next is forced_trim through the output mux to trim, at 0.603 ns. In the flow's own session of both corners OpenSTA takes the divider's clock to Q, which is the generated clock's source latency, from the other corner. Its combined figures (0.143 ns setup, 0.002 ns hold) are therefore below every single corner's, and the bench requires only that they are not above them.
 
 Layout
 ------

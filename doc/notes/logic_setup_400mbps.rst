@@ -58,7 +58,7 @@ Clock divided by two in the 400 Mb/s mode
 
 The sixth attempt takes the other answer that the plan allows. With fast high, a kit flop (dfrtp_1, its D from an inverter of its Q) divides clk by two, and a kit mux2_1 passes the divided clock to the gate in place of clk. The registers then have 5 ns, and the search takes 38 cycles of the divided clock. The flow repairs in that mode and repairs the 250 Mb/s mode after clock tree synthesis and after global routing.
 
-The 400 Mb/s mode now has setup slack of 0.443 ns at ss_n40C_1v60 and 1.046 ns at the fast corner, with hold at 0.147 and 0.144 ns, and the row leaves the pending list. The cost falls on the 250 Mb/s mode, whose registers still have 4 ns and whose gated clock now passes the mux, about 0.25 ns at the slow corner. With the gate at dlclkp_1, the path from the force synchroniser's copy through the output mux to trim missed setup there by 0.034 ns. Eight further runs missed it by 0.034 to 0.060 ns, with the clock mux as mux2_2, mux2_4 or mux2i_1 and an inverter, clkbuf_8 in the gated clock's tree, a second copy of the force flop for the gate's xor, a repair of that mode after global routing (kept) and the gate as dlclkp_4. The gate as dlclkp_2 meets it with 0.006 ns, which leaves no margin for a change of the logic without a new run.
+On commit d0d5af5 the 400 Mb/s mode has setup slack of 0.443 ns at ss_n40C_1v60 and 1.046 ns at the fast corner, with hold at 0.147 and 0.144 ns, and the row leaves the pending list. The cost falls on the 250 Mb/s mode, whose registers still have 4 ns and whose gated clock now passes the mux, about 0.25 ns at the slow corner. With the gate at dlclkp_1, the path from the force synchroniser's copy through the output mux to trim missed setup there by 0.034 ns. Eight further runs missed it by 0.034 to 0.060 ns, with the clock mux as mux2_2, mux2_4 or mux2i_1 and an inverter, clkbuf_8 in the gated clock's tree, a second copy of the force flop for the gate's xor, a repair of that mode after global routing (kept) and the gate as dlclkp_4. The gate as dlclkp_2 meets it with 0.006 ns, which leaves no margin for a change of the logic without a new run.
 
 .. list-table::
    :header-rows: 1
