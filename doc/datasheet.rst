@@ -51,6 +51,9 @@ Pins
    * - HALF
      - in
      - the half step, low during the search and high once the code is held; it turns on a long device on INTS and a short one on INTR, whose difference is half a unit
+   * - FAST
+     - in
+     - speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg; static, with cal_start after any change
    * - DOUT
      - out
      - retimed bit, high for light
@@ -117,10 +120,17 @@ Operating conditions
      -
    * - Bit rate
      -
-     - 250 Mb/s
-     - 400 Mb/s at typical (stretch)
+     - 250 Mb/s, FAST low
+     - 400 Mb/s, FAST high
 
 The bench's photodiode is a current source with 50 ps edges, 100 fF and 10 Mohm from the detector bias vpd to its node. vpd is a supply apart from VDD, so photocurrent never flows in the IP supply, and the corners tie it to VDD. The clock comes from two kit inverters on a supply of their own through the lane's CLK pin, with its rising edge at the centre of the eye.
+
+400 Mb/s mode
+-------------
+
+With FAST high, a NAND of CLK and FAST drives a second tail leg of the main tail's size, so the latch decides small inputs within the 1.20 ns high phase at 400 Mb/s at the slow corners. With FAST low the NAND's output stays at VDD and nothing of the leg switches. An nfet equaliser joins the two integrating nodes while CLK is low in both modes, because the short reset at 400 Mb/s leaves part of the last decision on them. FAST also goes to the calibration logic as fast, which divides its clock by two in this mode.
+
+The offset moves with FAST and with the rate, so the lane must be calibrated in the mode and at the rate it runs at, and cal_start must follow any change of either. Raising FAST after a calibration at 250 Mb/s moved the offset by -3.06 mV at ss_105C_1v62 (the design review's offset runs on commit f6b5683, finding M4). The logic does not see such a change, so cal_done stays high through it.
 
 Calibration
 -----------
@@ -154,7 +164,7 @@ A code can be forced for test. force_code passes a two-flop synchroniser on the 
    * - rst_n released with force_code high
      - the gate opens, and the forced code is back after two edges of the gated clock
 
-With cal_start low and no search running, the gated clock has no edge from three cycles after the last change of force_code, forced or not. A search that the force abandoned does not resume when the force falls. forced_trim and forced_half are not synchronised, so a change while forced reaches trim and half at once, with any glitch it carries.
+With cal_start low and no search running, the gated clock has no edge from three cycles after the last change of force_code, forced or not. A search that the force abandoned does not resume when the force falls. forced_trim and forced_half are not synchronised, so a change while forced reaches trim and half at once, with any glitch it carries. CLK must run for a force to take effect, since the synchroniser and the output mux's select wait for edges of the gated clock. Trim and half change at a rising edge, inside the decision that follows, so the two decisions after a change of force_code or of the forced code are to be dropped.
 
 Electrical characteristics
 --------------------------
