@@ -66,8 +66,8 @@ XMRP OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 * equaliser
 * the short reset at 400 Mb/s leaves a few mV of the last decision on INTS and INTR at
 * ss_105C_1v62 (a dead zone at Q of 3.2 mV without it); this switch evens the two out while
-* CLKB is high. the kit's minimum width, because its gate loads CLKB and its junctions both
-* integrating nodes at every rate: at 0.5 um, with FAST low, it took 0.8 mV off each trim range
-* at ss_n40C_1v62
-XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* CLKB is high. its gate loads CLKB and its junctions both integrating nodes at every rate, but
+* at the kit's minimum of 0.42 um the two trips at Q with the detectors lit lay 1.76 mV apart at
+* ss_105C_1v62 and 400 Mb/s, against 0.08 mV at 0.5 um
+XMEQ INTS CLKB INTR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends gaylux_latch

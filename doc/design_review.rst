@@ -284,8 +284,8 @@ The plan's section beyond the specification was reviewed by reading the landed n
    * - B3
      - The calibration logic is timed at 4 ns but would run at 2.5 ns in the 400 Mb/s mode.
      - serious
-     - The flow now repairs for the 400 Mb/s mode and times both modes (note "Logic setup at 2.5 ns out of reach at the cold slow corner", which records the attempts and what stands).
-     - flow_setup_slow_400mbps and flow_setup_fast_400mbps of the flow bench in the sign-off run named in the README.
+     - Five attempts at 2.5 ns left the slow corner's setup 1.093 ns short, because the gated clock's latency and a flop's delay leave less than the output mux and the gate's enable need. In the 400 Mb/s mode the logic now runs on CLK divided by two, through a kit divider and clock mux ahead of the gate, and the flow repairs and times both modes (note "Logic setup at 2.5 ns out of reach at the cold slow corner").
+     - The flow bench's setup and hold rows of both modes in the sign-off run named in the README.
    * - B4
      - The least input level would come from noiseless runs on the nominal sample.
      - moderate

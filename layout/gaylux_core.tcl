@@ -19,7 +19,7 @@ array set size {
     XMRR  {0.5 0.15 1}
     XMRN  {0.5 0.15 1}
     XMRP  {0.5 0.15 1}
-    XMEQ  {0.42 0.15 1}
+    XMEQ  {0.5 0.15 1}
     XMFPC {1.5 0.15 1}
     XMFPF {1.5 0.15 1}
     XMFNC {2 0.15 1}

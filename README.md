@@ -27,6 +27,7 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | CLK | in | sample clock, placed by the system at the centre of the eye; high evaluates, low resets |
 | TRIM4..TRIM0 | in | offset-binary trim code; a high bit adds gate capacitance on INTS |
 | HALF | in | the half step, low during the search and high once the code is held (a long device on INTS and a short one on INTR, half a unit apart) |
+| FAST | in | speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg and divides the logic's clock; static, with cal_start after any change |
 | DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
 The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), fast, cal_start, dout, force_code, forced_trim[4:0], forced_half, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 cycles of the logic's clock, which is clk, or clk divided by two when fast is high in the 400 Mb/s mode. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_2, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim and forced_half on trim and half and holds the search off (datasheet, section "Calibration").
@@ -118,6 +119,7 @@ Both commands work in a fresh clone: each builds what it uses (the logic's image
 | `make warmup` | offset trips against the number of warm-up clock cycles at ss_105C_1v62 and ss_n40C_1v62 |
 | `make decision-time` | the latch's decision time from 10 mV down to 10 uV at ss_n40C_1v62 and ss_105C_1v62 |
 | `make latch-figures` | decision time at both slow corners, trim ranges and steps at ss_n40C_1v62 and ff_n40C_1v98, the kickback residue at every corner and the power by block at typical |
+| `make rate-trips` | the offset bench's dark and lit trips at 250 and 400 Mb/s at tt_025C_1v80 and ss_105C_1v62 |
 | `make wells-baseline` | the lane as landed on commit 1b76aac, extracted and with the cross-coupled wells' sidewall junction attached |
 | `make crossings` | each block's shortest bench at the corners that the sign-off leaves out |
 | `make trim-sweep` | lit trip at each of the 32 codes at ss_n40C_1v62, tt_025C_1v80 and ff_n40C_1v98 |
