@@ -46,16 +46,11 @@ def sweep_wrapper(setting):
     return path
 
 
-def clock_ratio(setting):
-    """CLK cycles in one cycle of the logic's clock, which FAST divides by two."""
-    return 2 if setting.fast else 1
-
-
 def sweep_schedule(setting, start):
-    """d_source rows: the sweep holds each code for three cycles of the logic's clock, changing just after an edge."""
+    """d_source rows: the sweep holds each code for three clock cycles, changing just after an edge."""
     rows = ["0 0s 0s 0s 0s 0s 0s 0s"]
     for code in range(32):
-        when = start + code * VOTES * clock_ratio(setting) * setting.period
+        when = start + code * VOTES * setting.period
         bits = " ".join(f"{(code >> bit) & 1}s" for bit in range(4, -1, -1))
         rows.append(f"{when:.6e} 1s {bits} 0s")
     (setting.folder / "sweep.txt").write_text("\n".join(rows) + "\n")
@@ -64,12 +59,10 @@ def sweep_schedule(setting, start):
 def main():
     setting = lanebench.Setting.from_environment()
     period = setting.period
-    ratio = clock_ratio(setting)
-    slot = VOTES * ratio * period
     edge_delay = 1e-9
-    cycles = int(np.ceil((lanebench.CAL_START + CALIBRATION_CYCLES * ratio * period) / period))
+    cycles = int(np.ceil((lanebench.CAL_START + CALIBRATION_CYCLES * period) / period))
     sweep_start = edge_delay + cycles * period + 0.5e-9
-    stop = sweep_start + 32 * slot + period
+    stop = sweep_start + (32 * VOTES + 1) * period
 
     lanebench.link_logic(setting)
     wrapper = sweep_wrapper(setting)
@@ -89,16 +82,14 @@ def main():
         raise SystemExit("cal_done never rose before the sweep, so the search gave no code")
     sar_code = sum(int(np.interp(held, wave.time, wave[f"v(trim{bit})"]) > half_supply) << bit for bit in range(5))
 
-    # each code's three decisions, read just before the edge that follows each one. With FAST high
-    # the search votes on every other decision, so the sweep does too
+    # each code's three decisions, read just before the edge that follows each one
     edges = measure.rising_crossings(wave.time, wave["v(clk)"], half_supply)
     majorities = []
     for code in range(32):
-        begin = sweep_start + code * slot
-        chosen = edges[(edges > begin) & (edges < begin + slot)]
-        if len(chosen) != VOTES * ratio:
-            raise SystemExit(f"code {code}: {len(chosen)} clock edges in its slot, expected {VOTES * ratio}")
-        chosen = chosen[::ratio]
+        begin = sweep_start + code * VOTES * period
+        chosen = edges[(edges > begin) & (edges < begin + VOTES * period)]
+        if len(chosen) != VOTES:
+            raise SystemExit(f"code {code}: {len(chosen)} clock edges in its slot, expected {VOTES}")
         levels = np.interp(chosen + period - 0.1e-9, wave.time, wave["v(dout)"])
         majorities.append(measure.majority(levels > half_supply))
     swept = measure.sweep_code(majorities)

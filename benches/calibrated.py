@@ -73,8 +73,7 @@ class Detectors:
 
 def search_run(setting):
     """The lane's own dark search at the row's rate, and the code and half that it holds."""
-    # the logic runs on CLK divided by two in the 400 Mb/s mode
-    stop = lanebench.CAL_START + CALIBRATION_CYCLES * (2 if setting.fast else 1) * setting.period
+    stop = lanebench.CAL_START + CALIBRATION_CYCLES * setting.period
     lanebench.link_logic(setting)
     lines = lanebench.includes(setting) + lanebench.supplies(setting)
     lines += lanebench.photodiode("sig", "sig", "dc 0")

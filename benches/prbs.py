@@ -21,10 +21,8 @@ BLOCK_METERS = {
     "core": ["i(v.xlane.vmeter_xcore)"],
     "srlatch": ["i(v.xlane.vmeter_xsr)"],
     "outbuf": ["i(v.xlane.vmeter_xbuf)"],
-    "logic": [f"i(v.xlogic.vmeter_x{cell})" for cell in
-              ("divider_reset", "divider", "divider_inverter", "clock_mux", "clock_gate")] +
-             [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in ("trim4", "trim3", "trim2", "trim1", "trim0", "half",
-                                                                "cal_done")],
+    "logic": ["i(v.xlogic.vmeter_xclock_gate)"] + [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in
+                                                   ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "cal_done")],
 }
 
 
@@ -69,8 +67,7 @@ def measure_value(log, name):
 
 def lane_run(setting, pattern, eye, driver_delay):
     period = setting.period
-    # with FAST high the search runs on CLK divided by two
-    light = lanebench.CAL_START + CALIBRATION_CYCLES * (2 if setting.fast else 1) * period
+    light = lanebench.CAL_START + CALIBRATION_CYCLES * period
     data_start = light + 4 * period
     first_bit = data_start + len(PREAMBLE) * period
     stop = first_bit + (len(pattern) + 2) * period

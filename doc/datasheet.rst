@@ -73,9 +73,6 @@ The calibration logic has the following ports.
    * - rst_n
      - in
      - asynchronous reset, active low; sets the code to 10000, half low and cal_done low
-   * - fast
-     - in
-     - mode, high in the 400 Mb/s mode, where the logic runs on clk divided by two; static, changed only while the clock gate is closed
    * - cal_start
      - in
      - a rise starts one search; must be asserted with both detectors dark
@@ -137,11 +134,7 @@ Calibration
 
 After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset.
 
-In the 400 Mb/s mode (fast high) the logic runs on clk divided by two, because a register behind the clock gate cannot meet a 2.5 ns clock at the cold slow corner (note "Logic setup at 2.5 ns out of reach at the cold slow corner"). The divider is a kit flop sky130_fd_sc_hd__dfrtp_1 whose D is its inverted Q, and a kit mux sky130_fd_sc_hd__mux2_1 passes clk or the divided clock to the gate's CLK. The flop is held in reset while fast or rst_n is low, so it never toggles in the 250 Mb/s mode. The search then votes on every other decision and takes 38 cycles of the divided clock. cal_done rises 75 or 76 clk cycles after cal_start, 190 ns at 400 MHz, the fewer when the divider rises at the first clk edge after cal_start. cal_start must then stay high for at least two clk periods.
-
-fast is static. It may change only while the gate is closed, which is with no search running, cal_start low and force_code settled for three cycles of the logic's clock. The mux can then pass a short pulse, and the divider leaves or enters reset, but the gate's latch holds its enable low through both, so no register sees an edge.
-
-The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_2. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
+The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_1. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
 
 A code can be forced for test. force_code passes a two-flop synchroniser on the gated clock, and the gate opens while force_code differs from the synchroniser's second stage. Once the synchronised force is high, trim and half are forced_trim and forced_half through a mux after the search registers, so a new forced code reaches the outputs with no clock edge. The outputs follow the table below.
 
@@ -493,9 +486,7 @@ The paper's m-below-one closed forms for a square-law triode load, with m from t
 Calibration logic implementation
 --------------------------------
 
-The calibration logic goes through the kit's stock OpenROAD flow (platform sky130hd) by ``make flow`` or the flow bench, with flow/config.mk and flow/constraint.sdc. The flow repairs in the 400 Mb/s mode, with clk at 2.5 ns, fast held high by case analysis and a generated clock of half the rate at the divider's Q, which clocks the registers through the mux and the gate. The 250 Mb/s mode has clk at 4 ns and fast held low. In each mode the ports carry a fifth of the logic's clock period outside (1.0 ns against the divided clock at 400 Mb/s, 0.8 ns against clk at 250 Mb/s), with 0.1 ns of uncertainty and a 5 % derate early and late. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95. The bench then times the routed design at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each Liberty alone and in each mode, and reports each corner's worse figures.
-
-The registers have 5 ns in the 400 Mb/s mode and 4 ns in the 250 Mb/s mode, so the slower mode is the tighter. The stock repair sees only the flow's own mode, and flow/cts_hold.tcl and flow/grt_repair.tcl therefore repair the 250 Mb/s mode after clock tree synthesis and again after global routing, each returning to the 400 Mb/s constraints at its end. Clock tree synthesis is limited to the gated clock (CTS_ARGS), because left to itself it builds a tree on clk and on the divided clock for the divider's flop and the mux alone, balanced with delay buffers, which put 1.2 ns more latency ahead of the gate. The gate is the kit's dlclkp_2, since with dlclkp_1 the 250 Mb/s mode missed setup at ss_n40C_1v60 by 0.034 ns on the forced-code mux to trim and half. The outputs are left without port buffers, because the lane's kit buffers follow them. The flow's make lvs target fails as installed and is not run.
+The calibration logic goes through the kit's stock OpenROAD flow (platform sky130hd) by ``make flow`` or the flow bench, with flow/config.mk and flow/constraint.sdc. The flow repairs at 2.5 ns on clk, the clock of the 400 Mb/s mode, with 0.1 ns of uncertainty. Inputs and outputs carry a fifth of the period outside, and a 5 % derate applies early and late. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95. The bench then times the routed design at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each Liberty alone, once with the flow's 2.5 ns constraints and once with the same constraints at 4 ns, and reports each corner's worse figures. The outputs are left without port buffers, because the lane's kit buffers follow them. The hold repair runs a second time after clock tree synthesis with setup violations allowed (flow/cts_hold.tcl). The flow's make lvs target fails as installed and is not run.
 
 .. list-table::
    :header-rows: 1
@@ -506,38 +497,32 @@ The registers have 5 ns in the 400 Mb/s mode and 4 ns in the 250 Mb/s mode, so t
    * - routing and DRC violations
      - 0
      - 0
-   * - setup slack, slow, 250 Mb/s (ss_n40C_1v60; ss_100C_1v60 reads 0.205)
-     - 0.006 ns
+   * - setup slack, slow, 4 ns (ss_n40C_1v60; ss_100C_1v60 reads 0.389)
+     - 0.136 ns
      - at least 0
-   * - hold slack, slow, 250 Mb/s (ss_n40C_1v60; ss_100C_1v60 reads 0.290)
-     - 0.237 ns
+   * - hold slack, slow (ss_100C_1v60; ss_n40C_1v60 reads 0.128)
+     - 0.071 ns
      - at least 0
-   * - setup slack, fast, 250 Mb/s (ff_100C_1v95; ff_n40C_1v95 reads 1.626)
-     - 1.604 ns
+   * - setup slack, fast, 4 ns (ff_100C_1v95; ff_n40C_1v95 reads 1.973)
+     - 1.961 ns
      - at least 0
-   * - hold slack, fast, 250 Mb/s (ff_n40C_1v95; ff_100C_1v95 reads 0.157)
-     - 0.144 ns
+   * - hold slack, fast (ff_100C_1v95; ff_n40C_1v95 reads 0.066)
+     - 0.052 ns
      - at least 0
-   * - setup slack, slow, 400 Mb/s (ss_n40C_1v60; ss_100C_1v60 reads 0.470)
-     - 0.443 ns
-     - at least 0
-   * - hold slack, slow, 400 Mb/s (ss_n40C_1v60; ss_100C_1v60 reads 0.217)
-     - 0.147 ns
-     - at least 0
-   * - setup slack, fast, 400 Mb/s (ff_100C_1v95; ff_n40C_1v95 reads 1.073)
-     - 1.046 ns
-     - at least 0
-   * - hold slack, fast, 400 Mb/s (ff_n40C_1v95; ff_100C_1v95 reads 0.156)
-     - 0.144 ns
+   * - setup slack, slow, 2.5 ns (ss_n40C_1v60; ss_100C_1v60 reads -0.811)
+     - -1.093 ns
+     - at least 0, not met
+   * - setup slack, fast, 2.5 ns (ff_100C_1v95; ff_n40C_1v95 reads 0.999)
+     - 0.965 ns
      - at least 0
    * - standard-cell area, with tap cells
-     - 1667.9 um2
+     - 1853.0 um2
      -
    * - standard cells, with tap cells
-     - 177
+     - 192
      -
 
-The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on commit d0d5af5. The slowest path of the 250 Mb/s mode runs from the force synchroniser's copy through the output mux's select to trim, and its 0.006 ns leaves no room for a change of the logic without a new run. In the 400 Mb/s mode the slowest path is rst_n to the divider's recovery check, and the next is forced_trim through the output mux to trim, at 0.603 ns. In the flow's own session of both corners OpenSTA takes the divider's clock to Q, which is the generated clock's source latency, from the other corner. Its combined figures (0.143 ns setup, 0.002 ns hold) are therefore below every single corner's, and the bench requires only that they are not above them.
+The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on commit 9048955. Hold does not depend on the clock period under these constraints, so one hold figure serves both clocks. At 2.5 ns the slow corner misses setup on the clock gate's enable and on the trim and half outputs, which the note "Logic setup at 2.5 ns out of reach at the cold slow corner" explains.
 
 Layout
 ------

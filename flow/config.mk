@@ -6,7 +6,7 @@ export DESIGN_NAME = gaylux_cal
 export DESIGN_NICKNAME = gaylux_cal
 export PLATFORM = sky130hd
 
-# the kit cells of the clock divider and the clock gate are instantiated by name and stay Liberty cells
+# the kit clock gate is instantiated by name and stays a Liberty cell
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/gaylux_cal.sv $(PROJECT_DIR)/rtl/gaylux_cal_search.sv
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
@@ -22,18 +22,10 @@ export SETUP_SLACK_MARGIN = 0.05
 # forced-code mux at the cold slow corner
 export BUFFER_PORTS_ARGS = -inputs
 
-# clock tree synthesis builds the gated clock's tree alone. Left to itself it gives the divider's
-# flop and the clock mux a tree each from clk and from the divider, balanced with delay buffers, which
-# put 1.2 ns more latency ahead of the gate
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clock
-
-# the stock repair sees only the 400 Mb/s mode of flow/constraint.sdc, where the registers have 5 ns.
-# The 4 ns clock of the 250 Mb/s mode is the tighter for them, so the scripts after clock tree
-# synthesis and after global routing repair that mode as well. The first also runs the hold repair
-# again with setup violations allowed, as the flow's own session of both corners reports setup
-# violations in the 400 Mb/s mode that neither corner alone has
+# the hold repair runs again after clock tree synthesis with setup violations allowed, because
+# the 2.5 ns setup that the cold slow corner misses blocks the stock repair on rst_n, which also
+# feeds the clock gate; hold is the same at both clocks
 export POST_CTS_TCL = $(FLOW_DIR)cts_hold.tcl
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)grt_repair.tcl
 
 # floorplan
 # 30 % before repair is about 40 % after, and routes clean in four iterations

@@ -17,7 +17,7 @@ proc heading {title} {
 }
 close [open $report w]
 
-# the flow's own constraints, in the 400 Mb/s mode that it repaired for
+# the flow's own constraints, at the clock it repaired for
 set period [format %.1f [get_property [get_clocks clk] period]]
 heading "report_worst_slack at $period ns"
 report_worst_slack -max -digits 4 >> $report
@@ -35,10 +35,11 @@ report_checks -path_delay min -fields {slew cap input net fanout} -format full_c
 heading "report_parasitic_annotation"
 report_parasitic_annotation -report_unannotated >> $report
 
-# the 250 Mb/s mode, with the project's constraints read again for CLK at 4 ns and fast low, in
-# sections that keep their titles without a period
-source [file join [file dirname [file normalize [info script]]] modes.tcl]
-gaylux_mode 0
+# the 250 Mb/s clock, with the project's constraints read again at 4 ns, in sections that
+# keep their titles without a period
+set ::gaylux_clock_period 4.0
+read_sdc [file join [file dirname [file normalize [info script]]] constraint.sdc]
+set_propagated_clock [all_clocks]
 
 heading "report_worst_slack"
 report_worst_slack -max -digits 4 >> $report

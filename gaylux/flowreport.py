@@ -13,14 +13,13 @@ CORNERS = ("slow", "fast")
 # each corner is judged at both ends of the kit's temperature range; the flow itself repairs
 # the first of each pair, which is the slower for setup at 1.60 V and the faster for hold
 LIBRARIES = {"slow": ("ss_n40C_1v60", "ss_100C_1v60"), "fast": ("ff_n40C_1v95", "ff_100C_1v95")}
-KIT_CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
+KIT_CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 
 # the flow's tolerance against a replay of one corner: several corners in one session mix a little
 COMBINED_TOLERANCE_NS = 0.025
 
-# the replays time the 400 Mb/s mode, which the flow repairs in (CLK at 2.5 ns, the logic on CLK
-# divided by two), under section titles of their own, and the 250 Mb/s mode (CLK at 4 ns, undivided)
-# under the titles without a period
+# the replays time the 2.5 ns clock of the 400 Mb/s mode, which the flow repairs at, under section
+# titles of its own, and the 4 ns clock of the 250 Mb/s mode under the titles without a period
 SECTION_400MBPS = "report_worst_slack at 2.5 ns"
 SECTION_250MBPS = "report_worst_slack"
 
@@ -167,18 +166,13 @@ def count_metric(data, key, where):
 
 
 def check_combined(per_corner, setup, hold, tolerance=COMBINED_TOLERANCE_NS):
-    """The flow's own combined worst slacks may not exceed the worst of the corners replayed one at a time.
-
-    Only a flow figure above the replays is an error. In the flow's session of both corners OpenSTA takes
-    the divider's clock to Q, the source latency of the 400 Mb/s mode's generated clock, from the other
-    corner, which leaves the flow's own figures below the replays'.
-    """
+    """The flow's own combined worst slacks must be the worst of the corners replayed one at a time."""
     for kind, index, flow_value in (("setup", 0, setup), ("hold", 1, hold)):
         worst_corner = min(per_corner, key=lambda corner: per_corner[corner][index])
         worst = per_corner[worst_corner][index]
-        if flow_value - worst > tolerance:
-            raise ReportError(f"{kind}: the flow's own combined slack ({flow_value:.4f} ns) is above the worst "
-                              f"corner ({worst_corner}, {worst:.4f} ns) by more than {tolerance * 1e3:.0f} ps")
+        if abs(worst - flow_value) > tolerance:
+            raise ReportError(f"{kind}: the worst corner ({worst_corner}, {worst:.4f} ns) is not the flow's own "
+                              f"combined slack ({flow_value:.4f} ns) within {tolerance * 1e3:.0f} ps")
 
 
 def corner_slacks(per_library, libraries=None):
@@ -212,9 +206,8 @@ def figures(reports, logs, results):
     violations += sum(drv_counts(reports / "6_finish.rpt").values())
 
     # per corner: the flow times its two libraries in one session and reports only their worst, so each
-    # library is timed again alone on the final layout (flow/corner_sta.tcl), in both modes; the flow's
-    # own pair, in the mode it repaired for, may not be above that worst. The two modes clock the
-    # registers through different paths, so each has hold figures of its own
+    # library is timed again alone on the final layout (flow/corner_sta.tcl), at both clocks; the flow's
+    # own pair, at the clock it repaired for, must agree with that worst
     libraries = [library for corner in CORNERS for library in LIBRARIES[corner]]
     per_library = {library: worst_slacks(reports / f"flow_sta_{library}.rpt") for library in libraries}
     at_400mbps = {library: worst_slacks(reports / f"flow_sta_{library}.rpt", SECTION_400MBPS)
@@ -228,15 +221,13 @@ def figures(reports, logs, results):
     for corner, (setup, hold) in corner_slacks(per_library).items():
         found[f"setup_slack_{corner}_ns"] = setup
         found[f"hold_slack_{corner}_ns"] = hold
-    for corner, (setup, hold) in corner_slacks(at_400mbps).items():
+    for corner, (setup, _) in corner_slacks(at_400mbps).items():
         found[f"setup_slack_{corner}_400mbps_ns"] = setup
-        found[f"hold_slack_{corner}_400mbps_ns"] = hold
     for library, (setup, hold) in per_library.items():
         found[f"setup_slack_{library}_ns"] = setup
         found[f"hold_slack_{library}_ns"] = hold
-    for library, (setup, hold) in at_400mbps.items():
+    for library, (setup, _) in at_400mbps.items():
         found[f"setup_slack_{library}_400mbps_ns"] = setup
-        found[f"hold_slack_{library}_400mbps_ns"] = hold
     found["area_um2"] = metric(finish, "finish__design__instance__area__stdcell", logs / "6_report.json")
     found["cells"] = count_metric(finish, "finish__design__instance__count__stdcell", logs / "6_report.json")
     return found

@@ -19,7 +19,7 @@ FORCE_NODES = "force_code forced_trim4 forced_trim3 forced_trim2 forced_trim1 fo
 LANE_VECTORS = ["v(clk)", "v(dout)", "v(cal_done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
 
 KIT_CELLS = {
-    "clock_gate": "sky130_fd_sc_hd__dlclkp_2",
+    "clock_gate": "sky130_fd_sc_hd__dlclkp_1",
     "buffer": "sky130_fd_sc_hd__buf_2",
     "driver_small": "sky130_fd_sc_hd__inv_2",
     "driver_large": "sky130_fd_sc_hd__inv_8",
@@ -232,7 +232,7 @@ def calibrating_lane(setting, clock_delay, force_steps=()):
     lines += forced_code(setting.vdd, force_steps)
     lines += [
         f"xlane sig ref clk {TRIM_NODES} fast dout vdd 0 gaylux_lane",
-        f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done {FORCE_NODES} fast vdd 0 gaylux_logic",
+        f"xlogic clk rst_n cal_start dout {TRIM_NODES} cal_done {FORCE_NODES} vdd 0 gaylux_logic",
         "cdout dout 0 20f",
         f"xcapture clk dout 0 0 vflop vflop capture {KIT_CELLS['flop']}",
     ]

@@ -134,11 +134,6 @@ def test_combined_is_worst_of_corners(per_corner):
         flowreport.check_combined(per_corner, 0.30, 0.50)
 
 
-def test_combined_below_the_replays_passes():
-    # the flow's session of both corners reads the generated clock's latency from the other corner
-    flowreport.check_combined({"slow": (0.4345, 0.1894), "fast": (1.0432, 0.1409)}, 0.1307, 0.0037)
-
-
 def test_combined_negative_within_tolerance():
     flowreport.check_combined({"slow": (-0.0412, 0.3871), "fast": (1.9034, 0.0627)}, -0.0431, 0.0611)
     with pytest.raises(flowreport.ReportError):
@@ -164,17 +159,11 @@ def test_figures_known_answer(tmp_path):
         "setup_slack_ff_100C_1v95_ns": pytest.approx(2.1000),
         "hold_slack_ff_100C_1v95_ns": pytest.approx(0.0950),
         "setup_slack_slow_400mbps_ns": pytest.approx(-1.5412),
-        "hold_slack_slow_400mbps_ns": pytest.approx(0.3871),
         "setup_slack_fast_400mbps_ns": pytest.approx(0.4034),
-        "hold_slack_fast_400mbps_ns": pytest.approx(0.0627),
         "setup_slack_ss_n40C_1v60_400mbps_ns": pytest.approx(-1.5412),
-        "hold_slack_ss_n40C_1v60_400mbps_ns": pytest.approx(0.3871),
         "setup_slack_ss_100C_1v60_400mbps_ns": pytest.approx(-1.2500),
-        "hold_slack_ss_100C_1v60_400mbps_ns": pytest.approx(0.4500),
         "setup_slack_ff_n40C_1v95_400mbps_ns": pytest.approx(0.4034),
-        "hold_slack_ff_n40C_1v95_400mbps_ns": pytest.approx(0.0627),
         "setup_slack_ff_100C_1v95_400mbps_ns": pytest.approx(0.6000),
-        "hold_slack_ff_100C_1v95_400mbps_ns": pytest.approx(0.0950),
         "area_um2": pytest.approx(1254.95),
         "cells": 151,
     }

@@ -7,17 +7,10 @@
 * RST_N must start high and fall after time zero, because d_cosim sets
 * every input low before the flops wait on it, so a reset held from time
 * zero makes no edge and leaves them unknown
-.subckt gaylux_logic CLK RST_N CAL_START DOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CAL_DONE FORCE_CODE FORCED_TRIM4 FORCED_TRIM3 FORCED_TRIM2 FORCED_TRIM1 FORCED_TRIM0 FORCED_HALF FAST VDD VSS
-
-* clock divider
-* FAST high runs the logic on CLK divided by two, and RST_N clears the divider with it
-xdivider_reset FAST RST_N VSS VSS VDD VDD divider_reset_n sky130_fd_sc_hd__and2_1
-xdivider CLK divider_next divider_reset_n VSS VSS VDD VDD divided_clock sky130_fd_sc_hd__dfrtp_1
-xdivider_inverter divided_clock VSS VSS VDD VDD divider_next sky130_fd_sc_hd__inv_2
-xclock_mux CLK divided_clock FAST VSS VSS VDD VDD logic_clock sky130_fd_sc_hd__mux2_1
+.subckt gaylux_logic CLK RST_N CAL_START DOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CAL_DONE FORCE_CODE FORCED_TRIM4 FORCED_TRIM3 FORCED_TRIM2 FORCED_TRIM1 FORCED_TRIM0 FORCED_HALF VDD VSS
 
 * clock gate
-xclock_gate logic_clock gate VSS VSS VDD VDD gated_clock sky130_fd_sc_hd__dlclkp_2
+xclock_gate CLK gate VSS VSS VDD VDD gated_clock sky130_fd_sc_hd__dlclkp_1
 
 * inputs
 aclock [%vd(gated_clock VSS)] [gated_clock_d] gaylux_logic_in

@@ -6,8 +6,7 @@ module gaylux_cal_reset_tb;
 
   // only the clocks and the data inputs start with a value; rst_n and every
   // register in the six copies of the logic start at x. The last three copies
-  // are held in the forced-code mode from time zero. Six more copies, in
-  // fast_copies, repeat them with fast high from time zero
+  // are held in the forced-code mode from time zero
   logic running_clock = 1'b0;
   logic low_clock = 1'b0;
   logic high_clock = 1'b1;
@@ -29,55 +28,40 @@ module gaylux_cal_reset_tb;
   integer unknowns = 0;
 
   gaylux_cal running (
-    .clk(running_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(running_trim), .half(running_half), .cal_done(running_done)
   );
 
   gaylux_cal held_low (
-    .clk(low_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(low_trim), .half(low_half), .cal_done(low_done)
   );
 
   gaylux_cal held_high (
-    .clk(high_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(high_trim), .half(high_half), .cal_done(high_done)
   );
 
   gaylux_cal forced_running (
-    .clk(running_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(forced_running_trim), .half(forced_running_half), .cal_done(forced_running_done)
   );
 
   gaylux_cal forced_low (
-    .clk(low_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(forced_low_trim), .half(forced_low_half), .cal_done(forced_low_done)
   );
 
   gaylux_cal forced_high (
-    .clk(high_clock), .rst_n(rst_n), .fast(1'b0), .cal_start(cal_start), .dout(dout),
+    .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
     .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
     .trim(forced_high_trim), .half(forced_high_half), .cal_done(forced_high_done)
   );
-
-  // the same six with fast high, so that the divider runs from x through reset
-  wire [2:0] fast_clocks = {high_clock, low_clock, running_clock};
-  wire [29:0] fast_trim;
-  wire [5:0]  fast_half;
-  wire [5:0]  fast_done;
-
-  genvar copy;
-  for (copy = 0; copy < 6; copy++) begin : fast_copies
-    gaylux_cal dut (
-      .clk(fast_clocks[copy % 3]), .rst_n(rst_n), .fast(1'b1), .cal_start(cal_start), .dout(dout),
-      .force_code(copy >= 3), .forced_trim(forced_trim), .forced_half(forced_half),
-      .trim(fast_trim[5 * copy +: 5]), .half(fast_half[copy]), .cal_done(fast_done[copy])
-    );
-  end
 
   // the held clocks join the free one once hold_clocks falls
   always #(PERIOD / 2.0) free_clock = ~free_clock;
@@ -124,18 +108,6 @@ module gaylux_cal_reset_tb;
                   forced_low.search.clock_enable);
     count_outputs({"forced, clock held high, ", moment}, forced_high_trim, forced_high_half, forced_high_done,
                   forced_high.search.clock_enable);
-    count_outputs({"fast, running clock, ", moment}, fast_trim[0 +: 5], fast_half[0], fast_done[0],
-                  fast_copies[0].dut.search.clock_enable);
-    count_outputs({"fast, clock held low, ", moment}, fast_trim[5 +: 5], fast_half[1], fast_done[1],
-                  fast_copies[1].dut.search.clock_enable);
-    count_outputs({"fast, clock held high, ", moment}, fast_trim[10 +: 5], fast_half[2], fast_done[2],
-                  fast_copies[2].dut.search.clock_enable);
-    count_outputs({"fast, forced, running clock, ", moment}, fast_trim[15 +: 5], fast_half[3], fast_done[3],
-                  fast_copies[3].dut.search.clock_enable);
-    count_outputs({"fast, forced, clock held low, ", moment}, fast_trim[20 +: 5], fast_half[4], fast_done[4],
-                  fast_copies[4].dut.search.clock_enable);
-    count_outputs({"fast, forced, clock held high, ", moment}, fast_trim[25 +: 5], fast_half[5], fast_done[5],
-                  fast_copies[5].dut.search.clock_enable);
   endtask
 
   // rst_n is x until it falls, so the fall is an edge that the flops see

@@ -3,15 +3,12 @@
 module gaylux_cal_tb;
 
   localparam real PERIOD = 4.0;
-  localparam real FAST_PERIOD = 2.5;
   localparam integer SEARCH_CYCLES = 38;
   localparam integer SEARCH_LIMIT = 60;
   localparam integer GATE_WINDOW = 40;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       fast = 1'b0;
-  real        half_period = PERIOD / 2.0;
   logic       cal_start = 1'b0;
   logic       force_code = 1'b0;
   logic [4:0] forced_trim = 5'b00000;
@@ -33,7 +30,6 @@ module gaylux_cal_tb;
   gaylux_cal dut (
     .clk(clk),
     .rst_n(rst_n),
-    .fast(fast),
     .cal_start(cal_start),
     .dout(dout),
     .force_code(force_code),
@@ -57,7 +53,7 @@ module gaylux_cal_tb;
     .v_ref(v_ref)
   );
 
-  always #(half_period) clk = ~clk;
+  always #(PERIOD / 2.0) clk = ~clk;
 
   // edge counters
   always @(posedge clk) clock_edges++;
@@ -96,12 +92,12 @@ module gaylux_cal_tb;
       fail(name, $sformatf("%0d gated clock edges in %0d cycles", gated_edges - start_count, GATE_WINDOW));
   endtask
 
-  // returns half a nanosecond after the second edge, the fourth with fast high, when force_sync has caught up
+  // returns half a nanosecond after the second edge, when force_sync has caught up
   task automatic set_force(input logic value);
     @(posedge clk);
     #1;
     force_code = value;
-    repeat (fast ? 4 : 2) @(posedge clk);
+    repeat (2) @(posedge clk);
     #0.5;
   endtask
 
@@ -333,87 +329,6 @@ module gaylux_cal_tb;
     forced_gate_closes();
   endtask
 
-  // m. the 400 Mb/s mode: CLK at 2.5 ns divided by two ahead of the gate
-  task automatic set_fast(input logic value);
-    @(posedge clk);
-    #1;
-    fast = value;
-    half_period = (value ? FAST_PERIOD : PERIOD) / 2.0;
-    repeat (4) @(posedge clk);
-  endtask
-
-  task automatic fast_searches();
-    integer centres [5] = '{3, 8, 16, 24, 29};
-    real steps [4] = '{-0.45, -0.15, 0.15, 0.45};
-    string name;
-    foreach (centres[i])
-      foreach (steps[k]) begin
-        name = $sformatf("fast: code %0d %.2f LSB", centres[i], steps[k]);
-        search(name, offset_at(centres[i], steps[k]));
-        check_code(name);
-      end
-
-    // cal_start a cycle later, so that the search starts on the other phase of the divider
-    foreach (centres[i]) begin
-      name = $sformatf("fast: code %0d, other phase", centres[i]);
-      offset_shift = offset_at(centres[i], -0.25);
-      @(posedge clk);
-      if (!dut.divided_clock)
-        @(posedge clk);
-      #1;
-      cal_start = 1'b1;
-      await_done(name, 1);
-      check_code(name);
-    end
-  endtask
-
-  task automatic fast_gate();
-    integer start_count;
-    integer clocks_before;
-    search("fast gate: search", offset_at(13, 0.2));
-    check_code("fast gate: search");
-    quiet_gate("fast gate: idle", "fast gate: reopens", offset_at(20, -0.2));
-
-    // the gate passes the divided clock while the search runs
-    offset_shift = offset_at(5, 0.1);
-    @(posedge clk);
-    #1;
-    cal_start = 1'b1;
-    repeat (2) @(posedge clk);
-    #1;
-    cal_start = 1'b0;
-    start_count = gated_edges;
-    clocks_before = clock_edges;
-    repeat (40) @(posedge clk);
-    #0.5;
-    if (gated_edges - start_count != 20)
-      fail("fast gate: running", $sformatf("%0d gated edges in %0d clock edges, expected 20",
-                                           gated_edges - start_count, clock_edges - clocks_before));
-    repeat (2 * SEARCH_LIMIT) @(posedge clk);
-    #0.5;
-    check_code("fast gate: running");
-    gate_quiet("fast gate: after the search");
-  endtask
-
-  task automatic fast_mode();
-    logic [4:0] before_code;
-    logic       before_half;
-    logic       before_done;
-    before_code = trim;
-    before_half = half;
-    before_done = cal_done;
-    set_fast(1'b1);
-    check_outputs("fast: mode change", before_code, before_half, before_done);
-    gate_quiet("fast: gate after the mode change");
-    fast_searches();
-    fast_gate();
-    force_idle();
-    set_fast(1'b0);
-    gate_quiet("fast: gate after the return");
-    search("fast: back at 4 ns", offset_at(22, 0.3));
-    check_code("fast: back at 4 ns");
-  endtask
-
   initial begin : watchdog
     integer limit_us;
     limit_us = 400;
@@ -465,34 +380,27 @@ module gaylux_cal_tb;
       fail(name, $sformatf("trim %b half %b cal_done %b, expected 10000 0 0", trim, half, cal_done));
   endtask
 
-  // cal_start must have risen 1 ns after an edge; drop is the edge of the logic's clock after which
-  // it falls, 0 for never
-  // with fast high the search counts edges of the divided clock, and the count in CLK cycles
-  // is one less when the divider rises at the first edge after cal_start
+  // cal_start must have risen 1 ns after an edge; drop is the edge after which it falls, 0 for never
   task automatic await_done(input string name, input integer drop);
     integer cycles;
     integer rises;
     integer falls;
-    integer expected;
-    integer limit;
     logic   was_done;
     cycles = 0;
     rises = done_rises;
     falls = done_falls;
     was_done = cal_done;
-    expected = fast ? 2 * SEARCH_CYCLES - (dut.divided_clock ? 0 : 1) : SEARCH_CYCLES;
-    limit = fast ? 2 * SEARCH_LIMIT : SEARCH_LIMIT;
-    while (done_rises == rises && cycles < limit) begin
+    while (done_rises == rises && cycles < SEARCH_LIMIT) begin
       @(posedge clk);
       #0.5;
       cycles++;
-      if (cycles == (fast ? 2 * drop : drop))
+      if (cycles == drop)
         cal_start = 1'b0;
     end
     if (done_rises == rises)
-      fail(name, $sformatf("cal_done did not rise within %0d cycles", limit));
-    else if (cycles != expected)
-      fail(name, $sformatf("cal_done rose %0d cycles after cal_start, expected %0d", cycles, expected));
+      fail(name, $sformatf("cal_done did not rise within %0d cycles", SEARCH_LIMIT));
+    else if (cycles != SEARCH_CYCLES)
+      fail(name, $sformatf("cal_done rose %0d cycles after cal_start, expected %0d", cycles, SEARCH_CYCLES));
     if (was_done === 1'b1 && done_falls != falls + 1)
       fail(name, $sformatf("cal_done fell %0d times at the start of the search, expected once", done_falls - falls));
   endtask
@@ -729,7 +637,6 @@ module gaylux_cal_tb;
     reset_mid_search();
     gate_closes();
     forced_code();
-    fast_mode();
 
     $display("failures = %0d", failures);
     $finish;

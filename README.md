@@ -30,7 +30,7 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | FAST | in | speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg and divides the logic's clock; static, with cal_start after any change |
 | DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
-The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), fast, cal_start, dout, force_code, forced_trim[4:0], forced_half, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 cycles of the logic's clock, which is clk, or clk divided by two when fast is high in the 400 Mb/s mode. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_2, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim and forced_half on trim and half and holds the search off (datasheet, section "Calibration").
+The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, force_code, forced_trim[4:0], forced_half, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 clock cycles. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim and forced_half on trim and half and holds the search off (datasheet, section "Calibration").
 
 ## Results
 
@@ -88,7 +88,7 @@ The blocks' layouts are below (`make layout-png`): the core, then the SR latch w
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step), and one finding of the design review that belongs to the 400 Mb/s mode, which is not built yet. Each of the two rows out of reach has a note in `doc/notes/`. The logic's setup at 2.5 ns, which five recorded attempts showed out of reach, is met by running the logic on CLK divided by two in the 400 Mb/s mode (note "Logic setup at 2.5 ns out of reach at the cold slow corner"). The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step), and one finding of the design review that belongs to the 400 Mb/s mode, which is not built yet. It also holds one project row, the logic's setup slack at 2.5 ns at the slow corner, which five recorded attempts show out of reach while every register of the logic sits behind the clock gate. Each of the three rows out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
