@@ -125,7 +125,7 @@ The bench's photodiode is a current source with 50 ps edges, 100 fF and 10 Mohm 
 400 Mb/s mode
 -------------
 
-With FAST high, a NAND of CLK and FAST drives a second tail leg of the main tail's size, so the latch decides small inputs within the 1.20 ns high phase at 400 Mb/s at the slow corners. With FAST low the NAND's output stays at VDD and nothing of the leg switches. An nfet equaliser joins the two integrating nodes while CLK is low in both modes, because the short reset at 400 Mb/s leaves part of the last decision on them. FAST also goes to the calibration logic as fast, which divides its clock by two in this mode.
+With FAST high, a NAND of CLK and FAST drives a second tail leg of the main tail's size, so the latch decides small inputs within the 1.20 ns high phase at 400 Mb/s at the slow corners. With FAST low the NAND's output stays at VDD and nothing of the leg switches. An nfet equaliser joins the two integrating nodes while CLK is low in both modes, because the short reset at 400 Mb/s leaves part of the last decision on them.
 
 The offset moves with FAST and with the rate, so the lane must be calibrated in the mode and at the rate it runs at, and cal_start must follow any change of either. Raising FAST after a calibration at 250 Mb/s moved the offset by -3.06 mV at ss_105C_1v62 (the design review's offset runs on commit f6b5683, finding M4). The logic does not see such a change, so cal_done stays high through it.
 

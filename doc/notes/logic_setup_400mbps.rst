@@ -52,3 +52,20 @@ Attempts, each a run of the flow bench with the flow repairing at 2.5 ns unless 
      - -1.066 ns at 2.5 ns and 0.229 ns at 4 ns
 
 The gap cannot be closed by sizing or by moving logic between registers, because the clock latency and the clock-to-Q delay already exceed what a gated register may spend before an output or the enable. Meeting 2.5 ns at the cold slow corner needs the outputs and the enable's terms launched from flops on the free-running clock with their next state computed there. That takes the search off the gated clock or feeds it from the synchronisers' first stages, and either changes the behaviour that the logic bench holds. The row therefore stands on the pending list with its best figure.
+
+Clock divided by two in the 400 Mb/s mode
+-----------------------------------------
+
+The sixth attempt takes the other answer that the plan allows. With fast high, a kit flop (dfrtp_1, its D from an inverter of its Q) divides clk by two, and a kit mux2_1 passes the divided clock to the gate in place of clk. The registers then have 5 ns, and the search takes 38 cycles of the divided clock. The flow repairs in that mode and repairs the 250 Mb/s mode after clock tree synthesis and after global routing.
+
+On commit d0d5af5 the 400 Mb/s mode has setup slack of 0.443 ns at ss_n40C_1v60 and 1.046 ns at the fast corner, with hold at 0.147 and 0.144 ns, which meets the row. The cost falls on the 250 Mb/s mode, whose registers still have 4 ns and whose gated clock now passes the mux, about 0.25 ns at the slow corner. With the gate at dlclkp_1, the path from the force synchroniser's copy through the output mux to trim missed setup there by 0.034 ns. Eight further runs missed it by 0.034 to 0.060 ns, with the clock mux as mux2_2, mux2_4 or mux2i_1 and an inverter, clkbuf_8 in the gated clock's tree, a second copy of the force flop for the gate's xor, a repair of that mode after global routing (kept) and the gate as dlclkp_4. The gate as dlclkp_2 meets it with 0.006 ns, which leaves no margin for a change of the logic without a new run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Setup slack at ss_n40C_1v60
+   * - clock divided by two at 400 Mb/s, gate dlclkp_2, taken out again
+     - 0.443 ns in the 400 Mb/s mode and 0.006 ns in the 250 Mb/s mode, hold 0.144 ns or more
+
+The divider was taken out again. With FAST low its mux passes clk to the gate at the full rate, and the divider's flop, held in reset, still takes every clock edge, so the logic drew 33.89 uW at tt_025C_1v80 and 250 Mb/s against 6.57 uW before, and the lane 205.28 uW, over the specification's 200 uW (prbs bench on commit bfe1552 with the divider merged). At 400 Mb/s it drew 41.7 uW at ss_n40C_1v62. The 2.5 ns row therefore stands on the pending list with the figure of the fifth attempt. A divider clocked only while FAST is high and the gate open would keep the 250 Mb/s power, but it puts the gate's enable back on the undivided clock, which is the path that missed.

@@ -27,7 +27,7 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | CLK | in | sample clock, placed by the system at the centre of the eye; high evaluates, low resets |
 | TRIM4..TRIM0 | in | offset-binary trim code; a high bit adds gate capacitance on INTS |
 | HALF | in | the half step, low during the search and high once the code is held (a long device on INTS and a short one on INTR, half a unit apart) |
-| FAST | in | speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg and divides the logic's clock; static, with cal_start after any change |
+| FAST | in | speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg; static, with cal_start after any change |
 | DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
 The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, force_code, forced_trim[4:0], forced_half, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 clock cycles. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim and forced_half on trim and half and holds the search off (datasheet, section "Calibration").
