@@ -284,8 +284,8 @@ The plan's section beyond the specification was reviewed by reading the landed n
    * - B3
      - The calibration logic is timed at 4 ns but would run at 2.5 ns in the 400 Mb/s mode.
      - serious
-     - Five attempts at 2.5 ns left the slow corner's setup 1.093 ns short, because the gated clock's latency and a flop's delay leave less than the output mux and the gate's enable need. In the 400 Mb/s mode the logic now runs on CLK divided by two, through a kit divider and clock mux ahead of the gate, and the flow repairs and times both modes (note "Logic setup at 2.5 ns out of reach at the cold slow corner").
-     - The flow bench's setup and hold rows of both modes in the sign-off run named in the README.
+     - Five attempts at 2.5 ns left the slow corner's setup 1.093 ns short, because the gated clock's latency and a flop's delay leave less than the output mux and the gate's enable need. A sixth divided the logic's clock by two in that mode and met it, but the divider and its mux took every clock edge at 250 Mb/s as well and the lane drew 205.28 uW there, so it was taken out. The flow repairs at 2.5 ns and times both clocks, and the 2.5 ns row stands on the pending list (note "Logic setup at 2.5 ns out of reach at the cold slow corner").
+     - flow_setup_slow_400mbps and flow_setup_fast_400mbps of the flow bench in the sign-off run named in the README.
    * - B4
      - The least input level would come from noiseless runs on the nominal sample.
      - moderate
