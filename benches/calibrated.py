@@ -127,44 +127,33 @@ def main():
     searches = {1: deadzone.ThresholdSearch(1, limit=8e-3, resolution=20e-6),
                 -1: deadzone.ThresholdSearch(-1, limit=8e-3, resolution=20e-6)}
     record = []
-    count = 0
-    for direction, search in searches.items():
-        prepare = -direction * PREPARE
-        wanted = 1 if direction > 0 else 0
-        while not search.done:
-            trial = search.trial
-            name = f"trial_{count:02d}"
-            count += 1
-            lines = trial_deck(setting, code, half, detectors.current(prepare), detectors.current(trial), f"{name}.txt")
-            lanebench.run(setting, name, lines)
-            try:
-                wave = measure.read_wrdata(setting.folder / f"{name}.txt")
-                edges, bits = deadzone.bits_before_edges(wave.time, wave["v(xlane.q)"], wave["v(clk)"], setting.vdd)
-            except (OSError, KeyError, ValueError) as error:
-                raise SystemExit(f"calibrated: {name}: {error}") from None
-            if len(edges) != TRIAL_EDGE + TRIAL_CYCLES + 1:
-                raise SystemExit(f"calibrated: {name}: {len(edges)} rising clock edges, "
-                                 f"expected {TRIAL_EDGE + TRIAL_CYCLES + 1}")
+    names = []
 
-            # the trim lines must carry the searched code through the warm-up and the trial
-            for at in (edges[TRIAL_EDGE - 3], edges[TRIAL_EDGE + TRIAL_CYCLES]):
-                seen = forced_code(wave, at, setting.vdd)
-                if seen != (code, half):
-                    raise SystemExit(f"calibrated: {name}: the trim lines held {seen} at {at * 1e9:.2f} ns, "
-                                     f"not the forced {(code, half)}")
+    def trial(direction, prepare, drive):
+        name = f"trial_{len(names):02d}"
+        names.append(name)
+        lines = trial_deck(setting, code, half, detectors.current(prepare), detectors.current(drive), f"{name}.txt")
+        lanebench.run(setting, name, lines)
+        wave = measure.read_wrdata(setting.folder / f"{name}.txt")
+        edges, bits = deadzone.bits_before_edges(wave.time, wave["v(xlane.q)"], wave["v(clk)"], setting.vdd)
+        if len(edges) != TRIAL_EDGE + TRIAL_CYCLES + 1:
+            raise ValueError(f"{len(edges)} rising clock edges, expected {TRIAL_EDGE + TRIAL_CYCLES + 1}")
 
-            # a first trial cycle that already takes the bit leaves the second to keep it
-            before, after = bits[TRIAL_EDGE], bits[TRIAL_EDGE + TRIAL_CYCLES]
-            record.append(f"{name} direction {direction:+d} input_uv {trial * 1e6:.3f} q {bits[TRIAL_EDGE - 2:]}")
-            if before is None:
-                raise SystemExit(f"calibrated: {name}: Q sits between the rails before the trial edge")
-            if before != 1 - wanted:
-                search.unprepared()
-            else:
-                try:
-                    search.record(after == wanted)
-                except ValueError as error:
-                    raise SystemExit(f"calibrated: {name}: {error}") from None
+        # the trim lines must carry the searched code through the warm-up and the trial
+        for at in (edges[TRIAL_EDGE - 3], edges[TRIAL_EDGE + TRIAL_CYCLES]):
+            seen = forced_code(wave, at, setting.vdd)
+            if seen != (code, half):
+                raise ValueError(f"the trim lines held {seen} at {at * 1e9:.2f} ns, not the forced {(code, half)}")
+        record.append(f"{name} direction {direction:+d} input_uv {drive * 1e6:.3f} q {bits[TRIAL_EDGE - 2:]}")
+
+        # a first trial cycle that already takes the bit leaves the second to keep it
+        return bits[TRIAL_EDGE], bits[TRIAL_EDGE + TRIAL_CYCLES]
+
+    try:
+        deadzone.run_searches(searches, PREPARE, trial)
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"calibrated: {names[-1] if names else 'trials'}: {error}") from None
+    count = len(names)
     (setting.folder / "trials.txt").write_text("\n".join(record) + "\n")
 
     up, down = searches[1], searches[-1]

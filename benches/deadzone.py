@@ -93,38 +93,28 @@ def main():
     searches = {1: deadzone.ThresholdSearch(1), -1: deadzone.ThresholdSearch(-1)}
     observed = []
     record = []
-    count = 0
-    for direction, search in searches.items():
-        prepare = -direction * PREPARE
-        wanted = 1 if direction > 0 else 0
-        while not search.done:
-            trial = search.trial
-            name = f"deadzone_trial_{count:02d}"
-            count += 1
-            lanebench.run(setting, name, trial_deck(setting, level, balance, prepare, trial, f"{name}.txt"))
-            try:
-                wave = measure.read_wrdata(setting.folder / f"{name}.txt")
-                edges, bits = deadzone.bits_before_edges(wave.time, wave["v(q)"], wave["v(clk)"], setting.vdd)
-                if len(edges) != WARMUP + 2:
-                    raise ValueError(f"{len(edges)} rising clock edges, expected {WARMUP + 2}")
-                cycles = deadzone.cycles([prepare] * WARMUP + [trial], bits)
-            except (OSError, KeyError, ValueError) as error:
-                raise SystemExit(f"deadzone: {name}: {error}") from None
-            record.append(f"{name} direction {direction:+d} input_uv {trial * 1e6:.3f} q {bits}")
+    names = []
 
-            # the first cycle starts from the operating point, so it tells nothing of the latch as it runs
-            observed += [cycle for cycle in cycles[1:] if cycle.before is not None and cycle.after is not None]
-            judged = cycles[-1]
-            if judged.before is None:
-                raise SystemExit(f"deadzone: {name}: Q sits between the rails before the trial edge")
-            if judged.before != 1 - wanted:
-                search.unprepared()
-            else:
-                # Q still between the rails at the next edge has not taken the bit
-                try:
-                    search.record(judged.after == wanted)
-                except ValueError as error:
-                    raise SystemExit(f"deadzone: {name}: {error}") from None
+    def trial(direction, prepare, drive):
+        name = f"deadzone_trial_{len(names):02d}"
+        names.append(name)
+        lanebench.run(setting, name, trial_deck(setting, level, balance, prepare, drive, f"{name}.txt"))
+        wave = measure.read_wrdata(setting.folder / f"{name}.txt")
+        edges, bits = deadzone.bits_before_edges(wave.time, wave["v(q)"], wave["v(clk)"], setting.vdd)
+        if len(edges) != WARMUP + 2:
+            raise ValueError(f"{len(edges)} rising clock edges, expected {WARMUP + 2}")
+        cycles = deadzone.cycles([prepare] * WARMUP + [drive], bits)
+        record.append(f"{name} direction {direction:+d} input_uv {drive * 1e6:.3f} q {bits}")
+
+        # the first cycle starts from the operating point, so it tells nothing of the latch as it runs
+        observed.extend(cycle for cycle in cycles[1:] if cycle.before is not None and cycle.after is not None)
+        return cycles[-1].before, cycles[-1].after
+
+    try:
+        deadzone.run_searches(searches, PREPARE, trial)
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"deadzone: {names[-1] if names else 'balance'}: {error}") from None
+    count = len(names)
     (setting.folder / "deadzone_trials.txt").write_text("\n".join(record) + "\n")
 
     up, down = searches[1], searches[-1]

@@ -167,6 +167,26 @@ class ThresholdSearch:
         return self.direction * self.stays
 
 
+def run_searches(searches, prepare, trial):
+    """Drive each threshold search to its end.
+
+    searches maps a direction to its ThresholdSearch. trial(direction, warmup, drive) runs the
+    warm-up cycles at warmup and then the trial at drive, and returns Q before the trial edge and
+    after the trial, as 0, 1 or None. Warm-up sits at -direction x prepare. Q between the rails
+    before the trial edge raises ValueError; Q still between them after it has not taken the bit.
+    """
+    for direction, search in searches.items():
+        wanted = 1 if direction > 0 else 0
+        while not search.done:
+            before, after = trial(direction, -direction * prepare, search.trial)
+            if before is None:
+                raise ValueError("Q sits between the rails before the trial edge")
+            if before != 1 - wanted:
+                search.unprepared()
+            else:
+                search.record(after == wanted)
+
+
 def width(up_moved, down_moved, up_stayed, down_stayed):
     """Widest band of inputs, within the brackets seen, over which Q depends on its previous bit.
 

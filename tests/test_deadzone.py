@@ -218,3 +218,32 @@ def test_switching_point_of_an_inverter():
     garbled[5] = np.nan
     with pytest.raises(ValueError):
         deadzone.switching_point(sweep, garbled, VDD / 2)
+
+
+# the shared driver of both threshold searches, against a latch with a fixed band
+def test_run_searches_finds_both_thresholds():
+    searches = {1: deadzone.ThresholdSearch(1), -1: deadzone.ThresholdSearch(-1)}
+    seen = []
+
+    def trial(direction, warmup, drive):
+        seen.append((direction, warmup))
+        before = 1 if warmup > 0 else 0
+        after = 1 if drive > 40e-6 else 0 if drive < -25e-6 else before
+        return before, after
+
+    deadzone.run_searches(searches, 10e-3, trial)
+    assert {stage.stage for stage in searches.values()} == {"converged"}
+    assert searches[1].moved_at == pytest.approx(40e-6, abs=6e-6)
+    assert searches[-1].moved_at == pytest.approx(-25e-6, abs=6e-6)
+    assert {(direction, warmup) for direction, warmup in seen} == {(1, -10e-3), (-1, 10e-3)}
+
+
+def test_run_searches_stops_on_q_between_the_rails():
+    with pytest.raises(ValueError, match="between the rails"):
+        deadzone.run_searches({1: deadzone.ThresholdSearch(1)}, 10e-3, lambda direction, warmup, drive: (None, 1))
+
+
+def test_run_searches_marks_an_unprepared_search():
+    search = deadzone.ThresholdSearch(1)
+    deadzone.run_searches({1: search}, 10e-3, lambda direction, warmup, drive: (1, 1))
+    assert search.stage == "unprepared"
