@@ -873,4 +873,4 @@ The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 an
      - 42.62 mV
      - 42.37 mV
 
-The narrower fast tail saved 0.5 uW but left the dead zone at ss_n40C_1v62 and 400 Mb/s at nine tenths of its limit, so the kept design (the last column) has the fast tail at the main tail's size again and keeps the redrawn core and the narrower equaliser. It draws 177.63 uW, 2.63 uW over the plan, and the budget stands on the pending list. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. A gate driven by an inverter of CLK on a FAST-switched supply would stand still at 250 Mb/s, but it could not be routed to the equaliser across the axis of the quad. The last column's power comes from the prbs bench at tt_025C_1v80 and 250 Mb/s on commit 71863d4, its dead zones from the deadzone bench at 400 Mb/s and its trim range from the offset bench on the nominal sample, on the same commit.
+The narrower fast tail saved 0.5 uW but left the dead zone at ss_n40C_1v62 and 400 Mb/s at nine tenths of its limit, so the last column has the fast tail at the main tail's size again and keeps the redrawn core and the narrower equaliser. The calibrated bench then showed the narrower equaliser widening the lit dead zone at ss_105C_1v62 and 400 Mb/s to 1.76 mV (note "Equaliser at the kit's minimum width widened the lit dead zone"), so the kept design has the equaliser at 0.5 um again. It draws 177.96 uW (prbs bench in the clean-clone CI run of commit 543f602), 2.96 uW over the plan, and the budget stands on the pending list. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. A gate driven by an inverter of CLK on a FAST-switched supply would stand still at 250 Mb/s, but it could not be routed to the equaliser across the axis of the quad. The last column's power comes from the prbs bench at tt_025C_1v80 and 250 Mb/s on commit 71863d4, its dead zones from the deadzone bench at 400 Mb/s and its trim range from the offset bench on the nominal sample, on the same commit.
