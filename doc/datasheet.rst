@@ -162,7 +162,7 @@ With cal_start low and no search running, the gated clock has no edge from three
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1ed84, which ended SIGNOFF PASS, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-clone CI run of commit 543f602, which ended SIGNOFF OPEN with two project rows of the 400 Mb/s mode on the pending list, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,48 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1e
      -
      - bits
      - 0
+   * - Bit errors, same pattern, FAST high
+     - 400 Mb/s, 50 uA, every corner
+     -
+     - 0
+     - 0
+     - bits
+     - 0
+   * - Dead zone read at Q, stiff sources, FAST high
+     - 400 Mb/s, every corner
+     - 0.020
+     - 0.020
+     - 0.110
+     - mV
+     - 0.4
+   * - Width between the trips at Q from a low and a high bit, lit, FAST high
+     - 400 Mb/s, every corner
+     - 0
+     - 0.02
+     - 0.16
+     - mV
+     - 0.4
+   * - Offset at Q after the lane's own search, its code forced, lit, FAST high (missed at ss_105C_1v62, pending)
+     - 400 Mb/s, every corner
+     - -4.40
+     - -1.42
+     - 3.10
+     - mV
+     - within 4
+   * - IP supply power, FAST high (reported)
+     - 400 Mb/s, 50 uA, every corner
+     - 221.92
+     - 303.87
+     - 366.10
+     - uW
+     -
+   * - Power of the bench's clock driver, FAST high (reported)
+     - 400 Mb/s, every corner
+     - 52.12
+     - 67.00
+     - 80.98
+     - uW
+     -
    * - Eye opening at the clock's phase, worst case over the pattern
      - 250 Mb/s, 50 uA
      - 43.8
@@ -212,44 +254,44 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1e
      -
    * - Eye width within 90 % of the opening
      - 250 Mb/s, 50 uA
-     - 2.22
-     - 2.92
+     - 2.20
+     - 2.90
      - 3.30
      - ns
      -
    * - IP supply power, code held, detector current excluded
      - 250 Mb/s, 50 uA, typical
      -
-     - 172.51
+     - 177.96
      -
      - uW
      - 200
    * - IP supply power, same conditions, other corners (reported)
      - ss_n40C_1v62 to ff_n40C_1v98
-     - 125.66
+     - 129.65
      -
-     - 208.43
+     - 215.13
      - uW
      -
    * - Power of the core (loads, latch, trim arrays)
      - same conditions
-     - 108.35
-     - 149.88
-     - 180.76
+     - 112.35
+     - 155.32
+     - 187.43
      - uW
      -
    * - Power of the SR latch, of the output buffer, of the logic's kit cells
      - same conditions, typical
      -
-     - 8.06, 7.98, 6.59
+     - 8.09, 7.98, 6.57
      -
      - uW
      -
    * - Power of the bench's clock driver, which charges CLK, on its own supply (reported, not in the IP's power)
      - same conditions
-     - 28.60
-     - 36.67
-     - 44.30
+     - 31.46
+     - 40.37
+     - 48.73
      - uW
      -
    * - Detector-node rise time, 0 to 90 %
@@ -275,30 +317,30 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1e
      -
    * - Input-referred offset before trim (reported)
      - 80 samples
-     - -10.5
+     - -12.3
      -
-     - 23.3
+     - 35.6
      - mV
      -
    * - Input-referred offset after trim
      - 80 samples
-     - -3.22
+     - -3.23
      -
-     - 3.34
+     - 3.65
      - mV
      - within 4
    * - Trim range, code 16 to code 31
      - 80 samples
-     - 42.8
-     - 69.4
-     - 78.4
+     - 41.6
+     - 67.1
+     - 75.8
      - mV
      - at least 40
    * - Trim range, code 16 to code 0
      - 80 samples
-     - 56.1
-     - 91.1
-     - 104.1
+     - 53.9
+     - 87.9
+     - 99.6
      - mV
      - at least 40
    * - Calibration code against an exhaustive 32-code sweep
@@ -309,21 +351,21 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1e
      - LSB
      - 1
    * - Sampling instant after the rising edge at CLK (aperture)
-     - model bench
+     - model bench, commit be1ed84
      - 0.190
      - 0.254
      - 0.370
      - ns
      -
    * - DOUT delay after the rising edge at CLK, 20 fF load
-     - model bench, 0.1 of 50 uA step
+     - model bench, 0.1 of 50 uA step, commit be1ed84
      - 0.86
      - 1.19
      - 1.71
      - ns
      -
    * - Input-referred noise sigma, estimate from .noise
-     - model bench
+     - model bench, commit be1ed84
      - 0.33
      - 0.42
      - 0.51
@@ -338,23 +380,23 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` on commit be1e
      -
    * - Dead zone read at Q about the balance point
      - 250 Mb/s, ss_n40C_1v62 and ss_105C_1v62
-     - 0.015
-     -
      - 0.020
+     -
+     - 0.025
      - mV
      - 0.4
    * - SR latch switching point above the latch outputs' level at balance
      - every corner
-     - 84.2
-     - 116.3
-     - 116.3
+     - 80.5
+     - 100.5
+     - 112.8
      - mV
      - at least 75
    * - Model's detector-node rise against the extracted core
      - every corner
-     - -0.30
-     - -0.15
-     - 0.04
+     - -0.33
+     - -0.16
+     - 0.02
      - %
      - within 15
 

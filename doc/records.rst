@@ -874,3 +874,70 @@ The 400 Mb/s setting (commit f6b5683) raised the lane's power at tt_025C_1v80 an
      - 42.37 mV
 
 The narrower fast tail saved 0.5 uW but left the dead zone at ss_n40C_1v62 and 400 Mb/s at nine tenths of its limit, so the last column has the fast tail at the main tail's size again and keeps the redrawn core and the narrower equaliser. The calibrated bench then showed the narrower equaliser widening the lit dead zone at ss_105C_1v62 and 400 Mb/s to 1.76 mV (note "Equaliser at the kit's minimum width widened the lit dead zone"), so the kept design has the equaliser at 0.5 um again. It draws 177.96 uW (prbs bench in the clean-clone CI run of commit 543f602), 2.96 uW over the plan, and the budget stands on the pending list. Most of what remains is the equaliser: its gate on CLKB, its poly strap from the tail gates and the stripes that reach both integrating tracks. Without it (a copy of commit f6b5683 with XMEQ removed from the netlist and the layout) the dead zone at 400 Mb/s read 3.2 mV at ss_105C_1v62 and 0.135 mV at ss_n40C_1v62, so it stays. A gate driven by an inverter of CLK on a FAST-switched supply would stand still at 250 Mb/s, but it could not be routed to the equaliser across the axis of the quad. The last column's power comes from the prbs bench at tt_025C_1v80 and 250 Mb/s on commit 71863d4, its dead zones from the deadzone bench at 400 Mb/s and its trim range from the offset bench on the nominal sample, on the same commit.
+
+400 Mb/s mode
+-------------
+
+The figures below come from the clean-clone CI run of commit 543f602, each lane figure on the nominal sample with FAST high at 400 Mb/s and FAST low at 250 Mb/s. The prbs bench calibrates in the dark at the row's rate and then runs 127 bits of PRBS7 at 50 uA. Power is the IP supply's during those bits. The clock driver's supply, which charges the CLK pin, is counted apart. The dead zone comes from the deadzone bench, which drives the core from stiff sources, and the lit dead zone and the calibrated offset from the calibrated bench, which forces the lane's own code and reads both trips at Q with the bench photodiodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v62
+     - ss_n40C_1v62
+     - ff_n40C_1v98
+   * - errors, 400 Mb/s
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dark code, 250 / 400 Mb/s
+     - 16 / 17
+     - 17 / 20
+     - 16 / 16
+     - 16 / 15
+   * - power, 250 / 400 Mb/s
+     - 177.96 / 303.87 uW
+     - 142.86 / 241.05 uW
+     - 129.65 / 221.92 uW
+     - 215.13 / 366.10 uW
+   * - clock driver, 250 / 400 Mb/s
+     - 40.37 / 67.00 uW
+     - 32.85 / 54.43 uW
+     - 31.46 / 52.12 uW
+     - 48.73 / 80.98 uW
+   * - dead zone at Q, stiff sources, 400 Mb/s
+     - 0.020 mV
+     - 0.050 mV
+     - 0.110 mV
+     - 0.060 mV
+   * - trips at Q from a low / high bit, lit, 400 Mb/s
+     - -1.42 / -1.40 mV
+     - -4.40 / -4.32 mV
+     - 1.16 / 1.16 mV
+     - 3.10 / 2.94 mV
+
+The power at 400 Mb/s has no limit, since the specification's power row is at 250 Mb/s.
+
+The dark trip tells an offset that moves with the rate from a search that reads stale bits (design review, V4). ``make rate-trips`` on commit adb2c2e ran the offset bench at code 16 with HALF low, with its dark trip, at both rates:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Trip at code 16
+     - tt_025C_1v80
+     - ss_105C_1v62
+   * - dark, 250 / 400 Mb/s
+     - 2.13 / 7.03 mV
+     - 7.62 / 19.52 mV
+   * - lit, 250 / 400 Mb/s
+     - 1.76 / 6.91 mV
+     - 7.36 / 15.40 mV
+
+The dark trip itself moves by 4.9 mV at tt_025C_1v80 and 11.9 mV at ss_105C_1v62, so the dark code that moves with the rate follows the offset, and with FAST high the search's decisions near the trip are taken. The rate and FAST both move it. With FAST held low, the review's offset runs at ss_105C_1v62 saw the lit trimmed offset move by about -3.5 mV from 250 to 400 Mb/s (design review, M1). At ss_105C_1v62 the lit trip at 400 Mb/s also lies 4.1 mV below the dark one, against 0.3 mV at 250 Mb/s, and the code that the lane's own search holds there leaves the lit trip at -4.40 mV, past the 4 mV that the specification allows the trimmed offset (note "Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner").
+
+The design review of the mode (commit f6b5683) ran figures that these runs do not repeat: the kickback residue at 400 Mb/s with FAST high of -17.17, -23.23, -9.91 and -4.05 mV at tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98, and the trim step at ff_n40C_1v98 and 400 Mb/s over 20 samples, 6.7 mV on average against 5.6 mV at 250 Mb/s.

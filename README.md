@@ -34,47 +34,53 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit be1ed84, which ended SIGNOFF PASS. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 543f602, which ended SIGNOFF OPEN: every row of the specification is met, and two project rows of the 400 Mb/s mode that stand on the pending list are missed. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 172.51 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 172.51 | 172.51 | met |
-| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8099 |  | ss_105C_1v62 | 0.8099 | 0.9431 | met |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 177.96 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 177.96 | 177.96 | met |
+| detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8101 |  | ss_105C_1v62 | 0.8101 | 0.9431 | met |
 | maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | 3.3443 | mV | tt_025C_1v80 sample 2 | -3.2177 | 3.3443 | met |
-| offset shift from mid-code to the highest code | at least 40 | 42.819 | mV | ss_n40C_1v62 sample 12 | 42.819 | 78.366 | met |
-| offset shift from mid-code to the lowest code | at least 40 | 56.128 | mV | ss_n40C_1v62 sample 7 | 56.128 | 104.12 | met |
-| input-referred offset before trim (reported, not judged) | no limit | 14.934 | mV | tt_025C_1v80 sample 1 | -10.539 | 23.279 | measured (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.6492 | mV | ss_105C_1v62 sample 5 | -3.2342 | 3.6492 | met |
+| offset shift from mid-code to the highest code | at least 40 | 41.607 | mV | ss_n40C_1v62 sample 5 | 41.607 | 75.827 | met |
+| offset shift from mid-code to the lowest code | at least 40 | 53.87 | mV | ss_n40C_1v62 sample 19 | 53.87 | 99.624 | met |
+| input-referred offset before trim (reported, not judged) | no limit | 1.99 | mV | tt_025C_1v80 sample 1 | -12.259 | 35.616 | measured (stretch) |
 | calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met |
-| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.3 | % | ss_n40C_1v62 | -0.3 | 0.04 | met |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.33 | % | ss_n40C_1v62 | -0.33 | 0.022 | met |
 | failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
-| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 | 0.2443 | ns | tt_025C_1v80 | 0.2443 | 0.2443 | met |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.5764 | ns | tt_025C_1v80 | 0.5764 | 0.5764 | met |
-| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 2.2759 | ns | tt_025C_1v80 | 2.2759 | 2.2759 | met |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.1072 | ns | tt_025C_1v80 | 0.1072 | 0.1072 | met |
+| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 | 0.1359 | ns | tt_025C_1v80 | 0.1359 | 0.1359 | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.0709 | ns | tt_025C_1v80 | 0.0709 | 0.0709 | met |
+| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 1.9605 | ns | tt_025C_1v80 | 1.9605 | 1.9605 | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.0518 | ns | tt_025C_1v80 | 0.0518 | 0.0518 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
 | errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
-| dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.02 | mV | ss_n40C_1v62 rate=250000000.0 | 0.015 | 0.02 | met |
-| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 84.2 | mV | ss_n40C_1v62 | 84.2 | 116.3 | met |
+| dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.025 | mV | ss_n40C_1v62 rate=250000000.0 | 0.02 | 0.025 | met |
+| errors in 127 bits of PRBS7, 400 Mb/s with FAST high, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met |
+| dead zone of the latch read at Q about its balance point, 400 Mb/s with FAST high | at most 0.4 | 0.11 | mV | ss_n40C_1v62 rate=400000000.0 | 0.02 | 0.11 | met |
+| offset at Q after the lane's own search at 400 Mb/s, its code forced, lit, worse of the two sides | at least -4, at most 4 | -4.4 | mV | ss_105C_1v62 iph=5e-05 rate=400000000.0 | -4.4 | 3.1 | missed |
+| width between the two trips of the calibrated-offset bench, lit, 400 Mb/s with FAST high | at most 0.4 | 0.16 | mV | ff_n40C_1v98 iph=5e-05 rate=400000000.0 | 0 | 0.16 | met |
+| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 80.5 | mV | ss_n40C_1v62 | 80.5 | 112.8 | met |
+| setup slack at the slow corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | -1.0929 | ns | tt_025C_1v80 | -1.0929 | -1.0929 | missed |
+| setup slack at the fast corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | 0.9645 | ns | tt_025C_1v80 | 0.9645 | 0.9645 | met |
 
-The lane draws 149.88 uW in the core, 8.06 uW in the SR latch, 7.98 uW in the buffer and 6.59 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 36.67 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
+The lane draws 155.32 uW in the core, 8.09 uW in the SR latch, 7.98 uW in the buffer and 6.57 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 40.37 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). The 400 Mb/s setting's equaliser and fast tail load CLKB and TAIL with FAST low too, and the lane now draws 177.96 uW, over that budget, which stands on the pending list (doc/records.rst, section "Fast mode at 250 Mb/s"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
 Each drawn block also signs off alone, in a configuration of kind analog with its LEF, on the same commit.
 
 | Configuration | Block | Area | DRC, LVS, LEF | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
-| signoff/gaylux_core.toml | loads, latch, trim arrays | 1477.3 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
+| signoff/gaylux_core.toml | loads, latch, trim arrays | 1498.7 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
 | signoff/gaylux_srlatch.toml | SR latch | 35.9 um2 | clean, match, pass | srlatch_delay, input edge to Q | 0.446 ns (ss_n40C_1v62) | at most 0.48 ns |
 | signoff/gaylux_outbuf.toml | output buffer | 30.7 um2 | clean, match, pass | dout_edge, 10-90 % into 20 fF and a kit flop | 0.146 ns (ss_105C_1v62) | at most 0.18 ns |
 
 The limits of the SR latch and the buffer share what is left of a 2.5 ns bit at 400 Mb/s once the core has decided 10 mV and the capture flop's setup is counted at each slow corner, as their configurations set out.
 
-The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (2.71 um, 0.23 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 58.75 by 32.70 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP carries 4.634 fF of wiring and OUTN 4.658 fF (`make output-load`).
+The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (3.74 um, 0.32 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 60.81 by 32.20 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP and OUTN each carry 5.041 fF of wiring (`make output-load`).
 
 ![gaylux lane floor plan](doc/gaylux_lane_floorplan.png)
 
@@ -88,7 +94,7 @@ The blocks' layouts are below (`make layout-png`): the core, then the SR latch w
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met. `signoff/pending`, which CI prints, holds two budgets of the plan that four or more recorded attempts show out of reach in this topology (the input pair's mismatch and the spread of the trim step), and one finding of the design review that belongs to the 400 Mb/s mode, which is not built yet. It also holds one project row, the logic's setup slack at 2.5 ns at the slow corner, which five recorded attempts show out of reach while every register of the logic sits behind the clock gate. Each of the three rows out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds two project rows of that mode that recorded attempts show out of reach: the offset at Q after the lane's own search at ss_105C_1v62 (-4.40 mV against 4 mV), and the logic's setup slack at 2.5 ns at the slow corner (-1.093 ns). It also holds four budgets of the plan (the input pair's mismatch, the trimmed offset's 3.5 mV, the spread of the trim step and the power of 175 uW) and two findings of the design review of the mode that are not mended. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
