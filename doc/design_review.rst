@@ -279,7 +279,7 @@ The plan's section beyond the specification was reviewed by reading the landed n
    * - B2
      - At 400 Mb/s the extracted latch cannot finish a decision near the trip within the 1.20 ns high phase at the slow corners.
      - serious
-     - A FAST input of the lane turns on a second tail leg through a NAND of CLK and FAST, and an equaliser joins INTS and INTR during reset (section "400 Mb/s mode and forced-code test mode" below). The dead zone at Q at 400 Mb/s went from 4.59 to 0.105 mV at ss_n40C_1v62 and from 2.865 to 0.020 mV at ss_105C_1v62 (deadzone bench on commits 82c44fc and 71863d4).
+     - A FAST input of the lane turns on a second tail leg through a NAND of CLK and FAST, and an equaliser joins INTS and INTR during reset (section "400 Mb/s mode and forced-code test mode" below). The dead zone at Q at 400 Mb/s went from 4.59 to 0.110 mV at ss_n40C_1v62 and from 2.865 to 0.050 mV at ss_105C_1v62 (deadzone bench on commit 82c44fc, and in the clean-clone CI run of commit 543f602).
      - dead_zone_400mbps and ber_400mbps at every corner in the sign-off run named in the README.
    * - B3
      - The calibration logic is timed at 4 ns but would run at 2.5 ns in the 400 Mb/s mode.
@@ -512,7 +512,7 @@ FAST (a second tail leg and the equaliser) and the forced-code test mode were re
    * - M5
      - With FAST low the lane drew 179.55 uW at tt_025C_1v80 and 250 Mb/s, against the plan's 175 uW, and the bench's clock supply 40.14 uW against 36.67 uW. The kickback residue at 400 Mb/s with FAST high reads -17.17, -23.23, -9.91 and -4.05 mV at tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
      - moderate
-     - Three recorded attempts took the power to 177.63 uW (doc/records.rst, section "Fast mode at 250 Mb/s"). The equaliser, the largest remaining cost, is needed at 400 Mb/s. The budget stands on the pending list. The residue is recorded.
+     - Three recorded attempts took the power to 177.16 uW, and the kept design, with the fast tail and the equaliser at their first sizes for the dead zones' sake, draws 177.96 uW (doc/records.rst, section "Fast mode at 250 Mb/s"). The equaliser, the largest remaining cost, is needed at 400 Mb/s. The budget stands on the pending list. The residue is recorded.
      - power_typ in the sign-off run named in the README.
    * - M6
      - At ff_n40C_1v98 and 400 Mb/s with FAST high the trim step averages 6.7 mV over 20 samples, against 5.6 mV at 250 Mb/s, over the plan's 6 mV. The trimmed offset there is -3.25 to 3.43 mV.

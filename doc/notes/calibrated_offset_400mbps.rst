@@ -1,7 +1,7 @@
 Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner
 =================================================================
 
-The calibrated-offset bench runs the lane's own dark search at 400 Mb/s with FAST high, forces the code that it found through the test mode, lights both detectors and reads the trip at Q from a low bit and from a high bit. At ss_105C_1v62 the search holds code 20 and both trips sit near -5.3 mV, past the 4 mV that the specification allows the trimmed offset (commit 1cff799). The other corners read 0.44 mV (ss_n40C_1v62), 0.34 mV (tt_025C_1v80) and 0.64 mV (ff_n40C_1v98) on the nominal sample.
+The calibrated-offset bench runs the lane's own dark search at 400 Mb/s with FAST high, forces the code that it found through the test mode, lights both detectors and reads the trip at Q from a low bit and from a high bit. At ss_105C_1v62 the search holds code 20 and the two trips sit at -4.40 and -4.32 mV, past the 4 mV that the specification allows the trimmed offset. The other corners read -1.42 mV (tt_025C_1v80), 1.16 mV (ss_n40C_1v62) and 3.10 mV (ff_n40C_1v98), all in the clean-clone CI run of commit 543f602.
 
 Cause: the offset moves between dark calibration and lit use far more at 400 Mb/s than at 250 Mb/s. At code 16 with HALF low, the offset bench at ss_105C_1v62 reads a dark trip of 7.62 mV against a lit one of 7.36 mV at 250 Mb/s, and 19.52 mV against 15.40 mV at 400 Mb/s with FAST high (``make rate-trips`` on commit adb2c2e). The detector nodes carry the kick of each evaluation into the next. Their time constant, about 0.5 ns with the bench photodiode's 100 fF at the hot slow corner, is a fifth of the 2.5 ns period, so the residue at the next aperture is several times that at 250 Mb/s. The residue differs between dark and lit, because the load's triode resistance rises with its current, and it differs between SIG and REF, because REF has two loads. The dead-zone bench drives the core from stiff sources, so it sees none of this.
 
