@@ -167,8 +167,9 @@ def main():
     print(f"trip_down_mv = {falling * 1e3:.4f}")
     print(f"offset_mv = {worst * 1e3:.4f}")
 
-    # the same width as the dead-zone bench's, with the detectors' memory of the last decision in it
-    print(f"dead_zone_mv = {abs(rising - falling) * 1e3:.4f}")
+    # the dead-zone bench's width, with the detectors' memory of the last decision in it
+    band = deadzone.width(up.moved_at, down.moved_at, up.stayed_at, down.stayed_at)
+    print(f"dead_zone_mv = {band * 1e3:.4f}")
     print(f"trials = {count}")
 
 

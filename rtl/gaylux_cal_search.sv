@@ -50,9 +50,10 @@ module gaylux_cal_search (
   assign clock_enable = rst_n & (cal_start | force_moving | awake);
 
   // forced code
-  // the mux is combinational from the pins, so a new forced code needs no
-  // clock edge. force_sync clears on reset, which shows the reset code during
-  // reset whatever force_code is
+  // the select waits for the synchroniser, so a force takes effect only on a
+  // running clock; once forced, the mux is combinational from the pins and a
+  // new forced code needs no edge. force_sync clears on reset, which shows the
+  // reset code during reset whatever force_code is
   assign trim = outputs_forced ? forced_trim : search_trim;
   assign half = outputs_forced ? forced_half : search_half;
 
