@@ -218,9 +218,9 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-c
      - mV
      - 0.4
    * - Width between the trips at Q from a low and a high bit, lit, FAST high
-     - 400 Mb/s, every corner
-     - 0
-     - 0.02
+     - 400 Mb/s, every corner, CI run of commit 15ec831
+     - 0.04
+     - 0.06
      - 0.16
      - mV
      - 0.4

@@ -34,7 +34,7 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 543f602, which ended SIGNOFF OPEN: every row of the specification is met, and two project rows of the 400 Mb/s mode that stand on the pending list are missed. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 15ec831, which ended SIGNOFF OPEN: every row of the specification is met, and two project rows of the 400 Mb/s mode that stand on the pending list are missed. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the cle
 | errors in 127 bits of PRBS7, 400 Mb/s with FAST high, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met |
 | dead zone of the latch read at Q about its balance point, 400 Mb/s with FAST high | at most 0.4 | 0.11 | mV | ss_n40C_1v62 rate=400000000.0 | 0.02 | 0.11 | met |
 | offset at Q after the lane's own search at 400 Mb/s, its code forced, lit, worse of the two sides | at least -4, at most 4 | -4.4 | mV | ss_105C_1v62 iph=5e-05 rate=400000000.0 | -4.4 | 3.1 | missed |
-| width between the two trips of the calibrated-offset bench, lit, 400 Mb/s with FAST high | at most 0.4 | 0.16 | mV | ff_n40C_1v98 iph=5e-05 rate=400000000.0 | 0 | 0.16 | met |
+| width between the two trips of the calibrated-offset bench, lit, 400 Mb/s with FAST high | at most 0.4 | 0.16 | mV | ff_n40C_1v98 iph=5e-05 rate=400000000.0 | 0.04 | 0.16 | met |
 | SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 80.5 | mV | ss_n40C_1v62 | 80.5 | 112.8 | met |
 | setup slack at the slow corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | -1.0929 | ns | tt_025C_1v80 | -1.0929 | -1.0929 | missed |
 | setup slack at the fast corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | 0.9645 | ns | tt_025C_1v80 | 0.9645 | 0.9645 | met |
