@@ -120,7 +120,7 @@ Operating conditions
      - 250 Mb/s, FAST low
      - 400 Mb/s, FAST high
 
-The bench's photodiode is a current source with 50 ps edges, 100 fF and 10 Mohm from the detector bias vpd to its node. vpd is a supply apart from VDD, so photocurrent never flows in the IP supply, and the corners tie it to VDD. The clock comes from two kit inverters on a supply of their own through the lane's CLK pin, with its rising edge at the centre of the eye.
+The bench's photodiode is a current source with 50 ps edges, 100 fF and 10 Mohm from the detector bias vpd to its node. vpd is a supply apart from VDD, so photocurrent never flows in the IP supply, and the corners tie it to VDD. The clock comes from a kit sky130_fd_sc_hd__inv_2 followed by a sky130_fd_sc_hd__inv_8, on a supply of their own, through the lane's CLK pin, with its rising edge at the centre of the eye. A weaker last stage slows the edge at CLK and moves the calibrated offset.
 
 400 Mb/s mode
 -------------
@@ -132,7 +132,7 @@ The offset moves with FAST and with the rate, so the lane must be calibrated in 
 Calibration
 -----------
 
-After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset.
+After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset. The held code meets the trimmed-offset limit only at the temperature and supply of its search, so cal_start must be repeated after a change of either.
 
 The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_1. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
 
