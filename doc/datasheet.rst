@@ -329,6 +329,13 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-c
      - 3.65
      - mV
      - within 4
+   * - Input-referred offset after trim, missed
+     - ff_105C_1v62 and ff_105C_1v98, 40 samples
+     - -2.79
+     -
+     - 4.41
+     - mV
+     - within 4
    * - Trim range, code 16 to code 31
      - 80 samples
      - 41.6
