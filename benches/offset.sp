@@ -28,14 +28,16 @@ vt2 t2d 0 0
 vt1 t1d 0 0
 vt0 t0d 0 0
 vh thd 0 0
+vq tqd 0 0
 rt4 t4d t4 1k
 rt3 t3d t3 1k
 rt2 t2d t2 1k
 rt1 t1d t1 1k
 rt0 t0d t0 1k
 rh thd th 1k
+rq tqd tq 1k
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq fast vdd 0 gaylux_core
 xsr outp outn q vdd 0 gaylux_srlatch
 
 * the default truncation tolerance moves the code 0 and code 31 trips by 0.3 mV at
@@ -88,20 +90,22 @@ let decisions = 0
 let failed = 0
 let started = 0
 let lastjob = 5 + darktrip
-let maxedges = 20 + lastjob*40*(warmup + 2)
+let maxedges = 24 + lastjob*40*(warmup + 2)
 let tstop = delay + maxedges*period
 save v(outp) v(outn) v(sig) v(ref)
 
-* dark calibration, five steps from the msb
+* dark calibration, six steps from the msb, the last on HALF
+* the setting counts half units, so code and HALF are its upper five bits and its lowest
 * after each code change the first decision is dropped and the next three vote
-let code = 16
-let bit = 16
+let setting = 32
+let bit = 32
 while bit ge 1
-  alter vt4 dc = bitof(code, 16)*vsupply
-  alter vt3 dc = bitof(code, 8)*vsupply
-  alter vt2 dc = bitof(code, 4)*vsupply
-  alter vt1 dc = bitof(code, 2)*vsupply
-  alter vt0 dc = bitof(code, 1)*vsupply
+  alter vt4 dc = bitof(setting, 32)*vsupply
+  alter vt3 dc = bitof(setting, 16)*vsupply
+  alter vt2 dc = bitof(setting, 8)*vsupply
+  alter vt1 dc = bitof(setting, 4)*vsupply
+  alter vt0 dc = bitof(setting, 2)*vsupply
+  alter vh dc = bitof(setting, 1)*vsupply
   let lastedge = lastedge + 1
   let votes = 0
   let vote = 0
@@ -129,13 +133,15 @@ while bit ge 1
     let vote = vote + 1
   end
   if votes ge 2
-    let code = code - bit
+    let setting = setting - bit
   end
   let bit = bit/2
   if bit ge 1
-    let code = code + bit
+    let setting = setting + bit
   end
 end
+let code = floor(setting/2)
+let half = setting - 2*code
 
 * trip searches
 * 1 code 16, 2 code 0, 3 code 31, 4 untrimmed, 5 trimmed, all lit, 6 untrimmed with
@@ -155,6 +161,7 @@ let job = 1
 while job le lastjob and failed eq 0
   let jcode = 16
   let jhalf = 1
+  let jquarter = 0
   let side = 0
   let base = ione/2
   let iref0 = ione
@@ -173,7 +180,8 @@ while job le lastjob and failed eq 0
     let spread = 4e-3
   end
   if job ge 4
-    * the trim curve through codes 0, 16 and 31 as a + b u/(1 + d u), u = code + half/2 - 16.5
+    * the trim curve through codes 0, 16 and 31 as a + b u/(1 + d u),
+    * u = code + half/2 + quarter/4 - 16.5
     let below = trips[2] - trips[1]
     let above = trips[3] - trips[1]
     let curvature = (16*above + 15*below)/(240*(below - above))
@@ -182,7 +190,9 @@ while job le lastjob and failed eq 0
     let spread = 1e-3
     if job eq 5
       let jcode = code
-      let units = code - 16
+      let jhalf = half
+      let jquarter = 1
+      let units = code + half/2 - 16.25
     end
     let guess = trips[1] + gain*units/(1 + curvature*units)
   end
@@ -198,6 +208,8 @@ while job le lastjob and failed eq 0
   end
   if job eq 7
     let jcode = code
+    let jhalf = half
+    let jquarter = 1
     let base = 0
     let iref0 = 0
     let guess = trips[5] + trips[6] - trips[4]
@@ -230,6 +242,7 @@ while job le lastjob and failed eq 0
   alter vt1 dc = bitof(jcode, 2)*vsupply
   alter vt0 dc = bitof(jcode, 1)*vsupply
   alter vh dc = jhalf*vsupply
+  alter vq dc = jquarter*vsupply
 
   let spreadup = spread
   let spreaddown = spread
@@ -422,6 +435,7 @@ if failed eq 0
   let bracket_mv = 1000*widest
   let alternation_mv = 1000*alternation
   echo "code = $&code"
+  echo "half = $&half"
   echo "vos_untrimmed_mv = $&vos_untrimmed_mv"
   echo "vos_trimmed_mv = $&vos_trimmed_mv"
   echo "trim_up_mv = $&trim_up_mv"

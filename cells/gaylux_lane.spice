@@ -1,6 +1,6 @@
-.subckt gaylux_lane SIG REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF FAST DOUT VDD VSS
+.subckt gaylux_lane SIG REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF QUARTER FAST DOUT VDD VSS
 
-xcore SIG REF CLK OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF FAST VDD VSS gaylux_core
+xcore SIG REF CLK OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF QUARTER FAST VDD VSS gaylux_core
 xsr OUTP OUTN Q VDD VSS gaylux_srlatch
 xbuf Q DOUT VDD VSS gaylux_outbuf
 

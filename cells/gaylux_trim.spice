@@ -1,4 +1,4 @@
-.subckt gaylux_trim NODE B4 B3 B2 B1 B0 BH GBH VDD VSS
+.subckt gaylux_trim NODE B4 B3 B2 B1 B0 BH GBH BQ GBQ VDD VSS
 * bit line drivers
 * the last stage is scaled with the units it drives, so every line has the same rc and
 * follows NODE's ramp by the same small fraction; a common driver lets the 16-unit line
@@ -27,6 +27,10 @@ XINBH BHN BH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 XIPBH BHN BH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XONBH GBH BHN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOPBH GBH BHN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XINBQ BQN BQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIPBQ BQN BQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONBQ GBQ BQN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOPBQ GBQ BQN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * units: source and drain on NODE, so the channel forms while NODE sits below vdd - vt
 * separate instances, so each unit draws its own mismatch
@@ -74,6 +78,6 @@ XU30 NODE GB1 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.
 * B0, 1 units
 XU31 NODE GB0 NODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* the half unit's line GBH leaves the cell, since the core puts a device of a different
-* length on each node
+* the half and quarter units' lines GBH and GBQ leave the cell, since the core puts a
+* device of a different length on each node
 .ends gaylux_trim
