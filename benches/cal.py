@@ -1,4 +1,4 @@
-"""The logic's dark search on transistors, then every code three times with HALF low."""
+"""The logic's dark search on transistors, then every code three times with HALF and QUARTER low."""
 
 import sys
 from pathlib import Path
@@ -9,14 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gaylux import lanebench, measure  # noqa: E402
 
-CALIBRATION_CYCLES = 50
+CALIBRATION_CYCLES = 55
 VOTES = 3
-SIGNALS = ("trim4", "trim3", "trim2", "trim1", "trim0", "half")
+SIGNALS = ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "quarter")
 
 # the sweep takes over the trim lines ahead of the kit buffers, so the same
 # transistors and the same mismatch draw serve the search and the sweep
-OUTPUTS = "aoutputs [trim4_d trim3_d trim2_d trim1_d trim0_d half_d cal_done_d enable_d]"
-MUXED = "aoutputs [trim4_m trim3_m trim2_m trim1_m trim0_m half_m cal_done_d enable_d]"
+OUTPUTS = "aoutputs [trim4_d trim3_d trim2_d trim1_d trim0_d half_d quarter_d cal_done_d enable_d]"
+MUXED = "aoutputs [trim4_m trim3_m trim2_m trim1_m trim0_m half_m quarter_m cal_done_d enable_d]"
 
 
 def sweep_wrapper(setting):
@@ -24,11 +24,12 @@ def sweep_wrapper(setting):
     if text.count(OUTPUTS) != 1 or text.count(".ends gaylux_logic") != 1:
         raise SystemExit("benches/lib/gaylux_logic.spice no longer has the output bridge that the sweep takes over")
     lines = [
-        "asweep [select sweep_trim4 sweep_trim3 sweep_trim2 sweep_trim1 sweep_trim0 sweep_half] sweep_source",
+        "asweep [select sweep_trim4 sweep_trim3 sweep_trim2 sweep_trim1 sweep_trim0 sweep_half sweep_quarter]",
+        "+ sweep_source",
         "aselect_n select select_n sweep_inverter",
     ]
     for name in SIGNALS:
-        source = "sweep_half" if name == "half" else f"sweep_{name}"
+        source = f"sweep_{name}"
         lines += [
             f"a{name}_logic [{name}_d select_n] {name}_l sweep_and",
             f"a{name}_sweep [{source} select] {name}_s sweep_and",
@@ -48,11 +49,11 @@ def sweep_wrapper(setting):
 
 def sweep_schedule(setting, start):
     """d_source rows: the sweep holds each code for three clock cycles, changing just after an edge."""
-    rows = ["0 0s 0s 0s 0s 0s 0s 0s"]
+    rows = ["0 0s 0s 0s 0s 0s 0s 0s 0s"]
     for code in range(32):
         when = start + code * VOTES * setting.period
         bits = " ".join(f"{(code >> bit) & 1}s" for bit in range(4, -1, -1))
-        rows.append(f"{when:.6e} 1s {bits} 0s")
+        rows.append(f"{when:.6e} 1s {bits} 0s 0s")
     (setting.folder / "sweep.txt").write_text("\n".join(rows) + "\n")
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gaylux import deadzone, lanebench, measure  # noqa: E402
 
-CALIBRATION_CYCLES = 50
+CALIBRATION_CYCLES = 55
 CLOCK_DELAY = 1e-9
 
 # the forced code reaches the trim lines two gated edges after FORCE_CODE rises, and holds off
@@ -36,7 +36,7 @@ def curves(setting):
     lines += lanebench.photodiode("ref", "ref", "dc 0")
     lines += [
         "vheld clk 0 0",
-        "xlane sig ref clk 0 0 0 0 0 0 fast dout vdd 0 gaylux_lane",
+        "xlane sig ref clk 0 0 0 0 0 0 0 fast dout vdd 0 gaylux_lane",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -72,7 +72,7 @@ class Detectors:
 
 
 def search_run(setting):
-    """The lane's own dark search at the row's rate, and the code and half that it holds."""
+    """The lane's own dark search at the row's rate, and the code, half and quarter that it holds."""
     stop = lanebench.CAL_START + CALIBRATION_CYCLES * setting.period
     lanebench.link_logic(setting)
     lines = lanebench.includes(setting) + lanebench.supplies(setting)
@@ -88,7 +88,8 @@ def search_run(setting):
         raise SystemExit("cal_done never rose, so the search gave no code")
     code = sum(int(np.interp(held, wave.time, wave[f"v(trim{bit})"]) > half_supply) << bit for bit in range(5))
     half = int(np.interp(held, wave.time, wave["v(half)"]) > half_supply)
-    return code, half
+    quarter = int(np.interp(held, wave.time, wave["v(quarter)"]) > half_supply)
+    return code, half, quarter
 
 
 def edge_time(setting, index):
@@ -96,7 +97,7 @@ def edge_time(setting, index):
     return CLOCK_DELAY + index * setting.period
 
 
-def trial_deck(setting, code, half, before, after, output):
+def trial_deck(setting, held, before, after, output):
     """Warm-up cycles at the current before, then the trial cycles at the current after, with the code forced."""
     step = edge_time(setting, TRIAL_EDGE - 1) + STEP_PHASE * setting.period
     stop = edge_time(setting, TRIAL_EDGE + TRIAL_CYCLES) + 0.4 * setting.period
@@ -105,24 +106,26 @@ def trial_deck(setting, code, half, before, after, output):
     lines = lanebench.includes(setting) + lanebench.supplies(setting)
     lines += lanebench.photodiode("sig", "sig", signal)
     lines += lanebench.photodiode("ref", "ref", f"dc {setting.photocurrent:.9e}")
-    lines += lanebench.calibrating_lane(setting, CLOCK_DELAY, [(FORCE_RISE, 1, code, half)])
+    lines += lanebench.calibrating_lane(setting, CLOCK_DELAY, [(FORCE_RISE, 1, *held)])
     lines += lanebench.transient(output, stop, ["v(clk)", "v(xlane.q)"] + lanebench.LANE_VECTORS[2:])
     return lines
 
 
 def forced_code(wave, at, vdd):
-    """The code and half on the trim lines at time at."""
+    """The code, half and quarter on the trim lines at time at."""
     code = sum(int(np.interp(at, wave.time, wave[f"v(trim{bit})"]) > vdd / 2) << bit for bit in range(5))
-    return code, int(np.interp(at, wave.time, wave["v(half)"]) > vdd / 2)
+    return (code, int(np.interp(at, wave.time, wave["v(half)"]) > vdd / 2),
+            int(np.interp(at, wave.time, wave["v(quarter)"]) > vdd / 2))
 
 
 def main():
     setting = lanebench.Setting.from_environment()
     signal, reference = curves(setting)
     detectors = Detectors(signal, reference, setting.photocurrent)
-    code, half = search_run(setting)
-    print(f"code = {code}")
-    print(f"half = {half}")
+    held = search_run(setting)
+    print(f"code = {held[0]}")
+    print(f"half = {held[1]}")
+    print(f"quarter = {held[2]}")
 
     searches = {1: deadzone.ThresholdSearch(1, limit=8e-3, resolution=20e-6),
                 -1: deadzone.ThresholdSearch(-1, limit=8e-3, resolution=20e-6)}
@@ -132,7 +135,7 @@ def main():
     def trial(direction, prepare, drive):
         name = f"trial_{len(names):02d}"
         names.append(name)
-        lines = trial_deck(setting, code, half, detectors.current(prepare), detectors.current(drive), f"{name}.txt")
+        lines = trial_deck(setting, held, detectors.current(prepare), detectors.current(drive), f"{name}.txt")
         lanebench.run(setting, name, lines)
         wave = measure.read_wrdata(setting.folder / f"{name}.txt")
         edges, bits = deadzone.bits_before_edges(wave.time, wave["v(xlane.q)"], wave["v(clk)"], setting.vdd)
@@ -142,8 +145,8 @@ def main():
         # the trim lines must carry the searched code through the warm-up and the trial
         for at in (edges[TRIAL_EDGE - 3], edges[TRIAL_EDGE + TRIAL_CYCLES]):
             seen = forced_code(wave, at, setting.vdd)
-            if seen != (code, half):
-                raise ValueError(f"the trim lines held {seen} at {at * 1e9:.2f} ns, not the forced {(code, half)}")
+            if seen != held:
+                raise ValueError(f"the trim lines held {seen} at {at * 1e9:.2f} ns, not the forced {held}")
         record.append(f"{name} direction {direction:+d} input_uv {drive * 1e6:.3f} q {bits[TRIAL_EDGE - 2:]}")
 
         # a first trial cycle that already takes the bit leaves the second to keep it

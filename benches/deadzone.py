@@ -27,10 +27,10 @@ def circuit(setting, sig, ref):
     period = setting.period
     lines += [f"vclk clkd 0 pulse(0 {setting.vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               "rclk clkd clk 200", f"vfast fast 0 {setting.fast_level}"]
-    lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}"]
+    lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}", "vq tq 0 0"]
 
     # q carries the output buffer and the lane's load on dout
-    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core",
+    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq fast vdd 0 gaylux_core",
               "xsr outp outn q vdd 0 gaylux_srlatch",
               "xbuf q dout vdd 0 gaylux_outbuf",
               "cdout dout 0 20f"]

@@ -34,8 +34,8 @@ def deck(setting):
     lines += ["vsig sig 0 dc 0", "vref ref 0 dc 0"]
     lines += [f"vclk clkd 0 pulse(0 {setting.vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               "rclk clkd clk 200", f"vfast fast 0 {setting.fast_level}"]
-    lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}"]
-    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core",
+    lines += [f"vt4 t4 0 {setting.vdd}", "vt3 t3 0 0", "vt2 t2 0 0", "vt1 t1 0 0", "vt0 t0 0 0", f"vh th 0 {setting.vdd}", "vq tq 0 0"]
+    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq fast vdd 0 gaylux_core",
               "xsr outp outn q vdd 0 gaylux_srlatch"]
     lines += [".save v(outp) v(outn) v(clk) v(rep) v(xcore.ints) v(xcore.intr)", ".control", "set wr_singlescale", "set wr_vecnames",
               "op", "let common = v(rep)", 'set level = "$&common"', "echo \"reference_mv = $&common\"",

@@ -28,8 +28,9 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 vh th 0 {vdd}
+vq tq 0 0
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq fast vdd 0 gaylux_core
 xsr outp outn q vdd 0 gaylux_srlatch
 
 .csparam vsupply={vdd}

@@ -51,7 +51,7 @@ def includes(setting, load=True):
 def held_code(vdd, code=16, half=0):
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     lines = [f"vt{bit} t{bit} 0 {vdd * level}" for bit, level in zip((4, 3, 2, 1, 0), bits)]
-    return lines + [f"vh th 0 {vdd * half}"]
+    return lines + [f"vh th 0 {vdd * half}", "vq tq 0 0"]
 
 
 def frontend_deck(setting):
@@ -68,7 +68,7 @@ def frontend_deck(setting):
               "iacs vpd sig dc 0 ac 0", "iacr vpd ref dc 0 ac 0",
               "vclk clk 0 0"]
     lines += held_code(vdd)
-    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th 0 vdd 0 gaylux_core",
+    lines += ["xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq 0 vdd 0 gaylux_core",
               "xsr outp outn q vdd 0 gaylux_srlatch",
               f"vdsat dsat 0 {vdd}", "xsat dsat vdd 0 gaylux_load"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -123,7 +123,7 @@ def sampler_deck(setting):
               f"vclk clkd 0 pulse(0 {vdd} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               "rclk clkd clk 200"]
     lines += held_code(vdd, 16, 1)
-    lines += ["xlane sig ref clk t4 t3 t2 t1 t0 th 0 dout vdd 0 gaylux_lane", "cdout dout 0 20f",
+    lines += ["xlane sig ref clk t4 t3 t2 t1 t0 th tq 0 dout vdd 0 gaylux_lane", "cdout dout 0 20f",
               ".save v(clk) v(dout) v(xlane.outp) v(xlane.outn) v(sig) v(ref)",
               ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit", "setplot const"]
 

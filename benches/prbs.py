@@ -22,7 +22,8 @@ BLOCK_METERS = {
     "srlatch": ["i(v.xlane.vmeter_xsr)"],
     "outbuf": ["i(v.xlane.vmeter_xbuf)"],
     "logic": ["i(v.xlogic.vmeter_xclock_gate)"] + [f"i(v.xlogic.vmeter_xbuffer_{line})" for line in
-                                                   ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "cal_done")],
+                                                   ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "quarter",
+                                                    "cal_done")],
 }
 
 
@@ -36,7 +37,7 @@ def eye_run(setting, pattern):
     lines += lanebench.photodiode("ref", "ref", f"dc {setting.photocurrent}")
     lines += [
         "vheld clk 0 0",
-        "xlane sig ref clk vdd 0 0 0 0 0 fast dout vdd 0 gaylux_lane",
+        "xlane sig ref clk vdd 0 0 0 0 0 0 fast dout vdd 0 gaylux_lane",
     ]
     lines += lanebench.clock_driver(setting, 1e-9, output="clkprobe")
     lines += [
@@ -99,7 +100,7 @@ def main():
     period = setting.period
 
     levels = {name: float(np.interp(light, wave.time, wave[f"v({name})"])) for name in
-              ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "cal_done")}
+              ("trim4", "trim3", "trim2", "trim1", "trim0", "half", "quarter", "cal_done")}
     code = sum(int(levels[f"trim{bit}"] > half_supply) << bit for bit in range(5))
     # without a held code the clock gate is still open, and neither errors nor power are the row's
     if levels["cal_done"] < half_supply:
@@ -134,6 +135,8 @@ def main():
     print(f"eye_width_ns = {eye.width * 1e9:.4f}")
     print(f"clock_phase_ns = {(decisions[0] - first_bit) * 1e9:.4f}")
     print(f"code = {code}")
+    print(f"half = {int(levels['half'] > half_supply)}")
+    print(f"quarter = {int(levels['quarter'] > half_supply)}")
     print(f"power_uw = {power * 1e6:.2f}")
     for block, value in blocks.items():
         print(f"power_{block}_uw = {value * 1e6:.2f}")

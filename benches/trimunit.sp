@@ -21,6 +21,12 @@ xloff nloff goff nloff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.122 as=
 xson nson gon nson 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsoff nsoff goff nsoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* the quarter-step device on INTS, against the same shortest one on INTR
+vqon nqon 0 dc 0 ac 1
+vqoff nqoff 0 dc 0 ac 1
+xqon nqon gon nqon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqoff nqoff goff nqoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 .csparam vsupply={vdd}
 
 .control
@@ -37,15 +43,20 @@ while node le vsupply + 0.001
   alter vloff dc = node
   alter vson dc = node
   alter vsoff dc = node
+  alter vqon dc = node
+  alter vqoff dc = node
   ac lin 1 1meg 1meg
   let value = 1e15*(imag(i(voff)) - imag(i(von)))/omega
   let halfvalue = 1e15*(imag(i(vloff)) - imag(i(vlon)) - imag(i(vsoff)) + imag(i(vson)))/omega
   set result = "$&value"
+  let quartervalue = 1e15*(imag(i(vqoff)) - imag(i(vqon)) - imag(i(vsoff)) + imag(i(vson)))/omega
   set halfresult = "$&halfvalue"
+  set quarterresult = "$&quartervalue"
   setplot const
   destroy all
   let switched = $result
   let halfstep = $halfresult
+  let quarterstep = $quarterresult
   if node eq 0
     let full = switched
   end
@@ -63,15 +74,19 @@ while node le vsupply + 0.001
       let ratio = halfstep/switched
       echo "switched_ff_$&millivolts = $&switched"
       echo "half_ratio_$&millivolts = $&ratio"
+      let ratio = quarterstep/switched
+      echo "quarter_ratio_$&millivolts = $&ratio"
     end
   end
   if node eq 0
     let half_ratio = halfstep/switched
+    let quarter_ratio = quarterstep/switched
   end
   let node = node + 0.05
 end
 echo "switched_ff_0 = $&full"
 echo "half_ratio_0 = $&half_ratio"
+echo "quarter_ratio_0 = $&quarter_ratio"
 if half_mv ge 0
   echo "half_channel_mv = $&half_mv"
 end

@@ -34,8 +34,9 @@ rt2 t2d t2 1k
 rt1 t1d t1 1k
 rt0 t0d t0 1k
 rh thd th 1k
+vq tq 0 0
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th fast vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq fast vdd 0 gaylux_core
 xsr outp outn q vdd 0 gaylux_srlatch
 
 * the default truncation tolerance moves the code 0 and code 31 trips by 0.3 mV at

@@ -14,9 +14,10 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborte
 RESET_RELEASE = 5e-9
 FAST_ABOVE = 300e6
 CAL_START = 10e-9
-TRIM_NODES = "trim4 trim3 trim2 trim1 trim0 half"
-FORCE_NODES = "force_code forced_trim4 forced_trim3 forced_trim2 forced_trim1 forced_trim0 forced_half"
-LANE_VECTORS = ["v(clk)", "v(dout)", "v(cal_done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
+TRIM_NODES = "trim4 trim3 trim2 trim1 trim0 half quarter"
+FORCE_NODES = "force_code forced_trim4 forced_trim3 forced_trim2 forced_trim1 forced_trim0 forced_half forced_quarter"
+LANE_VECTORS = ["v(clk)", "v(dout)", "v(cal_done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)",
+                "v(quarter)"]
 
 KIT_CELLS = {
     "clock_gate": "sky130_fd_sc_hd__dlclkp_1",
@@ -189,22 +190,26 @@ def pulse_line(name, node, vdd, rise, fall, resistance="1k"):
 
 
 def forced_code(vdd, steps=(), edge=100e-12, resistance="1k"):
-    """Piecewise sources on the logic's force_code, forced_trim and forced_half, all low from time zero.
+    """Piecewise sources on the logic's force_code, forced_trim, forced_half and forced_quarter, all low
+    from time zero.
 
-    steps holds (time, force, code, half) rows: from each time on, force_code is force, forced_trim is
-    the 5-bit code and forced_half is half, each change taking edge. Each step must come after time
-    zero and after the edge of the step before; anything else raises ValueError.
+    steps holds (time, force, code, half, quarter) rows: from each time on, force_code is force,
+    forced_trim is the 5-bit code and forced_half and forced_quarter are half and quarter, each change
+    taking edge. Each step must come after time zero and after the edge of the step before; anything
+    else raises ValueError.
     """
     nodes = FORCE_NODES.split()
     changes = {node: [] for node in nodes}
     levels = dict.fromkeys(nodes, 0)
     settled = 0.0
-    for time, force, code, half in steps:
+    for time, force, code, half, quarter in steps:
         if time <= settled:
             raise ValueError(f"forced code step at {time:.6e} s comes before {settled:.6e} s")
-        if force not in (0, 1) or half not in (0, 1) or code not in range(32):
-            raise ValueError(f"forced code step at {time:.6e} s: force {force}, code {code}, half {half}")
-        bits = {"force_code": force, "forced_half": half, **{f"forced_trim{bit}": (code >> bit) & 1 for bit in range(5)}}
+        if force not in (0, 1) or half not in (0, 1) or quarter not in (0, 1) or code not in range(32):
+            raise ValueError(f"forced code step at {time:.6e} s: force {force}, code {code}, half {half}, "
+                             f"quarter {quarter}")
+        bits = {"force_code": force, "forced_half": half, "forced_quarter": quarter,
+                **{f"forced_trim{bit}": (code >> bit) & 1 for bit in range(5)}}
         for node, level in bits.items():
             if level != levels[node]:
                 changes[node].append((time, levels[node], level))

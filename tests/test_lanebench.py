@@ -80,29 +80,32 @@ def test_forced_inputs_held_low_by_default():
 
 
 def test_forced_steps_known_answer():
-    found = sources(lanebench.forced_code(1.8, [(200e-9, 1, 0b10110, 1), (400e-9, 0, 0b10110, 1)]))
+    found = sources(lanebench.forced_code(1.8, [(200e-9, 1, 0b10110, 1, 0), (400e-9, 0, 0b10110, 1, 1)]))
     assert found["force_code"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8 4.000000e-07 1.8 4.001000e-07 0)"
     assert found["forced_trim4"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8)"
     assert found["forced_trim0"] == "0"
     assert found["forced_trim3"] == "0"
     assert found["forced_half"] == "pwl(0 0 2.000000e-07 0 2.001000e-07 1.8)"
+    assert found["forced_quarter"] == "pwl(0 0 4.000000e-07 0 4.001000e-07 1.8)"
 
 
 def test_forced_code_changed_while_forced():
-    found = sources(lanebench.forced_code(1.62, [(1e-7, 1, 0b00001, 0), (2e-7, 1, 0b00010, 0)], edge=50e-12))
+    found = sources(lanebench.forced_code(1.62, [(1e-7, 1, 0b00001, 0, 1), (2e-7, 1, 0b00010, 0, 1)], edge=50e-12))
     assert found["force_code"] == "pwl(0 0 1.000000e-07 0 1.000500e-07 1.62)"
     assert found["forced_trim0"] == "pwl(0 0 1.000000e-07 0 1.000500e-07 1.62 2.000000e-07 1.62 2.000500e-07 0)"
     assert found["forced_trim1"] == "pwl(0 0 2.000000e-07 0 2.000500e-07 1.62)"
 
 
 @pytest.mark.parametrize("steps", [
-    [(0.0, 1, 3, 0)],
-    [(1e-7, 1, 3, 0), (1e-7, 0, 3, 0)],
-    [(1e-7, 1, 3, 0), (1e-7 + 50e-12, 0, 3, 0)],
-    [(2e-7, 1, 3, 0), (1e-7, 0, 3, 0)],
-    [(1e-7, 1, 32, 0)],
-    [(1e-7, 2, 3, 0)],
-    [(1e-7, 1, 3, -1)],
+    [(0.0, 1, 3, 0, 0)],
+    [(1e-7, 1, 3, 0, 0), (1e-7, 0, 3, 0, 0)],
+    [(1e-7, 1, 3, 0, 0), (1e-7 + 50e-12, 0, 3, 0, 0)],
+    [(2e-7, 1, 3, 0, 0), (1e-7, 0, 3, 0, 0)],
+    [(1e-7, 1, 32, 0, 0)],
+    [(1e-7, 2, 3, 0, 0)],
+    [(1e-7, 1, 3, -1, 0)],
+    [(1e-7, 1, 3, 0, 2)],
+    [(1e-7, 1, 3, 0)],
 ])
 def test_bad_forced_steps_raise(steps):
     with pytest.raises(ValueError):
@@ -129,7 +132,9 @@ def test_fast_is_a_driven_node(tmp_path, rate, level):
     assert f"vfast fast 0 {level}" in lanebench.supplies(setting)
     lane = next(line for line in lanebench.calibrating_lane(setting, 1e-9) if line.startswith("xlane"))
     words = lane.split()
-    assert words[-1] == "gaylux_lane" and words[10] == "fast"
+    text = (lanebench.ROOT / "cells" / "gaylux_lane.spice").read_text()
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt gaylux_lane"))
+    assert words[-1] == "gaylux_lane" and words[1 + ports.index("FAST")] == "fast"
 
 
 # a floating node leaves ngspice to carry on from a failed operating point

@@ -14,11 +14,13 @@ def lengths(text, names):
 
 
 def test_trimunit_bench_draws_the_netlist_devices():
-    bench = lengths((ROOT / "benches/trimunit.sp").read_text(), {"xon", "xoff", "xlon", "xloff", "xson", "xsoff"})
+    bench = lengths((ROOT / "benches/trimunit.sp").read_text(),
+                    {"xon", "xoff", "xlon", "xloff", "xson", "xsoff", "xqon", "xqoff"})
     units = set(lengths((ROOT / "cells/gaylux_trim.spice").read_text(), {f"XU{k}" for k in range(1, 32)}).values())
-    half = lengths((ROOT / "cells/gaylux_core.spice").read_text(), {"XUHS", "XUHR"})
+    half = lengths((ROOT / "cells/gaylux_core.spice").read_text(), {"XUHS", "XUHR", "XUQS", "XUQR"})
 
     assert len(units) == 1
     assert bench["xon"] == bench["xoff"] == units.pop()
     assert bench["xlon"] == bench["xloff"] == half["XUHS"]
-    assert bench["xson"] == bench["xsoff"] == half["XUHR"]
+    assert bench["xson"] == bench["xsoff"] == half["XUHR"] == half["XUQR"]
+    assert bench["xqon"] == bench["xqoff"] == half["XUQS"]
