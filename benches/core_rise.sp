@@ -19,7 +19,7 @@ iref vpd ref dc {iph}
 cref vpd ref 100f
 rref vpd ref 10meg
 
-* clock and FAST held low, code 10000 with half off
+* clock and FAST held low, code 10000 with half and quarter off
 vclk clk 0 0
 vt4 t4 0 {vdd}
 vt3 t3 0 0
@@ -27,8 +27,9 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 vh th 0 0
+vq tq 0 0
 
-xcore sig ref clk outp outn t4 t3 t2 t1 t0 th 0 vdd 0 gaylux_core
+xcore sig ref clk outp outn t4 t3 t2 t1 t0 th tq 0 vdd 0 gaylux_core
 
 * latch outputs loaded by the sr latch's input inverters, as in the lane
 xmsetn setb outp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

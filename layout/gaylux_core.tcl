@@ -48,9 +48,15 @@ array set size {
     XIPBH {0.42 0.15 1}
     XONBH {0.42 0.15 1}
     XOPBH {0.42 0.15 1}
+    XINBQ {0.42 0.15 1}
+    XIPBQ {0.42 0.15 1}
+    XONBQ {0.42 0.15 1}
+    XOPBQ {0.42 0.15 1}
     XU    {0.42 0.21 1}
     XUHS  {0.42 0.24 1}
     XUHR  {0.42 0.15 1}
+    XUQS  {0.42 0.195 1}
+    XUQR  {0.42 0.15 1}
 }
 
 # units per trim bit, outermost group first
@@ -66,7 +72,7 @@ proc half {inst} { expr {([lof $inst] + 0.58) / 2.0} }
 # dummy, reference, signal, reference, dummy, the gates facing down into their own channel;
 # the dummies match the reference loads
 set size(XLD) $size(XLR1)
-set y [channel g0 0 {HALF VDD}]
+set y [channel g0 0 {HALF QUARTER VDD}]
 set wl [wof XLR1]
 set pl [expr {[lof XLR1] + 1.0}]
 set edge [expr {$y + $wl + 0.44}]
@@ -421,6 +427,10 @@ proc units {s x0 yd0 dir insts} {
             set yp [expr {$yd0 - 0.44}]
             rect poly [expr {$x - $l / 2.0}] [expr {$yp + 0.17}] [expr {$x + $l / 2.0}] [expr {$yd1 + 0.13}]
         }
+
+        # an odd number of grid steps in l (the quarter unit's 0.195) puts the gate's centre
+        # between grid points; its contact is snapped to the grid, so that it stays 0.17 square
+        set x [expr {round($x * 200) / 200.0}]
         set hp [expr {max(0.135, $l / 2.0)}]
         rect poly [expr {$x - $hp}] [expr {$yp - 0.08}] [expr {$x + $hp}] [expr {$yp + 0.25}]
         rect pc [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yp + 0.17}]
@@ -454,7 +464,7 @@ proc ugate {inst ch net} {
     via1 $x $yt
 }
 
-set bits {BH B0 B1 B2 B3 B4}
+set bits {BH B0 B1 B2 B3 BQ B4}
 set wd 0
 foreach bit $bits { set wd [expr {max($wd, [wof XON$bit], [wof XIN$bit])}] }
 set wu [wof XU]
@@ -463,7 +473,7 @@ set ux [expr {$xw + 0.55}]
 set utap [expr {$xq + 0.3 + 1.3 + 0.4}]
 set dstep 1.2
 
-set inputs {B4 TRIM4 B3 TRIM3 B2 TRIM2 B1 TRIM1 B0 TRIM0 BH HALF}
+set inputs {B4 TRIM4 B3 TRIM3 B2 TRIM2 B1 TRIM1 B0 TRIM0 BH HALF BQ QUARTER}
 set ties {B4 VDD B3 VSS B2 VSS B1 VSS B0 VSS}
 
 foreach s {-1 1} {
@@ -472,7 +482,8 @@ foreach s {-1 1} {
     set in [expr {$s < 0 ? "left" : "right"}]
     set node [expr {$s < 0 ? "INTS" : "INTR"}]
 
-    # units: the B4 group below the node wire, the rest above, half unit outermost
+    # units: the B4 group below the node wire with the quarter unit outermost, the rest above
+    # with the half unit outermost
     set lower {}
     set upper {}
     set k 0
@@ -483,6 +494,8 @@ foreach s {-1 1} {
             set ubit(XU.$side$k) $bit
         }
     }
+    lappend lower XUQ$side
+    set ubit(XUQ$side) BQ
     set upper [lreverse $upper]
     lappend upper XUH$side
     set ubit(XUH$side) BH
@@ -492,7 +505,7 @@ foreach s {-1 1} {
     rect m1 [expr {$s * ($ux - 0.115)}] [expr {$ynode - 0.115}] [expr {$s * ($end - 0.03)}] [expr {$ynode + 0.115}]
     via1 [expr {$s * $ux}] [track c3 $node [expr {$s * $ux}]]
 
-    channel ub$side [expr {$ya - 0.44 - 0.55 - 0.35 - $pitch}] {VSS GB4}
+    channel ub$side [expr {$ya - 0.44 - 0.55 - 0.35 - 2 * $pitch}] {VSS GBQ GB4}
     channel ua$side [expr {$yb + $wu + 0.44 + 0.55 - 0.35}] {GB3 GB2 GB1 GB0 GBH VSS}
 
     # reset source tapped onto the VSS track below the array
@@ -509,16 +522,16 @@ foreach s {-1 1} {
     set uend [expr {$end + 0.45}]
 
     # drivers: for every bit an input inverter and the output inverter, n row below the p row
-    set y [channel nh$side [expr {$ty(c1,VDD) + 0.3}] {{GB0 GB1 GB2 GB3 GB4 GBH} VSS}]
+    set y [channel nh$side [expr {$ty(c1,VDD) + 0.3}] {{GB0 GB1 GB2 GB3 GBQ GB4 GBH} VSS}]
     set nedge [expr {$y + 0.13}]
-    set y [channel dg$side [expr {$nedge + $wd + 0.275 + 0.165}] {{BHN B0N B1N B2N B3N B4N} VSS VDD}]
+    set y [channel dg$side [expr {$nedge + $wd + 0.275 + 0.165}] {{BHN B0N B1N B2N B3N BQN B4N} VSS VDD}]
     set pedge [expr {$y + $wd + 0.32 + 0.165}]
-    set y [channel pch$side [expr {$pedge + 0.13}] {{GBH GB0 GB1 GB2 GB3 GB4} VDD}]
+    set y [channel pch$side [expr {$pedge + 0.13}] {{GBH GB0 GB1 GB2 GB3 GBQ GB4} VDD}]
 
     set u [expr {$utap + 0.8}]
     foreach bit [lreverse $bits] {
-        # the upper row's lines rise outside the array
-        if {$bit ne "B4"} { set u [expr {max($u, $uend + 0.5 + 0.22 - $dstep)}] }
+        # the upper row's lines rise outside the array, the lower row's stay under it
+        if {$bit ni {B4 BQ}} { set u [expr {max($u, $uend + 0.5 + 0.22 - $dstep)}] }
         set at($bit) $u
         set u [expr {$u + $dstep * (1 + [lindex [part XON$bit] 2]) + 0.3}]
     }
@@ -541,15 +554,15 @@ foreach s {-1 1} {
         m3v $x [lindex $lower 1] [lindex $upper 1]
         via2 $x [track dg$side ${bit}N $x]
 
-        # HALF drops to the bottom channel in metal3 just inside the driver
-        if {$bit eq "BH"} {
+        # HALF and QUARTER drop to the bottom channel in metal3 just inside the driver
+        if {$bit in {BH BQ}} {
             lassign [pad $a] x yp
             set yp [expr {$yp + 0.1}]
             set xr [expr {$x - $s * 0.9}]
             via1 $x $yp
             rect m2 [expr {min($x, $xr) - 0.19}] [expr {$yp - 0.14}] [expr {max($x, $xr) + 0.19}] [expr {$yp + 0.14}]
             via2 $xr $yp
-            set yt [track g0 HALF $xr]
+            set yt [track g0 [dict get $inputs $bit] $xr]
             via2 $xr $yt
             m3v $xr $yt $yp
         } elseif {$s > 0} {
@@ -571,7 +584,7 @@ foreach s {-1 1} {
             sd $a $out G$bit nh$side
             sd $b $out G$bit pch$side
         }
-        riser G$bit [lindex [stripe XON$bit.${side}1 $out] 0] [list nh$side pch$side [expr {$bit eq "B4" ? "ub$side" : "ua$side"}]]
+        riser G$bit [lindex [stripe XON$bit.${side}1 $out] 0] [list nh$side pch$side [expr {$bit in {B4 BQ} ? "ub$side" : "ua$side"}]]
     }
 
     foreach u [list $utap $utapout] {
@@ -594,7 +607,7 @@ pin REF metal2 1.1 $ty(c1,REF) [incr number]
 pin CLK metal1 $xcp [expr {($ty(c4,CLKB) + $ty(c4,OUTP)) / 2.0}] [incr number]
 pin OUTP metal2 2 $ty(c4,OUTP) [incr number]
 pin OUTN metal2 -2 $ty(c4,OUTN) [incr number]
-foreach bit {B4 B3 B2 B1 B0 BH} {
+foreach bit {B4 B3 B2 B1 B0 BH BQ} {
     pin [dict get $inputs $bit] metal1 [lindex [pad XIN$bit.S] 0] [expr {($ty(dgS,VSS) + $ty(dgS,VDD)) / 2.0}] [incr number]
 }
 pin FAST metal3 $xfast [expr {$yfastend + 0.1}] [incr number]
