@@ -166,31 +166,34 @@ def read_offsets(path):
 
 
 def read_offset_code(path):
-    """The code that an offset run of the transistors held, 'code = N' in its run.log."""
+    """The code in units that an offset run of the transistors held, 'code = N' and 'half = N' in its run.log."""
     code = named_figure(path, "code")
+    half = named_figure(path, "half")
     if not (code == round(code) and 0 <= code <= 31):
         raise ValueError(f"{path}: code {code:g} is not one of 0 to 31")
-    return int(code)
+    if half not in (0, 1):
+        raise ValueError(f"{path}: half {half:g} is neither 0 nor 1")
+    return int(code) + half / 2
 
 
 def held_code(path):
-    """Code held at the end of a calibration run, from the testbench's decisions file."""
+    """Code in units, half included, held at the end of a calibration run, from the testbench's decisions file."""
     decisions = measure.read_wrdata(path)
-    for name in ("trim", "half", "cal_done"):
+    for name in ("trim", "half", "quarter", "cal_done"):
         if name not in decisions.vectors:
             raise ValueError(f"{path}: no {name} column")
     done = np.flatnonzero(decisions["cal_done"] == 1)
     if len(done) == 0:
         raise ValueError(f"{path}: cal_done never rose")
-    if decisions["half"][-1] != 1 or decisions["cal_done"][-1] != 1:
-        raise ValueError(f"{path}: the last decision has half or cal_done low")
-    return int(decisions["trim"][-1])
+    if decisions["quarter"][-1] != 1 or decisions["cal_done"][-1] != 1:
+        raise ValueError(f"{path}: the last decision has quarter or cal_done low")
+    return int(decisions["trim"][-1]) + float(decisions["half"][-1]) / 2
 
 
 def held_trip(parameters, code, shift=0.0):
-    """The model's lit trip at a held code, half unit on: trip(code, 1, REF_LIT)."""
+    """The model's lit trip at a held code in units, quarter unit on: trip(code + 1/4, REF_LIT)."""
     return (parameters["OFFSET_LIT"] + shift
-            - float(lanemodel.trim_shift(code + 0.5, parameters["TRIM_SCALE"], parameters["TRIM_UNIT"])))
+            - float(lanemodel.trim_shift(code + 0.25, parameters["TRIM_SCALE"], parameters["TRIM_UNIT"])))
 
 
 def margins_at_code(margins, bits, parameters, run_code, code):
@@ -529,7 +532,7 @@ def run_row(head, entry):
     if entry["status"] != "done":
         return f"{head} failed: {entry['reason']} | | | | | | |"
     bound = f"{entry['ber_bound']:.2e}" if entry["ber_bound"] is not None else "-"
-    return (f"{head} {entry['bits']} | {entry['errors']} | {entry['code']} | {bound} | "
+    return (f"{head} {entry['bits']} | {entry['errors']} | {entry['code']:g} | {bound} | "
             f"{ber_text(entry['log10_gaussian_ber'])} | {entry['least_margin_v'] * 1e3:.2f} | "
             f"{entry['least_margin_sigma']:.1f} |")
 
@@ -566,7 +569,7 @@ def bathtub_tables(entries):
                   "| Offset from the eye centre (ps) | Errors | Code | Gaussian BER | Least margin (mV) | "
                   "Least margin (sigma) |", "|---|---|---|---|---|---|"]
         for index, offset in enumerate(entry["offsets_s"]):
-            lines.append(f"| {offset * 1e12:.0f} | {entry['errors'][index]} | {entry['codes'][index]} | "
+            lines.append(f"| {offset * 1e12:.0f} | {entry['errors'][index]} | {entry['codes'][index]:g} | "
                          f"{ber_text(entry['log10_gaussian_ber'][index])} | "
                          f"{entry['least_margin_v'][index] * 1e3:.2f} | {entry['least_margin_sigma'][index]:.1f} |")
     return lines
@@ -584,7 +587,7 @@ def calibration_tables(entries):
         transistors = [entry["transistor_trimmed_v"] * 1e3 for entry in done]
         apart = largest_apart(model, transistors)
         off = sum(entry["code"] != entry["transistor_code"] for entry in done)
-        lines.append(f"| {name} | {len(done)} | {min(codes)} to {max(codes)} | {off} | "
+        lines.append(f"| {name} | {len(done)} | {min(codes):g} to {max(codes):g} | {off} | "
                      f"{min(model):.2f} to {max(model):.2f} | {min(transistors):.2f} to {max(transistors):.2f} | "
                      f"{apart:.2f} |")
     lines += ["", "| Corner | Sample | Untrimmed (mV) | Model code | Transistors' code | Model residual (mV) | "
@@ -594,7 +597,7 @@ def calibration_tables(entries):
         if entry["status"] != "done":
             lines.append(f"{head} failed: {entry['reason']} | | | |")
             continue
-        lines.append(f"{head} {entry['code']} | {entry['transistor_code']} | {entry['residual_v'] * 1e3:.2f} | "
+        lines.append(f"{head} {entry['code']:g} | {entry['transistor_code']:g} | {entry['residual_v'] * 1e3:.2f} | "
                      f"{entry['transistor_trimmed_v'] * 1e3:.2f} |")
     return lines
 
@@ -622,7 +625,8 @@ def report(record):
     lines += ["", "## Calibration over the mismatch samples", "",
               f"Offsets from {record['values']} and the transistors' codes from the offset runs beside it. Each "
               "sample's untrimmed offset shifts the model's, which then runs the dark calibration with its noise on. "
-              "The model's residual is its lit trip at the held code with the half unit on.", "",
+              "Codes are in units, half included, and the model's residual is its lit trip at the held code "
+              "with the quarter unit on.", "",
               *calibration_tables(record["calibrations"])]
     lines += ["", "## Run times", "", "| Part | Time (s) |", "|---|---|"]
     lines += [f"| {part} | {seconds:.0f} |" for part, seconds in record["times_s"].items()]

@@ -68,7 +68,7 @@ class ModelRun:
 class Decisions:
     errors: int
     margins: np.ndarray
-    code: int
+    code: float
 
     @property
     def margin(self):
@@ -76,7 +76,7 @@ class Decisions:
 
 
 def decision_errors(decisions, pattern, first_edge, period, light):
-    """Errors and margins of the decisions placed in each bit's eye, and the code held at light.
+    """Errors and margins of the decisions placed in each bit's eye, and the code in units held at light.
 
     A margin is the latch's input less its trip, signed so that a correct
     decision has a positive margin.
@@ -94,5 +94,5 @@ def decision_errors(decisions, pattern, first_edge, period, light):
     before = np.flatnonzero(edges < light)
     if len(before) == 0 or decisions["cal_done"][before[-1]] != 1:
         raise ValueError("cal_done was still low when the detectors were lit")
-    code = int(decisions["trim"][before[-1]])
+    code = int(decisions["trim"][before[-1]]) + float(decisions["half"][before[-1]]) / 2
     return Decisions(int(np.count_nonzero(got != pattern)), margins, code)

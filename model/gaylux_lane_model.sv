@@ -18,7 +18,7 @@ module gaylux_lane_model #(
   parameter real VOV_REF = 1.1541,
   parameter real VC_REF = 8.025,
 
-  // latch trips at code 16 with half low, and the trim law
+  // latch trips at code 16 with half and quarter low, and the trim law
   parameter real OFFSET_LIT = -6.592e-3,
   parameter real OFFSET_DARK = -7.735e-3,
   parameter real REF_LIT = 69.87e-3,
@@ -38,6 +38,7 @@ module gaylux_lane_model #(
   input  logic       clk,
   input  logic [4:0] trim,
   input  logic       half,
+  input  logic       quarter,
   input  real        offset_shift,
   output logic       dout,
   output real        v_sig,
@@ -70,19 +71,20 @@ module gaylux_lane_model #(
   endfunction
 
   // trip shift of a code: more capacitance on INTS compresses the top codes
-  function automatic real trim_shift(input integer code, input logic half_unit);
+  function automatic real trim_shift(input integer code, input logic half_unit, input logic quarter_unit);
     real units;
-    units = code + (half_unit ? 0.5 : 0.0) - 16.0;
+    units = code + (half_unit ? 0.5 : 0.0) + (quarter_unit ? 0.25 : 0.0) - 16.0;
     return TRIM_SCALE * TRIM_UNIT * units / (2.0 + TRIM_UNIT * (units + 32.0));
   endfunction
 
   // offset moves from its dark value to its lit value with the reference level
-  function automatic real trip(input integer code, input logic half_unit, input real reference);
+  function automatic real trip(input integer code, input logic half_unit, input logic quarter_unit,
+                               input real reference);
     real lit;
     lit = reference / REF_LIT;
     if (lit < 0.0) lit = 0.0;
     if (lit > 1.0) lit = 1.0;
-    return OFFSET_DARK + (OFFSET_LIT - OFFSET_DARK) * lit - trim_shift(code, half_unit) + offset_shift;
+    return OFFSET_DARK + (OFFSET_LIT - OFFSET_DARK) * lit - trim_shift(code, half_unit, quarter_unit) + offset_shift;
   endfunction
 
   // detector nodes, Heun's method
@@ -108,7 +110,7 @@ module gaylux_lane_model #(
     real noise;
     noise = NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
     v_in = v_sig - v_ref + noise;
-    trip_now = trip(trim, half, v_ref);
+    trip_now = trip(trim, half, quarter, v_ref);
     dout <= #((DOUT_DELAY - APERTURE) * 1e9) (v_in > trip_now);
   end
 

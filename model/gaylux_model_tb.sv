@@ -28,6 +28,7 @@ module gaylux_model_tb;
   logic       cal_start = 1'b0;
   logic [4:0] trim;
   logic       half;
+  logic       quarter;
   logic       cal_done;
   logic       dout;
   real        iph_sig = 0.0;
@@ -45,6 +46,7 @@ module gaylux_model_tb;
     .clk(clk),
     .trim(trim),
     .half(half),
+    .quarter(quarter),
     .offset_shift(offset_shift),
     .dout(dout),
     .v_sig(v_sig),
@@ -59,8 +61,10 @@ module gaylux_model_tb;
     .force_code(1'b0),
     .forced_trim(5'b00000),
     .forced_half(1'b0),
+    .forced_quarter(1'b0),
     .trim(trim),
     .half(half),
+    .quarter(quarter),
     .cal_done(cal_done)
   );
 
@@ -202,7 +206,7 @@ module gaylux_model_tb;
     if (decision_file != "") begin
       decisions = $fopen(decision_file, "w");
       if (decisions == 0) $fatal(1, "cannot open %s", decision_file);
-      $fdisplay(decisions, "edge margin dout trim half cal_done");
+      $fdisplay(decisions, "edge margin dout trim half quarter cal_done");
     end
   end
 
@@ -215,7 +219,7 @@ module gaylux_model_tb;
         #((lane.APERTURE * NS) + 0.001);
         margin = lane.v_in - lane.trip_now;
         #((period - read_before - lane.APERTURE) * NS - 0.001);
-        $fdisplay(decisions, "%.6e %.6e %0d %0d %0d %0d", edge_time, margin, dout, trim, half, cal_done);
+        $fdisplay(decisions, "%.6e %.6e %0d %0d %0d %0d %0d", edge_time, margin, dout, trim, half, quarter, cal_done);
       end
     join_none
   end

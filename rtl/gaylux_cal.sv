@@ -8,8 +8,10 @@ module gaylux_cal (
   input  logic       force_code,
   input  logic [4:0] forced_trim,
   input  logic       forced_half,
+  input  logic       forced_quarter,
   output logic [4:0] trim,
   output logic       half,
+  output logic       quarter,
   output logic       cal_done
 );
 
@@ -30,8 +32,10 @@ module gaylux_cal (
     .force_code(force_code),
     .forced_trim(forced_trim),
     .forced_half(forced_half),
+    .forced_quarter(forced_quarter),
     .trim(trim),
     .half(half),
+    .quarter(quarter),
     .cal_done(cal_done),
     .clock_enable(clock_enable)
   );

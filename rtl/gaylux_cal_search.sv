@@ -8,14 +8,16 @@ module gaylux_cal_search (
   input  logic       force_code,
   input  logic [4:0] forced_trim,
   input  logic       forced_half,
+  input  logic       forced_quarter,
   output logic [4:0] trim,
   output logic       half,
+  output logic       quarter,
   output logic       cal_done,
   output logic       clock_enable
 );
 
   // a vote at wait_count FIRST_VOTE takes the second decision made with
-  // the new trial bit, so the first decision after a code change is
+  // the new trial bit, so the first decision after a setting change is
   // dropped and the trim lines get a whole cycle to settle
   localparam logic [2:0] FIRST_VOTE = 3'd4;
   localparam logic [2:0] LAST_VOTE = FIRST_VOTE + 3'd2;
@@ -28,7 +30,7 @@ module gaylux_cal_search (
   logic [4:0] code_change;
   logic       search_half;
   logic       searching;
-  logic [4:0] trial_bit;
+  logic [5:0] trial_bit;
   logic [2:0] wait_count;
   logic       last_vote;
   logic       first_decision;
@@ -38,6 +40,13 @@ module gaylux_cal_search (
   // the search's code is held as its difference from the reset code, so that every
   // bit resets low: a flop that sets on reset is about twice as slow at the cold slow corner
   wire [4:0] search_trim = code_change ^ 5'b10000;
+
+  // the search's setting counts half units, with half as its lowest bit
+  wire [5:0] setting = {search_trim, search_half};
+
+  // the search's quarter rises with cal_done at the end of a search and clears with it, so
+  // it takes cal_done instead of a flop of its own
+  wire search_quarter = cal_done;
 
   wire decision = dout_sync[1];
   wire forced = force_sync[1];
@@ -56,6 +65,7 @@ module gaylux_cal_search (
   // reset code during reset whatever force_code is
   assign trim = outputs_forced ? forced_trim : search_trim;
   assign half = outputs_forced ? forced_half : search_half;
+  assign quarter = outputs_forced ? forced_quarter : search_quarter;
 
   // awake is the or of the synchroniser stages and searching after each edge, kept
   // in one flop so that the clock gate's setup sees a single gate at the slow corner.
@@ -108,7 +118,7 @@ module gaylux_cal_search (
       search_half <= 1'b0;
       cal_done <= 1'b0;
       searching <= 1'b0;
-      trial_bit <= 5'b10000;
+      trial_bit <= 6'b100000;
       wait_count <= 3'd0;
       last_vote <= 1'b0;
     end else if (forced ? searching : start_rise) begin
@@ -116,7 +126,7 @@ module gaylux_cal_search (
       search_half <= 1'b0;
       cal_done <= 1'b0;
       searching <= ~forced;
-      trial_bit <= 5'b10000;
+      trial_bit <= 6'b100000;
       wait_count <= 3'd0;
       last_vote <= 1'b0;
     end else if (searching) begin
@@ -124,10 +134,9 @@ module gaylux_cal_search (
       last_vote <= wait_count == LAST_VOTE - 3'd1;
 
       if (last_vote) begin
-        // a high majority means the code is too high
-        code_change <= ((search_trim & ~(trial_bit & {5{majority_high}})) | (trial_bit >> 1)) ^ 5'b10000;
+        // a high majority means the setting is too high
+        {code_change, search_half} <= ((setting & ~(trial_bit & {6{majority_high}})) | (trial_bit >> 1)) ^ 6'b100000;
         if (trial_bit[0]) begin
-          search_half <= 1'b1;
           cal_done <= 1'b1;
           searching <= 1'b0;
         end else begin

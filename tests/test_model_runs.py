@@ -121,9 +121,11 @@ def test_log_rate_bad_input():
 # trips and margins at a held code
 
 def test_held_trip_known_answer():
-    shift = 0.7116 * 0.0186 * 0.5 / (2 + 0.0186 * 32.5)
+    shift = 0.7116 * 0.0186 * 0.25 / (2 + 0.0186 * 32.25)
     assert model_runs.held_trip(PARAMETERS, 16) == pytest.approx(-6.592e-3 - shift, rel=1e-9)
     assert model_runs.held_trip(PARAMETERS, 16, 2e-3) == pytest.approx(-4.592e-3 - shift, rel=1e-9)
+    shift = 0.7116 * 0.0186 * 0.75 / (2 + 0.0186 * 32.75)
+    assert model_runs.held_trip(PARAMETERS, 16.5) == pytest.approx(-6.592e-3 - shift, rel=1e-9)
     assert model_runs.held_trip(PARAMETERS, 0) > 75e-3 > -75e-3 > model_runs.held_trip(PARAMETERS, 31)
 
 
@@ -292,11 +294,12 @@ def test_read_offsets_missing(tmp_path):
 
 
 def test_read_offset_code_known_answer():
-    assert model_runs.read_offset_code(CASES / "model_runs_offset_known.log") == 15
+    assert model_runs.read_offset_code(CASES / "model_runs_offset_known.log") == 15.5
 
 
 @pytest.mark.parametrize("name", ["model_runs_offset_twice.log", "model_runs_offset_garbled.log",
-                                  "model_runs_offset_range.log", "model_runs_command_known.log"])
+                                  "model_runs_offset_range.log", "model_runs_command_known.log",
+                                  "model_runs_offset_nohalf.log", "model_runs_offset_half_range.log"])
 def test_read_offset_code_bad(name):
     with pytest.raises(ValueError):
         model_runs.read_offset_code(CASES / name)
@@ -319,10 +322,11 @@ def test_largest_apart_keeps_the_sign_in_either_order():
 
 
 def test_held_code_known_answer():
-    assert model_runs.held_code(CASES / "model_runs_cal_done.txt") == 14
+    assert model_runs.held_code(CASES / "model_runs_cal_done.txt") == 14.5
 
 
-@pytest.mark.parametrize("name", ["model_runs_cal_open.txt", "model_runs_cal_garbled.txt"])
+@pytest.mark.parametrize("name", ["model_runs_cal_open.txt", "model_runs_cal_garbled.txt",
+                                  "model_runs_cal_quarter_low.txt"])
 def test_held_code_bad(name):
     with pytest.raises(ValueError):
         model_runs.held_code(CASES / name)

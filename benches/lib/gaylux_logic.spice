@@ -7,7 +7,7 @@
 * RST_N must start high and fall after time zero, because d_cosim sets
 * every input low before the flops wait on it, so a reset held from time
 * zero makes no edge and leaves them unknown
-.subckt gaylux_logic CLK RST_N CAL_START DOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CAL_DONE FORCE_CODE FORCED_TRIM4 FORCED_TRIM3 FORCED_TRIM2 FORCED_TRIM1 FORCED_TRIM0 FORCED_HALF VDD VSS
+.subckt gaylux_logic CLK RST_N CAL_START DOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF QUARTER CAL_DONE FORCE_CODE FORCED_TRIM4 FORCED_TRIM3 FORCED_TRIM2 FORCED_TRIM1 FORCED_TRIM0 FORCED_HALF FORCED_QUARTER VDD VSS
 
 * clock gate
 xclock_gate CLK gate VSS VSS VDD VDD gated_clock sky130_fd_sc_hd__dlclkp_1
@@ -17,20 +17,21 @@ aclock [%vd(gated_clock VSS)] [gated_clock_d] gaylux_logic_in
 ainputs [%vd(RST_N VSS) %vd(CAL_START VSS) %vd(DOUT VSS)]
 + [rst_n_d cal_start_d dout_d] gaylux_logic_in
 aforce [%vd(FORCE_CODE VSS) %vd(FORCED_TRIM4 VSS) %vd(FORCED_TRIM3 VSS) %vd(FORCED_TRIM2 VSS)
-+ %vd(FORCED_TRIM1 VSS) %vd(FORCED_TRIM0 VSS) %vd(FORCED_HALF VSS)]
-+ [force_code_d forced_trim4_d forced_trim3_d forced_trim2_d forced_trim1_d forced_trim0_d forced_half_d]
++ %vd(FORCED_TRIM1 VSS) %vd(FORCED_TRIM0 VSS) %vd(FORCED_HALF VSS) %vd(FORCED_QUARTER VSS)]
++ [force_code_d forced_trim4_d forced_trim3_d forced_trim2_d forced_trim1_d forced_trim0_d forced_half_d
++ forced_quarter_d]
 + gaylux_logic_in
 
 * search
 asearch [gated_clock_d rst_n_d cal_start_d dout_d force_code_d
-+ forced_trim4_d forced_trim3_d forced_trim2_d forced_trim1_d forced_trim0_d forced_half_d]
-+ [trim4_d trim3_d trim2_d trim1_d trim0_d half_d cal_done_d enable_d]
++ forced_trim4_d forced_trim3_d forced_trim2_d forced_trim1_d forced_trim0_d forced_half_d forced_quarter_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d half_d quarter_d cal_done_d enable_d]
 + gaylux_logic_search
 
 * outputs
-aoutputs [trim4_d trim3_d trim2_d trim1_d trim0_d half_d cal_done_d enable_d]
+aoutputs [trim4_d trim3_d trim2_d trim1_d trim0_d half_d quarter_d cal_done_d enable_d]
 + [%vd(trim4_a VSS) %vd(trim3_a VSS) %vd(trim2_a VSS) %vd(trim1_a VSS)
-+ %vd(trim0_a VSS) %vd(half_a VSS) %vd(cal_done_a VSS) %vd(gate VSS)]
++ %vd(trim0_a VSS) %vd(half_a VSS) %vd(quarter_a VSS) %vd(cal_done_a VSS) %vd(gate VSS)]
 + gaylux_logic_out
 
 xbuffer_trim4 trim4_a VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
@@ -39,6 +40,7 @@ xbuffer_trim2 trim2_a VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 xbuffer_trim1 trim1_a VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
 xbuffer_trim0 trim0_a VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
 xbuffer_half half_a VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
+xbuffer_quarter quarter_a VSS VSS VDD VDD QUARTER sky130_fd_sc_hd__buf_2
 xbuffer_cal_done cal_done_a VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 
 * the adc bridges stand for a kit flop's input, the cosim delay for its

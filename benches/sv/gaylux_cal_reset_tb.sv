@@ -17,50 +17,54 @@ module gaylux_cal_reset_tb;
   logic dout = 1'b0;
   logic [4:0] forced_trim = 5'b01101;
   logic forced_half = 1'b1;
+  logic forced_quarter = 1'b1;
 
   wire [4:0] running_trim, low_trim, high_trim;
   wire       running_half, low_half, high_half;
+  wire       running_quarter, low_quarter, high_quarter;
   wire       running_done, low_done, high_done;
   wire [4:0] forced_running_trim, forced_low_trim, forced_high_trim;
   wire       forced_running_half, forced_low_half, forced_high_half;
+  wire       forced_running_quarter, forced_low_quarter, forced_high_quarter;
   wire       forced_running_done, forced_low_done, forced_high_done;
 
   integer unknowns = 0;
 
   gaylux_cal running (
     .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(running_trim), .half(running_half), .cal_done(running_done)
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(running_trim), .half(running_half), .quarter(running_quarter), .cal_done(running_done)
   );
 
   gaylux_cal held_low (
     .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(low_trim), .half(low_half), .cal_done(low_done)
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(low_trim), .half(low_half), .quarter(low_quarter), .cal_done(low_done)
   );
 
   gaylux_cal held_high (
     .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(high_trim), .half(high_half), .cal_done(high_done)
+    .force_code(1'b0), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(high_trim), .half(high_half), .quarter(high_quarter), .cal_done(high_done)
   );
 
   gaylux_cal forced_running (
     .clk(running_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(forced_running_trim), .half(forced_running_half), .cal_done(forced_running_done)
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(forced_running_trim), .half(forced_running_half), .quarter(forced_running_quarter),
+    .cal_done(forced_running_done)
   );
 
   gaylux_cal forced_low (
     .clk(low_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(forced_low_trim), .half(forced_low_half), .cal_done(forced_low_done)
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(forced_low_trim), .half(forced_low_half), .quarter(forced_low_quarter), .cal_done(forced_low_done)
   );
 
   gaylux_cal forced_high (
     .clk(high_clock), .rst_n(rst_n), .cal_start(cal_start), .dout(dout),
-    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half),
-    .trim(forced_high_trim), .half(forced_high_half), .cal_done(forced_high_done)
+    .force_code(1'b1), .forced_trim(forced_trim), .forced_half(forced_half), .forced_quarter(forced_quarter),
+    .trim(forced_high_trim), .half(forced_high_half), .quarter(forced_high_quarter), .cal_done(forced_high_done)
   );
 
   // the held clocks join the free one once hold_clocks falls
@@ -89,25 +93,29 @@ module gaylux_cal_reset_tb;
   endtask
 
   // the search's clock enable is counted too, since an unreset state bit shows there first
-  task automatic count_outputs(input string name, input logic [4:0] trim, input logic half, input logic cal_done,
-                               input logic clock_enable);
+  task automatic count_outputs(input string name, input logic [4:0] trim, input logic half, input logic quarter,
+                               input logic cal_done, input logic clock_enable);
     for (integer i = 4; i >= 0; i--)
       count_bit(name, $sformatf("trim[%0d]", i), trim[i]);
     count_bit(name, "half", half);
+    count_bit(name, "quarter", quarter);
     count_bit(name, "cal_done", cal_done);
     count_bit(name, "clock_enable", clock_enable);
   endtask
 
   task automatic count_all(input string moment);
-    count_outputs({"running clock, ", moment}, running_trim, running_half, running_done, running.search.clock_enable);
-    count_outputs({"clock held low, ", moment}, low_trim, low_half, low_done, held_low.search.clock_enable);
-    count_outputs({"clock held high, ", moment}, high_trim, high_half, high_done, held_high.search.clock_enable);
-    count_outputs({"forced, running clock, ", moment}, forced_running_trim, forced_running_half, forced_running_done,
-                  forced_running.search.clock_enable);
-    count_outputs({"forced, clock held low, ", moment}, forced_low_trim, forced_low_half, forced_low_done,
-                  forced_low.search.clock_enable);
-    count_outputs({"forced, clock held high, ", moment}, forced_high_trim, forced_high_half, forced_high_done,
-                  forced_high.search.clock_enable);
+    count_outputs({"running clock, ", moment}, running_trim, running_half, running_quarter, running_done,
+                  running.search.clock_enable);
+    count_outputs({"clock held low, ", moment}, low_trim, low_half, low_quarter, low_done,
+                  held_low.search.clock_enable);
+    count_outputs({"clock held high, ", moment}, high_trim, high_half, high_quarter, high_done,
+                  held_high.search.clock_enable);
+    count_outputs({"forced, running clock, ", moment}, forced_running_trim, forced_running_half,
+                  forced_running_quarter, forced_running_done, forced_running.search.clock_enable);
+    count_outputs({"forced, clock held low, ", moment}, forced_low_trim, forced_low_half, forced_low_quarter,
+                  forced_low_done, forced_low.search.clock_enable);
+    count_outputs({"forced, clock held high, ", moment}, forced_high_trim, forced_high_half, forced_high_quarter,
+                  forced_high_done, forced_high.search.clock_enable);
   endtask
 
   // rst_n is x until it falls, so the fall is an edge that the flops see

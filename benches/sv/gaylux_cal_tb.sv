@@ -3,7 +3,7 @@
 module gaylux_cal_tb;
 
   localparam real PERIOD = 4.0;
-  localparam integer SEARCH_CYCLES = 38;
+  localparam integer SEARCH_CYCLES = 45;
   localparam integer SEARCH_LIMIT = 60;
   localparam integer GATE_WINDOW = 40;
 
@@ -13,10 +13,12 @@ module gaylux_cal_tb;
   logic       force_code = 1'b0;
   logic [4:0] forced_trim = 5'b00000;
   logic       forced_half = 1'b0;
+  logic       forced_quarter = 1'b0;
   real        offset_shift = 0.0;
   wire        dout;
   wire  [4:0] trim;
   wire        half;
+  wire        quarter;
   wire        cal_done;
   real        v_sig;
   real        v_ref;
@@ -26,6 +28,8 @@ module gaylux_cal_tb;
   integer gated_edges = 0;
   integer done_rises = 0;
   integer done_falls = 0;
+  integer half_low_holds = 0;
+  integer half_high_holds = 0;
 
   gaylux_cal dut (
     .clk(clk),
@@ -35,8 +39,10 @@ module gaylux_cal_tb;
     .force_code(force_code),
     .forced_trim(forced_trim),
     .forced_half(forced_half),
+    .forced_quarter(forced_quarter),
     .trim(trim),
     .half(half),
+    .quarter(quarter),
     .cal_done(cal_done)
   );
 
@@ -47,6 +53,7 @@ module gaylux_cal_tb;
     .clk(clk),
     .trim(trim),
     .half(half),
+    .quarter(quarter),
     .offset_shift(offset_shift),
     .dout(dout),
     .v_sig(v_sig),
@@ -63,24 +70,26 @@ module gaylux_cal_tb;
 
   // watchdog in simulated time
   // forced code helpers
-  task automatic check_outputs(input string name, input logic [4:0] code, input logic code_half, input logic done);
-    if (trim !== code || half !== code_half || cal_done !== done)
-      fail(name, $sformatf("trim %b half %b cal_done %b, expected %b %b %b", trim, half, cal_done, code, code_half, done));
+  task automatic check_outputs(input string name, input logic [4:0] code, input logic code_half,
+                               input logic code_quarter, input logic done);
+    if (trim !== code || half !== code_half || quarter !== code_quarter || cal_done !== done)
+      fail(name, $sformatf("trim %b half %b quarter %b cal_done %b, expected %b %b %b %b", trim, half, quarter,
+                           cal_done, code, code_half, code_quarter, done));
   endtask
 
   task automatic hold_outputs(input string name, input integer cycles, input logic [4:0] code, input logic code_half,
-                              input logic done);
+                              input logic code_quarter, input logic done);
     integer misses;
     misses = 0;
     repeat (cycles) begin
       @(posedge clk);
       #0.5;
-      if (trim !== code || half !== code_half || cal_done !== done)
+      if (trim !== code || half !== code_half || quarter !== code_quarter || cal_done !== done)
         misses++;
     end
     if (misses != 0)
-      fail(name, $sformatf("outputs left %b %b %b in %0d of %0d cycles, now trim %b half %b cal_done %b",
-                           code, code_half, done, misses, cycles, trim, half, cal_done));
+      fail(name, $sformatf("outputs left %b %b %b %b in %0d of %0d cycles, now trim %b half %b quarter %b cal_done %b",
+                           code, code_half, code_quarter, done, misses, cycles, trim, half, quarter, cal_done));
   endtask
 
   task automatic gate_quiet(input string name);
@@ -115,25 +124,28 @@ module gaylux_cal_tb;
   endtask
 
   // g. force while idle after a search
-  task automatic force_idle();
+  task automatic force_idle(input string name, input real offset);
     logic [4:0] searched;
+    logic       searched_half;
     integer falls;
-    search("force idle: search", offset_at(20, 0.15));
-    check_code("force idle: search");
+    search({name, ": search"}, offset);
+    check_code({name, ": search"});
     searched = trim;
+    searched_half = half;
     falls = done_falls;
     forced_trim = ~searched;
-    forced_half = 1'b0;
+    forced_half = ~searched_half;
+    forced_quarter = 1'b0;
 
     set_force(1'b1);
-    check_outputs("force idle: forced", ~searched, 1'b0, 1'b1);
-    hold_outputs("force idle: held", 20, ~searched, 1'b0, 1'b1);
+    check_outputs({name, ": forced"}, ~searched, ~searched_half, 1'b0, 1'b1);
+    hold_outputs({name, ": held"}, 20, ~searched, ~searched_half, 1'b0, 1'b1);
 
     set_force(1'b0);
-    check_outputs("force idle: released", searched, 1'b1, 1'b1);
-    hold_outputs("force idle: after release", 20, searched, 1'b1, 1'b1);
+    check_outputs({name, ": released"}, searched, searched_half, 1'b1, 1'b1);
+    hold_outputs({name, ": after release"}, 20, searched, searched_half, 1'b1, 1'b1);
     if (done_falls != falls)
-      fail("force idle: cal_done", $sformatf("cal_done fell %0d times", done_falls - falls));
+      fail({name, ": cal_done"}, $sformatf("cal_done fell %0d times", done_falls - falls));
   endtask
 
   // h. force in a search: during it, across its end and falling before its end
@@ -141,13 +153,14 @@ module gaylux_cal_tb;
     integer rises;
     forced_trim = 5'b01011;
     forced_half = 1'b1;
+    forced_quarter = 1'b1;
     start_search(offset_at(7, 0.2), stop);
     rises = done_rises;
     force_code = 1'b1;
     repeat (2) @(posedge clk);
     #0.5;
-    check_outputs({name, ", forced"}, 5'b01011, 1'b1, 1'b0);
-    hold_outputs({name, ", held"}, held, 5'b01011, 1'b1, 1'b0);
+    check_outputs({name, ", forced"}, 5'b01011, 1'b1, 1'b1, 1'b0);
+    hold_outputs({name, ", held"}, held, 5'b01011, 1'b1, 1'b1, 1'b0);
 
     @(posedge clk);
     #1;
@@ -155,7 +168,7 @@ module gaylux_cal_tb;
     repeat (2) @(posedge clk);
     #0.5;
     check_reset_state({name, ", released"});
-    hold_outputs({name, ", after release"}, SEARCH_LIMIT, 5'b10000, 1'b0, 1'b0);
+    hold_outputs({name, ", after release"}, SEARCH_LIMIT, 5'b10000, 1'b0, 1'b0, 1'b0);
     if (done_rises != rises)
       fail(name, $sformatf("cal_done rose %0d times after the force", done_rises - rises));
     gate_quiet({name, ", gate after release"});
@@ -166,12 +179,12 @@ module gaylux_cal_tb;
 
   task automatic forces_in_search();
     integer during [3] = '{2, 13, 24};
-    integer across [2] = '{30, 35};
+    integer across [2] = '{37, 42};
     integer falling [2] = '{5, 14};
     foreach (during[i])
       force_in_search($sformatf("force during search: %0d cycles in", during[i]), during[i], SEARCH_LIMIT);
 
-    // a force from cycle 35 is the last to reach the search before its end at cycle 38
+    // a force from cycle 42 is the last to reach the search before its end at cycle 45
     foreach (across[i])
       force_in_search($sformatf("force across search end: %0d cycles in", across[i]), across[i], 20);
 
@@ -182,13 +195,16 @@ module gaylux_cal_tb;
   // i. cal_start while forced, falling before the force or held through its fall
   task automatic start_while_forced(input string name, input logic held);
     logic [4:0] searched;
+    logic       searched_half;
     integer rises;
     integer falls;
-    search({name, ": search"}, offset_at(10, -0.2));
+    search({name, ": search"}, offset_at(10, held ? 0.2 : -0.2));
     check_code({name, ": search"});
     searched = trim;
+    searched_half = half;
     forced_trim = 5'b11010;
-    forced_half = 1'b0;
+    forced_half = ~searched_half;
+    forced_quarter = 1'b0;
 
     // the target moves, so that a search that starts would show
     offset_shift = offset_at(25, 0.1);
@@ -197,20 +213,20 @@ module gaylux_cal_tb;
     set_force(1'b1);
     #0.5;
     cal_start = 1'b1;
-    hold_outputs({name, ": cal_start high"}, 10, 5'b11010, 1'b0, 1'b1);
+    hold_outputs({name, ": cal_start high"}, 10, 5'b11010, ~searched_half, 1'b0, 1'b1);
     if (!held) begin
       #0.5;
       cal_start = 1'b0;
-      hold_outputs({name, ": cal_start fallen"}, 10, 5'b11010, 1'b0, 1'b1);
+      hold_outputs({name, ": cal_start fallen"}, 10, 5'b11010, ~searched_half, 1'b0, 1'b1);
     end
 
     set_force(1'b0);
-    check_outputs({name, ": released"}, searched, 1'b1, 1'b1);
-    hold_outputs({name, ": after release"}, SEARCH_LIMIT, searched, 1'b1, 1'b1);
+    check_outputs({name, ": released"}, searched, searched_half, 1'b1, 1'b1);
+    hold_outputs({name, ": after release"}, SEARCH_LIMIT, searched, searched_half, 1'b1, 1'b1);
     if (held) begin
       #0.5;
       cal_start = 1'b0;
-      hold_outputs({name, ": cal_start fallen"}, 10, searched, 1'b1, 1'b1);
+      hold_outputs({name, ": cal_start fallen"}, 10, searched, searched_half, 1'b1, 1'b1);
     end
     if (done_rises != rises || done_falls != falls)
       fail(name, $sformatf("cal_done fell %0d and rose %0d times", done_falls - falls, done_rises - rises));
@@ -228,8 +244,9 @@ module gaylux_cal_tb;
     check_code("reset while forced: search");
     forced_trim = 5'b00101;
     forced_half = 1'b1;
+    forced_quarter = 1'b1;
     set_force(1'b1);
-    check_outputs("reset while forced: forced", 5'b00101, 1'b1, 1'b1);
+    check_outputs("reset while forced: forced", 5'b00101, 1'b1, 1'b1, 1'b1);
 
     @(posedge clk);
     #1;
@@ -247,7 +264,7 @@ module gaylux_cal_tb;
     check_reset_state("reset while forced: one edge after release");
     @(posedge clk);
     #0.5;
-    check_outputs("reset while forced: two edges after release", 5'b00101, 1'b1, 1'b0);
+    check_outputs("reset while forced: two edges after release", 5'b00101, 1'b1, 1'b1, 1'b0);
     if (gated_edges - start_count != 2)
       fail("reset while forced: gate", $sformatf("%0d gated clock edges in the two cycles after release",
                                                  gated_edges - start_count));
@@ -265,14 +282,17 @@ module gaylux_cal_tb;
     real phases [4] = '{0.3, 1.5, 2.5, 3.7};
     logic [4:0] before_code;
     logic       before_half;
+    logic       before_quarter;
     logic       before_done;
     integer start_count;
     integer misses;
     before_code = trim;
     before_half = half;
+    before_quarter = quarter;
     before_done = cal_done;
     forced_trim = 5'b00000;
     forced_half = 1'b0;
+    forced_quarter = 1'b0;
     set_force(1'b1);
     #(3.0 * PERIOD);
 
@@ -283,8 +303,9 @@ module gaylux_cal_tb;
       #(phases[step % 4]);
       forced_trim = step[4:0] ^ 5'b10110;
       forced_half = step[0] ^ step[5];
+      forced_quarter = step[1] ^ step[3];
       #0.1;
-      if (trim !== forced_trim || half !== forced_half)
+      if (trim !== forced_trim || half !== forced_half || quarter !== forced_quarter)
         misses++;
     end
     if (misses != 0)
@@ -293,7 +314,7 @@ module gaylux_cal_tb;
       fail("forced code changes: gate", $sformatf("%0d gated clock edges over 64 changes", gated_edges - start_count));
 
     set_force(1'b0);
-    check_outputs("forced code changes: released", before_code, before_half, before_done);
+    check_outputs("forced code changes: released", before_code, before_half, before_quarter, before_done);
   endtask
 
   // l. gate closed while forced and idle, from three cycles after force_code changed
@@ -301,15 +322,16 @@ module gaylux_cal_tb;
     real phases [4] = '{0.25, 1.0, 2.1, 3.75};
     forced_trim = 5'b01110;
     forced_half = 1'b1;
+    forced_quarter = 1'b0;
     foreach (phases[i]) begin
       @(posedge clk);
       #(phases[i]);
       force_code = 1'b1;
       #(3.0 * PERIOD);
       gate_quiet($sformatf("forced gate: force rose %.2f ns past the edge", phases[i]));
-      if (trim !== 5'b01110 || half !== 1'b1)
+      if (trim !== 5'b01110 || half !== 1'b1 || quarter !== 1'b0)
         fail($sformatf("forced gate: force rose %.2f ns past the edge", phases[i]),
-             $sformatf("trim %b half %b, expected the forced 01110 1", trim, half));
+             $sformatf("trim %b half %b quarter %b, expected the forced 01110 1 0", trim, half, quarter));
 
       @(posedge clk);
       #(phases[i]);
@@ -320,7 +342,8 @@ module gaylux_cal_tb;
   endtask
 
   task automatic forced_code();
-    force_idle();
+    force_idle("force idle, half low", offset_at(20, 0.15));
+    force_idle("force idle, half high", offset_at(13, -0.3));
     forces_in_search();
     start_while_forced("start while forced", 1'b0);
     start_while_forced("start held through the force", 1'b1);
@@ -343,41 +366,70 @@ module gaylux_cal_tb;
   endtask
 
   // trip law of the model
+  // a setting counts half units, code and half its upper five bits and its lowest
   function automatic real lsb_at(input integer code);
-    return lane.trim_shift(code + 1, 1'b0) - lane.trim_shift(code, 1'b0);
+    return lane.trim_shift(code + 1, 1'b0, 1'b0) - lane.trim_shift(code, 1'b0, 1'b0);
   endfunction
 
-  function automatic real residual(input integer code);
-    return (v_sig - v_ref) - lane.trip(code, 1'b1, v_ref);
+  function automatic real setting_trip(input integer setting, input logic setting_quarter);
+    return lane.trip(setting / 2, setting % 2, setting_quarter, v_ref);
   endfunction
 
-  // offset_shift that leaves the input steps LSB above the held trip of code
+  // the search holds the highest setting whose dark decision is low, or setting 0
+  function automatic integer expected_setting();
+    integer found;
+    found = 0;
+    for (integer setting = 0; setting < 64; setting++)
+      if ((v_sig - v_ref) <= setting_trip(setting, 1'b0))
+        found = setting;
+    return found;
+  endfunction
+
+  // offset_shift that leaves the input steps LSB above the trip of code with half high and
+  // quarter low, which divides the two settings of code
   function automatic real offset_at(input integer code, input real steps);
     real bare;
-    bare = lane.trip(code, 1'b1, v_ref) - offset_shift;
+    bare = lane.trip(code, 1'b1, 1'b0, v_ref) - offset_shift;
     return (v_sig - v_ref) - steps * lsb_at(code) - bare;
   endfunction
 
+  // the held setting must be the expected one, and with quarter high the input must lie
+  // within a quarter step of the curved law either side of the held trip
   task automatic check_code(input string name);
-    real lsb;
+    integer setting;
+    integer expected;
     real remaining;
+    real below;
+    real above;
     // reduction rather than $isunknown, which Icarus 13 gets wrong on a concatenation
-    if ((^{trim, half, cal_done}) === 1'bx) begin
-      fail(name, $sformatf("unknown outputs, trim %b half %b cal_done %b", trim, half, cal_done));
+    if ((^{trim, half, quarter, cal_done}) === 1'bx) begin
+      fail(name, $sformatf("unknown outputs, trim %b half %b quarter %b cal_done %b", trim, half, quarter, cal_done));
       return;
     end
-    if (half !== 1'b1 || cal_done !== 1'b1)
-      fail(name, $sformatf("half %b cal_done %b after the search", half, cal_done));
-    lsb = lsb_at(trim);
-    remaining = residual(trim);
-    if (remaining > lsb / 2.0 || remaining < -lsb / 2.0)
-      fail(name, $sformatf("held code %0d leaves %.3f LSB (%.3f mV, LSB %.3f mV)",
-                           trim, remaining / lsb, remaining * 1e3, lsb * 1e3));
+    if (quarter !== 1'b1 || cal_done !== 1'b1)
+      fail(name, $sformatf("quarter %b cal_done %b after the search", quarter, cal_done));
+    if (half)
+      half_high_holds++;
+    else
+      half_low_holds++;
+
+    setting = {trim, half};
+    expected = expected_setting();
+    if (setting != expected)
+      fail(name, $sformatf("held trim %b half %b, expected %b %b", trim, half, expected[5:1], expected[0]));
+
+    remaining = (v_sig - v_ref) - setting_trip(setting, 1'b1);
+    below = setting_trip(setting + 1, 1'b0) - setting_trip(setting, 1'b1);
+    above = setting_trip(setting, 1'b0) - setting_trip(setting, 1'b1);
+    if (remaining <= below || remaining > above)
+      fail(name, $sformatf("held setting %0d.%0d leaves %.3f mV, outside %.3f to %.3f mV",
+                           trim, half ? 5 : 0, remaining * 1e3, below * 1e3, above * 1e3));
   endtask
 
   task automatic check_reset_state(input string name);
-    if (trim !== 5'b10000 || half !== 1'b0 || cal_done !== 1'b0)
-      fail(name, $sformatf("trim %b half %b cal_done %b, expected 10000 0 0", trim, half, cal_done));
+    if (trim !== 5'b10000 || half !== 1'b0 || quarter !== 1'b0 || cal_done !== 1'b0)
+      fail(name, $sformatf("trim %b half %b quarter %b cal_done %b, expected 10000 0 0 0", trim, half, quarter,
+                           cal_done));
   endtask
 
   // cal_start must have risen 1 ns after an edge; drop is the edge after which it falls, 0 for never
@@ -385,10 +437,12 @@ module gaylux_cal_tb;
     integer cycles;
     integer rises;
     integer falls;
+    integer quarter_misses;
     logic   was_done;
     cycles = 0;
     rises = done_rises;
     falls = done_falls;
+    quarter_misses = 0;
     was_done = cal_done;
     while (done_rises == rises && cycles < SEARCH_LIMIT) begin
       @(posedge clk);
@@ -396,7 +450,11 @@ module gaylux_cal_tb;
       cycles++;
       if (cycles == drop)
         cal_start = 1'b0;
+      if (quarter !== cal_done)
+        quarter_misses++;
     end
+    if (quarter_misses != 0)
+      fail(name, $sformatf("quarter differed from cal_done in %0d cycles of the search", quarter_misses));
     if (done_rises == rises)
       fail(name, $sformatf("cal_done did not rise within %0d cycles", SEARCH_LIMIT));
     else if (cycles != SEARCH_CYCLES)
@@ -418,17 +476,38 @@ module gaylux_cal_tb;
     integer centres [5] = '{3, 8, 16, 24, 29};
     real steps;
     string name;
+    half_low_holds = 0;
+    half_high_holds = 0;
     foreach (centres[i]) begin
       for (integer k = -21; k <= 20; k++) begin
 
-        // steps fall midway between tenths of an LSB: an exact half-LSB residual
-        // leaves the check to rounding, and just inside each trip the half unit,
-        // which follows the same curved law, leaves a little over half an LSB
+        // steps fall midway between tenths of an LSB, clear of the trips at whole and half LSB
         steps = 0.1 * k + 0.05;
         name = $sformatf("offsets: code %0d %.2f LSB", centres[i], steps);
         search(name, offset_at(centres[i], steps));
         check_code(name);
       end
+    end
+    if (half_low_holds == 0 || half_high_holds == 0)
+      fail("offsets", $sformatf("%0d searches held half low and %0d held it high", half_low_holds, half_high_holds));
+  endtask
+
+  // each code held with half low and with half high, a quarter unit from its trips
+  task automatic halves();
+    integer codes [6] = '{0, 1, 15, 16, 30, 31};
+    string name;
+    foreach (codes[i]) begin
+      name = $sformatf("halves: code %0d, half low", codes[i]);
+      search(name, offset_at(codes[i], 0.25));
+      check_code(name);
+      if (trim !== codes[i] || half !== 1'b0)
+        fail(name, $sformatf("held trim %b half %b", trim, half));
+
+      name = $sformatf("halves: code %0d, half high", codes[i]);
+      search(name, offset_at(codes[i], -0.25));
+      check_code(name);
+      if (trim !== codes[i] || half !== 1'b1)
+        fail(name, $sformatf("held trim %b half %b", trim, half));
     end
   endtask
 
@@ -439,19 +518,18 @@ module gaylux_cal_tb;
     foreach (margins[i]) begin
       name = $sformatf("beyond range: %.1f LSB past code 0", margins[i]);
       search(name, offset_at(0, 0.5 + margins[i]));
-      if (trim !== 5'd0 || half !== 1'b1 || cal_done !== 1'b1)
-        fail(name, $sformatf("trim %b half %b cal_done %b, expected 00000 1 1", trim, half, cal_done));
+      check_outputs(name, 5'd0, 1'b0, 1'b1, 1'b1);
 
       name = $sformatf("beyond range: %.1f LSB past code 31", margins[i]);
       search(name, offset_at(31, -0.5 - margins[i]));
-      if (trim !== 5'd31 || half !== 1'b1 || cal_done !== 1'b1)
-        fail(name, $sformatf("trim %b half %b cal_done %b, expected 11111 1 1", trim, half, cal_done));
+      check_outputs(name, 5'd31, 1'b1, 1'b1, 1'b1);
     end
   endtask
 
   // c. cal_start held through cal_done, then a second rise
   task automatic held_start();
     logic [4:0] held_code;
+    logic       held_half;
     integer gated_before;
     integer clocks_before;
     integer moves;
@@ -464,18 +542,19 @@ module gaylux_cal_tb;
     check_code("held start: first search");
 
     held_code = trim;
+    held_half = half;
     gated_before = gated_edges;
     clocks_before = clock_edges;
     moves = 0;
     repeat (100) begin
       @(posedge clk);
       #0.5;
-      if (trim !== held_code || half !== 1'b1 || cal_done !== 1'b1)
+      if (trim !== held_code || half !== held_half || quarter !== 1'b1 || cal_done !== 1'b1)
         moves++;
     end
     if (moves != 0)
-      fail("held start: restart", $sformatf("outputs left trim %b half 1 cal_done 1 in %0d of 100 cycles with cal_start high, now trim %b half %b cal_done %b",
-                                            held_code, moves, trim, half, cal_done));
+      fail("held start: restart", $sformatf("outputs left trim %b half %b quarter 1 cal_done 1 in %0d of 100 cycles with cal_start high, now trim %b half %b quarter %b cal_done %b",
+                                            held_code, held_half, moves, trim, half, quarter, cal_done));
     if (gated_edges - gated_before != clock_edges - clocks_before)
       fail("held start: gate", $sformatf("%0d gated edges in %0d clock edges with cal_start high",
                                          gated_edges - gated_before, clock_edges - clocks_before));
@@ -486,9 +565,7 @@ module gaylux_cal_tb;
     cal_start = 1'b0;
     repeat (10) @(posedge clk);
     #0.5;
-    if (trim !== held_code || half !== 1'b1 || cal_done !== 1'b1)
-      fail("held start: fall", $sformatf("trim %b half %b cal_done %b after cal_start fell, expected %b 1 1",
-                                         trim, half, cal_done, held_code));
+    check_outputs("held start: fall", held_code, held_half, 1'b1, 1'b1);
 
     #0.5;
     cal_start = 1'b1;
@@ -500,6 +577,7 @@ module gaylux_cal_tb;
   task automatic pulse(input string name, input real width, input real phase, input logic whole_period);
     logic [4:0] before_code;
     logic       before_half;
+    logic       before_quarter;
     integer     rises;
     integer     falls;
     integer     started;
@@ -508,6 +586,7 @@ module gaylux_cal_tb;
     offset_shift = offset_at(trim < 5'd16 ? 22 : 9, 0.2);
     before_code = trim;
     before_half = half;
+    before_quarter = quarter;
     rises = done_rises;
     falls = done_falls;
     @(posedge clk);
@@ -525,8 +604,9 @@ module gaylux_cal_tb;
       fail(name, $sformatf("%0d searches started", started));
     if (done_rises - rises != started)
       fail(name, $sformatf("cal_done fell %0d and rose %0d times", started, done_rises - rises));
-    if (started == 0 && (trim !== before_code || half !== before_half))
-      fail(name, $sformatf("no search started, yet trim %b half %b became %b %b", before_code, before_half, trim, half));
+    if (started == 0 && (trim !== before_code || half !== before_half || quarter !== before_quarter))
+      fail(name, $sformatf("no search started, yet trim %b half %b quarter %b became %b %b %b", before_code,
+                           before_half, before_quarter, trim, half, quarter));
     if (started > 0 && done_rises - rises == started)
       check_code(name);
   endtask
@@ -551,7 +631,7 @@ module gaylux_cal_tb;
 
   // e. reset in mid-search
   task automatic reset_mid_search();
-    integer stops [5] = '{2, 6, 13, 24, 37};
+    integer stops [6] = '{2, 6, 13, 24, 37, 44};
     integer start_count;
     string name;
     foreach (stops[i]) begin
@@ -631,6 +711,7 @@ module gaylux_cal_tb;
     repeat (3) @(posedge clk);
 
     offsets();
+    halves();
     beyond_range();
     held_start();
     pulses();
