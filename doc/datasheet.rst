@@ -3,7 +3,7 @@ gaylux optical receiver lane
 
 gaylux takes the current of an on-chip photodiode to a retimed bit. It is built in SKY130 for 1.62 to 1.98 V and -40 to 105 C, and is error-free at 250 Mb/s for a 50 uA one level. The detector is loaded by a low-impedance nfet_01v8 whose gate sits at VDD, so the load works in triode and the detector node swings only a few hundred millivolts. The load is sized through the maximum-current parameter m, the photocurrent over the load's saturation current, so that the node's rise and fall times are nearly equal at every corner. A replica of two loads, lit at the one level by a reference detector, sets the threshold near mid-swing. A PMOS-input StrongARM latch compares the two detector nodes once a bit, at a clock edge that the system places at the centre of the eye. A NAND SR latch holds the decision for the rest of the cycle, and an output buffer drives DOUT.
 
-The latch offset is trimmed by a 5-bit array of switched nfet_01v8 gate-capacitance units on one integrating node, against a fixed half-scale bank on the other. With both detectors dark, the calibration logic gaylux_cal runs a successive-approximation search on the trim code and holds the result.
+The latch offset is trimmed by a 5-bit array of switched nfet_01v8 gate-capacitance units on one integrating node, against a fixed half-scale bank on the other. With both detectors dark, the calibration logic gaylux_cal runs a successive-approximation search on the trim code and a half-unit step, and holds the result with a quarter-unit step added.
 
 Block diagram
 -------------
@@ -21,7 +21,7 @@ Block diagram
                  └──────────┬───────────────┬──────────────┘
                           OUTP            OUTN
                    inverters + NAND SR latch ──► buffer ──► DOUT
-      TRIM[4:0], HALF ◄── gaylux_cal (SAR, kit clock gate) ◄── DOUT, CAL_START
+      TRIM[4:0], HALF, QUARTER ◄── gaylux_cal (SAR, kit clock gate) ◄── DOUT, CAL_START
 
 Pins
 ----
@@ -50,7 +50,10 @@ Pins
      - offset-binary trim code from gaylux_cal; a high bit adds gate capacitance on INTS
    * - HALF
      - in
-     - the half step, low during the search and high once the code is held; it turns on a long device on INTS and a short one on INTR, whose difference is half a unit
+     - the half step, the search's sixth bit; it turns on a long device on INTS and a short one on INTR, whose difference is half a unit
+   * - QUARTER
+     - in
+     - the quarter step, low during the search and high once the setting is held; it turns on a device on INTS and a shortest one on INTR, a quarter unit apart
    * - FAST
      - in
      - speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg; static, with cal_start after any change
@@ -72,7 +75,7 @@ The calibration logic has the following ports.
      - the lane's CLK
    * - rst_n
      - in
-     - asynchronous reset, active low; sets the code to 10000, half low and cal_done low
+     - asynchronous reset, active low; sets the code to 10000, half and quarter low and cal_done low
    * - cal_start
      - in
      - a rise starts one search; must be asserted with both detectors dark
@@ -81,13 +84,13 @@ The calibration logic has the following ports.
      - the lane's DOUT, through a two-flop synchroniser
    * - force_code
      - in
-     - test mode, asynchronous to clk like cal_start; while high, trim and half show the forced code
-   * - forced_trim[4:0], forced_half
+     - test mode, asynchronous to clk like cal_start; while high, trim, half and quarter show the forced setting
+   * - forced_trim[4:0], forced_half, forced_quarter
      - in
-     - the forced code, passed to trim and half with no clock edge while the synchronised force is high
-   * - trim[4:0], half
+     - the forced setting, passed to trim, half and quarter with no clock edge while the synchronised force is high
+   * - trim[4:0], half, quarter
      - out
-     - the trim code and the half unit, to TRIM4..TRIM0 and HALF
+     - the trim code and the half and quarter units, to TRIM4..TRIM0, HALF and QUARTER
    * - cal_done
      - out
      - high while a searched code is held
@@ -132,11 +135,11 @@ The offset moves with FAST and with the rate, so the lane must be calibrated in 
 Calibration
 -----------
 
-After reset the code is 10000, HALF is low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets each bit from the MSB down, drops the first decision after each code change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the code is too high). The search ends on the last code before the dark decision turns. HALF then goes high, which moves the held setting half an LSB toward zero, and cal_done rises. cal_done rises 38 clock cycles after cal_start rises, 152 ns at 250 MHz. The code is held until the next rise of cal_start or reset. The held code meets the trimmed-offset limit only at the temperature and supply of its search, so cal_start must be repeated after a change of either.
+After reset the code is 10000, HALF and QUARTER are low and cal_done is low. A rise of cal_start, with both detectors dark, starts one search. The search sets the five code bits from the MSB down and then HALF, drops the first decision after each change, and keeps or clears the bit on a majority of the next three decisions (a high majority means the setting is too high). The search ends on the last setting, in half units, before the dark decision turns. QUARTER then goes high, which moves the held setting a quarter of an LSB toward the dark trip, and cal_done rises with it. The residue therefore lies within a quarter of an LSB either side of the dark trip. cal_done rises 45 clock cycles after cal_start rises, 180 ns at 250 MHz. The code is held until the next rise of cal_start or reset. The held code meets the trimmed-offset limit only at the temperature and supply of its search, so cal_start must be repeated after a change of either.
 
 The logic's flops are clocked through the kit clock gate sky130_fd_sc_hd__dlclkp_1. The gate opens when cal_start rises and stays open while a search runs or cal_start is high, so cal_start must fall for the gate to close. The gated clock has no edge from three cycles after cal_done is high and cal_start is low until the next rise of cal_start. The least cal_start pulse is one clock period. A shorter pulse starts one whole search or none. The detectors must stay dark until cal_done has risen.
 
-A code can be forced for test. force_code passes a two-flop synchroniser on the gated clock, and the gate opens while force_code differs from the synchroniser's second stage. Once the synchronised force is high, trim and half are forced_trim and forced_half through a mux after the search registers, so a new forced code reaches the outputs with no clock edge. The outputs follow the table below.
+A code can be forced for test. force_code passes a two-flop synchroniser on the gated clock, and the gate opens while force_code differs from the synchroniser's second stage. Once the synchronised force is high, trim, half and quarter are forced_trim, forced_half and forced_quarter through a mux after the search registers, so a new forced code reaches the outputs with no clock edge. The outputs follow the table below.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +148,19 @@ A code can be forced for test. force_code passes a two-flop synchroniser on the 
    * - Condition
      - Outputs
    * - rst_n low, whatever force_code is
-     - trim 10000, half low and cal_done low, with the synchroniser cleared
+     - trim 10000, half, quarter and cal_done low, with the synchroniser cleared
    * - force_code rises while idle
      - the forced code from the second edge of the gated clock, with cal_done unchanged
    * - force_code rises during a search
-     - the forced code from the second edge. At the third the search is abandoned and its registers return to 10000 with half low. cal_done stays low
+     - the forced code from the second edge. At the third the search is abandoned and its registers return to 10000 with half and quarter low. cal_done stays low
    * - cal_start rises while forced
      - no change. The rise is consumed, and a new rise is needed once the force has fallen
    * - force_code falls
-     - the search registers again from the second edge, which hold the searched code with cal_done high if a search had finished before the force, and otherwise 10000 with half and cal_done low
+     - the search registers again from the second edge, which hold the searched code with cal_done high if a search had finished before the force, and otherwise 10000 with half, quarter and cal_done low
    * - rst_n released with force_code high
      - the gate opens, and the forced code is back after two edges of the gated clock
 
-With cal_start low and no search running, the gated clock has no edge from three cycles after the last change of force_code, forced or not. A search that the force abandoned does not resume when the force falls. forced_trim and forced_half are not synchronised, so a change while forced reaches trim and half at once, with any glitch it carries. CLK must run for a force to take effect, since the synchroniser and the output mux's select wait for edges of the gated clock. Trim and half change at a rising edge, inside the decision that follows, so the two decisions after a change of force_code or of the forced code are to be dropped.
+With cal_start low and no search running, the gated clock has no edge from three cycles after the last change of force_code, forced or not. A search that the force abandoned does not resume when the force falls. forced_trim, forced_half and forced_quarter are not synchronised, so a change while forced reaches the outputs at once, with any glitch it carries. CLK must run for a force to take effect, since the synchroniser and the output mux's select wait for edges of the gated clock. The trim lines change at a rising edge, inside the decision that follows, so the two decisions after a change of force_code or of the forced code are to be dropped.
 
 Electrical characteristics
 --------------------------

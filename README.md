@@ -1,6 +1,6 @@
 # gaylux
 
-gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark and holds the code. A small pfet on each latch input, switched by the inverted clock, cancels most of the charge that the input pair kicks back onto the detector nodes, whose impedances differ by two. A real-number SystemVerilog model of the lane (model/), with its parameters fitted from block simulations at each corner, carries the long PRBS runs and the logic's self-checking bench.
+gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical interconnect. It takes a photodiode's current to a retimed bit at 250 Mb/s for a 50 uA one level, from a 1.62 to 1.98 V supply over -40 to 105 C. The detector is loaded by a low-impedance nfet (gate at VDD, in triode) sized through the maximum-current parameter m, so that rise and fall times are equal at the swing the latch needs. A replica reference of two load copies sets the threshold near mid-swing, a PMOS-input StrongARM latch with a 5-bit gate-capacitance trim decides once a bit, and a NAND SR latch and buffer hold the decision. A successive-approximation search in SystemVerilog trims the latch offset with both detectors dark, to half a trim step, and holds the setting with a quarter step added. A small pfet on each latch input, switched by the inverted clock, cancels most of the charge that the input pair kicks back onto the detector nodes, whose impedances differ by two. A real-number SystemVerilog model of the lane (model/), with its parameters fitted from block simulations at each corner, carries the long PRBS runs and the logic's self-checking bench.
 
 ```
  vpd ──┬─────────────┐                vpd ──┬─────────────┐
@@ -14,7 +14,7 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
               └──────────┬───────────────┬──────────────┘
                        OUTP            OUTN
                 inverters + NAND SR latch ──► buffer ──► DOUT
-   TRIM[4:0], HALF ◄── gaylux_cal (SAR, kit clock gate) ◄── DOUT, CAL_START
+   TRIM[4:0], HALF, QUARTER ◄── gaylux_cal (SAR, kit clock gate) ◄── DOUT, CAL_START
 ```
 
 ## Ports
@@ -26,11 +26,12 @@ gaylux is a clocked optical receiver lane in SKY130 for chip-to-chip optical int
 | REF | analog in | anode of the reference photodiode, lit at the one-level current |
 | CLK | in | sample clock, placed by the system at the centre of the eye; high evaluates, low resets |
 | TRIM4..TRIM0 | in | offset-binary trim code; a high bit adds gate capacitance on INTS |
-| HALF | in | the half step, low during the search and high once the code is held (a long device on INTS and a short one on INTR, half a unit apart) |
+| HALF | in | the half step, the search's sixth bit (a long device on INTS and a short one on INTR, half a unit apart) |
+| QUARTER | in | the quarter step, low during the search and high once the setting is held (a device on INTS and a shortest one on INTR, a quarter unit apart) |
 | FAST | in | speed setting, high in the 400 Mb/s mode, where it turns on a second tail leg; static, with cal_start after any change |
 | DOUT | out | retimed bit, high for light, valid 1.01 to 1.07 ns after the rising clock edge at typical (prbs bench, sign-off run of commit 3a83cbe) |
 
-The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, force_code, forced_trim[4:0], forced_half, trim[4:0], half and cal_done. Each rise of cal_start starts one search of 38 clock cycles. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim and forced_half on trim and half and holds the search off (datasheet, section "Calibration").
+The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, active low), cal_start, dout, force_code, forced_trim[4:0], forced_half, forced_quarter, trim[4:0], half, quarter and cal_done. Each rise of cal_start starts one search of 45 clock cycles, which sets the five code bits and then HALF, and raises QUARTER with cal_done, so the held setting lies within a quarter of a trim step of the dark trip. The logic's clock passes the kit clock gate sky130_fd_sc_hd__dlclkp_1, which is open only while a search runs, cal_start is still high or a change of force_code is passing its synchroniser. For test, a high force_code puts forced_trim, forced_half and forced_quarter on trim, half and quarter and holds the search off (datasheet, section "Calibration").
 
 ## Results
 
