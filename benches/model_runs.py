@@ -33,8 +33,6 @@ SEED = 1
 EDGE = 50e-12
 PREAMBLE = [1, 0] * 8
 CALIBRATION_CYCLES = 60
-# the quarter pair's share of a unit, as the lane model takes it
-QUARTER_SHARE = 0.35
 CONFIDENCE = 0.95
 EYE_CORNER = "tt_025C_1v80"
 EYE_CURRENT = 50e-6
@@ -193,9 +191,9 @@ def held_code(path):
 
 
 def held_trip(parameters, code, shift=0.0):
-    """The model's lit trip at a held code in units, quarter pair on: trip(code + 0.35, REF_LIT)."""
+    """The model's lit trip at a held code in units, quarter unit on: trip(code + 1/4, REF_LIT)."""
     return (parameters["OFFSET_LIT"] + shift
-            - float(lanemodel.trim_shift(code + QUARTER_SHARE, parameters["TRIM_SCALE"], parameters["TRIM_UNIT"])))
+            - float(lanemodel.trim_shift(code + 0.25, parameters["TRIM_SCALE"], parameters["TRIM_UNIT"])))
 
 
 def margins_at_code(margins, bits, parameters, run_code, code):

@@ -70,13 +70,10 @@ module gaylux_lane_model #(
     return (current + (VPD - v) / SHUNT - load_current(v, BETA_REF, VOV_REF, VC_REF)) / C_REF;
   endfunction
 
-  localparam real QUARTER_SHARE = 0.35;
-
   // trip shift of a code: more capacitance on INTS compresses the top codes
-  // the quarter pair weighs 0.35 of a unit (trimunit bench), not its name's quarter
   function automatic real trim_shift(input integer code, input logic half_unit, input logic quarter_unit);
     real units;
-    units = code + (half_unit ? 0.5 : 0.0) + (quarter_unit ? QUARTER_SHARE : 0.0) - 16.0;
+    units = code + (half_unit ? 0.5 : 0.0) + (quarter_unit ? 0.25 : 0.0) - 16.0;
     return TRIM_SCALE * TRIM_UNIT * units / (2.0 + TRIM_UNIT * (units + 32.0));
   endfunction
 

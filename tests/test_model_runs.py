@@ -121,10 +121,10 @@ def test_log_rate_bad_input():
 # trips and margins at a held code
 
 def test_held_trip_known_answer():
-    shift = 0.7116 * 0.0186 * 0.35 / (2 + 0.0186 * 32.35)
+    shift = 0.7116 * 0.0186 * 0.25 / (2 + 0.0186 * 32.25)
     assert model_runs.held_trip(PARAMETERS, 16) == pytest.approx(-6.592e-3 - shift, rel=1e-9)
     assert model_runs.held_trip(PARAMETERS, 16, 2e-3) == pytest.approx(-4.592e-3 - shift, rel=1e-9)
-    shift = 0.7116 * 0.0186 * 0.85 / (2 + 0.0186 * 32.85)
+    shift = 0.7116 * 0.0186 * 0.75 / (2 + 0.0186 * 32.75)
     assert model_runs.held_trip(PARAMETERS, 16.5) == pytest.approx(-6.592e-3 - shift, rel=1e-9)
     assert model_runs.held_trip(PARAMETERS, 0) > 75e-3 > -75e-3 > model_runs.held_trip(PARAMETERS, 31)
 
