@@ -24,8 +24,8 @@ xsoff nsoff goff nsoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 * the quarter-step device on INTS, against the same shortest one on INTR
 vqon nqon 0 dc 0 ac 1
 vqoff nqoff 0 dc 0 ac 1
-xqon nqon gon nqon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.215 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqoff nqoff goff nqoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.215 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqon nqon gon nqon 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqoff nqoff goff nqoff 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .csparam vsupply={vdd}
 

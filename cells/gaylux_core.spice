@@ -23,9 +23,8 @@ XUHR INTR GHR INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 
 * quarter step
 * the search ends with the dark trip less than half a unit above the setting, and QUARTER
-* then moves the setting up by the pair's difference. it is 0.35 of a unit rather than a
-* quarter, because lighting the reference moves the trip up by 1 to 2.5 mV at codes below 16
-* at the hot corners, and the window is centred on that shift
-XUQS INTS GQS INTS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.215 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* then moves the setting a quarter unit up, so the residue lies within a quarter unit either
+* side. a single 0.5 step left 4.4 mV at ff_105C_1v62, where a unit is 5.5 to 7.5 mV
+XUQS INTS GQS INTS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XUQR INTR GQR INTR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends gaylux_core

@@ -55,7 +55,7 @@ array set size {
     XU    {0.42 0.21 1}
     XUHS  {0.42 0.24 1}
     XUHR  {0.42 0.15 1}
-    XUQS  {0.42 0.215 1}
+    XUQS  {0.42 0.195 1}
     XUQR  {0.42 0.15 1}
 }
 
@@ -428,7 +428,7 @@ proc units {s x0 yd0 dir insts} {
             rect poly [expr {$x - $l / 2.0}] [expr {$yp + 0.17}] [expr {$x + $l / 2.0}] [expr {$yd1 + 0.13}]
         }
 
-        # an odd number of grid steps in l (the quarter unit's 0.215) puts the gate's centre
+        # an odd number of grid steps in l (the quarter unit's 0.195) puts the gate's centre
         # between grid points; its contact is snapped to the grid, so that it stays 0.17 square
         set x [expr {round($x * 200) / 200.0}]
         set hp [expr {max(0.135, $l / 2.0)}]

@@ -75,13 +75,13 @@ Each drawn block also signs off alone, in a configuration of kind analog with it
 
 | Configuration | Block | Area | DRC, LVS, LEF | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
-| signoff/gaylux_core.toml | loads, latch, trim arrays | 1584.9 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
+| signoff/gaylux_core.toml | loads, latch, trim arrays | 1498.7 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
 | signoff/gaylux_srlatch.toml | SR latch | 35.9 um2 | clean, match, pass | srlatch_delay, input edge to Q | 0.446 ns (ss_n40C_1v62) | at most 0.48 ns |
 | signoff/gaylux_outbuf.toml | output buffer | 30.7 um2 | clean, match, pass | dout_edge, 10-90 % into 20 fF and a kit flop | 0.146 ns (ss_105C_1v62) | at most 0.18 ns |
 
 The limits of the SR latch and the buffer share what is left of a 2.5 ns bit at 400 Mb/s once the core has decided 10 mV and the capture flop's setup is counted at each slow corner, as their configurations set out.
 
-The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (3.74 um, 0.32 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 63.03 by 32.70 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP and OUTN each carry 5.041 fF of wiring (`make output-load`).
+The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (3.74 um, 0.32 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 60.81 by 32.20 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP and OUTN each carry 5.041 fF of wiring (`make output-load`).
 
 ![gaylux lane floor plan](doc/gaylux_lane_floorplan.png)
 
