@@ -393,8 +393,8 @@ module gaylux_cal_tb;
     return (v_sig - v_ref) - steps * lsb_at(code) - bare;
   endfunction
 
-  // the held setting must be the expected one, and with quarter high the input must lie
-  // within a quarter step of the curved law either side of the held trip
+  // the held setting must be the expected one, and the input must lie between the trips of
+  // the held setting and the next one, with quarter low, as the search left them
   task automatic check_code(input string name);
     integer setting;
     integer expected;
