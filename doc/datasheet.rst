@@ -468,7 +468,7 @@ m is the photocurrent of 50 uA over the load's current with its drain at VDD, an
 Real-number model
 -----------------
 
-The real-number model, model/gaylux_lane_model.sv, runs in Icarus. Each detector node follows C dV/dt = Iph + (vpd - V)/Rsh - I_load(V), stepped by Heun's method, with the load's triode law I_load = beta (Vov V - V^2/2) / (1 + V/Vc) (one load on SIG, two on REF). The latch decides at the sampling instant, an aperture after the rising clock edge: DOUT goes high when V(SIG) - V(REF) plus a Gaussian noise draw exceeds the trip of the code in force. The trip is the offset at code 16 with HALF low, moving from its dark to its lit value with the reference level, less the trim law's shift S x u / (2 + x (u + 32)), where u is the code plus half a unit when HALF is high, less 16. DOUT changes a DOUT delay after the edge and holds until the next decision, as the SR latch does.
+The real-number model, model/gaylux_lane_model.sv, runs in Icarus. Each detector node follows C dV/dt = Iph + (vpd - V)/Rsh - I_load(V), stepped by Heun's method, with the load's triode law I_load = beta (Vov V - V^2/2) / (1 + V/Vc) (one load on SIG, two on REF). The latch decides at the sampling instant, an aperture after the rising clock edge: DOUT goes high when V(SIG) - V(REF) plus a Gaussian noise draw exceeds the trip of the code in force. The trip is the offset at code 16 with HALF low, moving from its dark to its lit value with the reference level, less the trim law's shift S x u / (2 + x (u + 32)), where u is the code plus half a unit when HALF is high and a quarter when QUARTER is high, less 16. DOUT changes a DOUT delay after the edge and holds until the next decision, as the SR latch does.
 
 The model bench (bench model) takes every parameter from block simulations at the same corner on the extracted core: the load law from a DC sweep of each photocurrent with the clock held in reset, the node capacitance from the AC admittance at six biases over the swing, the trips from the offset bench's own deck on the nominal sample (lit trips at codes 0, 16 and 31 with HALF high and at code 16 with HALF low, and the dark code), the aperture from the time at which a 5 mV step of the input turns the decision on a running clock, and the DOUT delay. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise sigma is an estimate: the .noise spectrum of the latch held mid-integration (clock high, inputs at the lit reference level, integrating nodes held at 0.3 V) and of the detector nodes, each seen through an integration window from the sampling instant until an output reaches 10 % of VDD. The model runs its PRBS7 check with the noise off, and the long runs use the estimate.
 

@@ -524,3 +524,39 @@ FAST (a second tail leg and the equaliser) and the forced-code test mode were re
      - minor
      - The datasheet says that CLK must run for a force to take effect and that the two decisions after a change of force_code are to be dropped.
      - The datasheet's calibration section.
+
+Half-unit search and quarter step
+---------------------------------
+
+The trimmed offset missed 4 mV at ff_105C_1v62 and ff_105C_1v98, where the trim step is widest (note "Trimmed offset beyond 4 mV at the hot fast corners"). The search now sets HALF as a sixth bit and raises QUARTER at its end. A reviewer with no part in the change read the specification, the plan and the netlists, and ran the offset and trim-unit benches on the extracted core of commit 71a8307.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Lighting the reference moves the trip by an amount that falls with the held code, -0.33 mV a code at ff_105C_1v62 (-1.02 to +2.48 mV over 20 samples, +2.48 mV at code 12). A sample at code 10, an untrimmed offset near -30 mV, at the top of its window would read about 4.35 mV. No sample run exceeds 4 mV.
+     - moderate
+     - Open. A quarter pair of 0.35 of a unit moved the window down, but at ff_105C_1v98, where the shift is negative at high codes, the trimmed offset then read -2.81 to 1.76 mV against -1.52 to 2.09 mV with a quarter (offset bench, 20 samples, commits 8fba0c4 and 0bddbf0), so the quarter was kept. The shift is the change of trim gain between dark and lit, on the pending list as code_dependent_lit_shift.
+     - offset_trimmed_hot over 20 samples at both hot corners.
+   * - Q2
+     - The new devices reshuffled the mismatch draws, so the failing sample of the old draw no longer exists and the row's pass alone does not show the fix.
+     - minor
+     - The note gives the residue's cause and the window's width on the new draw. The dark trimmed offset of each sample is printed when the offset bench runs with darktrip = 2.
+     - offset_trimmed_hot, and the note.
+   * - Q3
+     - The logic bench's residue check compares the input with the trips of the held setting and the next one, which the setting check before it already implies, while its comment claimed a quarter-step window.
+     - minor
+     - The comment now says what the check holds. The quarter pair's share is measured by the trim-unit bench.
+     - logic_bench.
+   * - Q4
+     - The datasheet and README described HALF as rising at the end and a search of 38 cycles, with no QUARTER or forced_quarter ports.
+     - minor
+     - Both now describe the six-bit search of 45 cycles and the QUARTER line.
+     - The datasheet's calibration section.
+
+The reviewer also worked these cases, which held: averaged over the node's ramp the quarter pair weighs 0.25 to 0.29 of a unit and the half pair 0.48 to 0.56 at six corners, and on four samples at ff_105C_1v62 QUARTER moved the trip 0.43 to 0.54 of the gap between settings, in the right direction. The trim range from code 16 to code 31 at ss_n40C_1v62 lost about 0.35 mV on average against commit bcbf3e7. Read without simulation, reset gives code 10000 with HALF, QUARTER and cal_done low, a rise of cal_start or a force during a search restarts or abandons it with QUARTER low, forced_quarter passes the mux, the search takes 45 cycles, and the calibration-code row still compares the five code bits found with HALF low against the sweep's. The reviewer did not run the logic, reset, cal or prbs benches, the flow, DRC or LVS, or the 400 Mb/s rows.

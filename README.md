@@ -71,17 +71,19 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the cle
 
 The lane draws 155.32 uW in the core, 8.09 uW in the SR latch, 7.98 uW in the buffer and 6.57 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 40.37 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). The 400 Mb/s setting's equaliser and fast tail load CLKB and TAIL with FAST low too, and the lane now draws 177.96 uW, over that budget, which stands on the pending list (doc/records.rst, section "Fast mode at 250 Mb/s"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
+`signoff/gaylux_hot.toml` runs the offset bench's 20 samples at ff_105C_1v62 and ff_105C_1v98, which the locked corners leave out, and the lane's own search there, read at Q through the forced code with the kit clock driver. HOT_TABLE
+
 Each drawn block also signs off alone, in a configuration of kind analog with its LEF, on the same commit.
 
 | Configuration | Block | Area | DRC, LVS, LEF | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
-| signoff/gaylux_core.toml | loads, latch, trim arrays | 1498.7 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
+| signoff/gaylux_core.toml | loads, latch, trim arrays | 1584.9 um2 | clean, match, pass | core_fall_rise_ratio | 0.81 (ss_105C_1v62) | 0.75 to 1.33 |
 | signoff/gaylux_srlatch.toml | SR latch | 35.9 um2 | clean, match, pass | srlatch_delay, input edge to Q | 0.446 ns (ss_n40C_1v62) | at most 0.48 ns |
 | signoff/gaylux_outbuf.toml | output buffer | 30.7 um2 | clean, match, pass | dout_edge, 10-90 % into 20 fF and a kit flop | 0.146 ns (ss_105C_1v62) | at most 0.18 ns |
 
 The limits of the SR latch and the buffer share what is left of a 2.5 ns bit at 400 Mb/s once the core has decided 10 mV and the capture flop's setup is counted at each slow corner, as their configurations set out.
 
-The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (3.74 um, 0.32 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 60.81 by 32.20 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP and OUTN each carry 5.041 fF of wiring (`make output-load`).
+The floor plan (`make floorplan`) places the SR latch over the core's outputs, mirrored so that SETP faces OUTP, and the buffer beside it. OUTP and OUTN rise to the SR latch on metal3 as mirror images (3.74 um, 0.32 fF each), and Q (6.96 um, 0.53 fF) and DOUT (4.21 um, 0.32 fF) run on metal4. The lane's outline is 63.03 by 32.70 um. The core's CLK pin lies under the SR latch, so the clock reaches it on metal4 or above. With the extracted blocks, OUTP and OUTN each carry 5.041 fF of wiring (`make output-load`).
 
 ![gaylux lane floor plan](doc/gaylux_lane_floorplan.png)
 
@@ -95,7 +97,7 @@ The blocks' layouts are below (`make layout-png`): the core, then the SR latch w
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met at the four sign-off corners, but the trimmed offset is missed at 105 C on the fast corners: 4.41 mV at ff_105C_1v62 and 4.14 mV at ff_105C_1v98 against 4 mV, in `signoff/gaylux_hot.toml` (its sign-off run on commit 781a07c), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds two project rows of that mode that recorded attempts show out of reach: the offset at Q after the lane's own search at ss_105C_1v62 (-4.40 mV against 4 mV), and the logic's setup slack at 2.5 ns at the slow corner (-1.093 ns). It also holds four budgets of the plan (the input pair's mismatch, the trimmed offset's 3.5 mV, the spread of the trim step and the power of 175 uW) and two findings of the design review of the mode that are not mended. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met, at the four sign-off corners and, for the trimmed offset and the trim range, at ff_105C_1v62 and ff_105C_1v98 too (`signoff/gaylux_hot.toml`), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds two project rows of that mode that recorded attempts show out of reach: the offset at Q after the lane's own search at ss_105C_1v62 (-4.40 mV against 4 mV), and the logic's setup slack at 2.5 ns at the slow corner (-1.093 ns). It also holds four budgets of the plan (the input pair's mismatch, the trimmed offset's 3.5 mV, the spread of the trim step and the power of 175 uW) and two findings of the design review of the mode that are not mended. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
