@@ -492,8 +492,8 @@ FAST (a second tail leg and the equaliser) and the forced-code test mode were re
    * - M1
      - At ss_105C_1v62, 400 Mb/s and FAST high, the offset bench's own dark search over 20 samples leaves a lit trimmed offset of -8.33 to 0.67 mV, 6 samples past 4 mV. With FAST low at 400 Mb/s it reads -5.40 to -0.06 mV, and at 250 Mb/s -1.41 to 2.11 mV. The stiff sources of the dead-zone bench hide the detector nodes' memory.
      - serious
-     - Open. The cause, the shift between dark and lit at 400 Mb/s from the kick that the detector nodes carry into the next aperture, and three attempts are in the note "Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner". offset_calibrated_400mbps misses on the nominal sample and stands on the pending list. The dead zone read at Q with the photodiodes in place is the row dead_zone_lit_400mbps. The calibrated bench runs on the nominal sample, because its samples would take CI past 30 minutes.
-     - offset_calibrated_400mbps and dead_zone_lit_400mbps in the sign-off run named in the README.
+     - Open. The cause, the shift between dark and lit at 400 Mb/s from the kick that the detector nodes carry into the next aperture, and three attempts are in the note "Calibrated offset at 400 Mb/s beyond 4 mV at the hot slow corner". offset_calibrated_400mbps is met on the nominal sample since the half-unit search (-2.78 mV there), but the offset bench's 20 samples still read -6.79 to 0.48 mV, which stands on the pending list as offset_400mbps_samples. The dead zone read at Q with the photodiodes in place is the row dead_zone_lit_400mbps. The calibrated bench runs on the nominal sample, because its samples would take CI past 30 minutes.
+     - offset_calibrated_400mbps and dead_zone_lit_400mbps in the sign-off run named in the README, and offset_400mbps_samples on the pending list.
    * - M2
      - The prbs bench and the calibrating lane gave the lane's FAST pin a number as its node, so FAST floated near 0 V and every 400 Mb/s figure of those benches was a FAST-low figure. ngspice reported a singular matrix and carried on.
      - serious

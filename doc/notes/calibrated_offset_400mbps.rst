@@ -26,4 +26,4 @@ Attempts, each a run of the calibrated-offset bench at ss_105C_1v62 and ss_n40C_
 
 The second is the best figure at the hot corner, but it moved the systematic offset by three codes at the cold one and was not kept. Before FAST was driven in the lane benches (it floated low until commit 1cff799), the same bench read -4.56 mV at ss_105C_1v62 with 6.1 mV between the two trips, since the latch then left small inputs to the reset.
 
-The row offset_calibrated_400mbps stands on the pending list with its figure from the sign-off run. Closing it needs the residue that the detector nodes carry into the next decision to fall, for example a canceller of the charge that the integrating nodes' swing puts on SIG and REF through the pair's gate-drain capacitance, which is a change of the latch with a review of its own.
+The half-unit search with its quarter step (note "Trimmed offset beyond 4 mV at the hot fast corners") halved the window that the held setting leaves, and the nominal sample now reads -2.78 mV at ss_105C_1v62 (calibrated bench on commit dfb1ff5), so the row offset_calibrated_400mbps is met. The cause above is not removed. Over the sign-off's 20 samples at ss_105C_1v62, 400 Mb/s and FAST high, the offset bench reads -6.79 to 0.48 mV, three samples past 4 mV (commit eede5ab), against -8.33 to 0.67 mV and six samples before. That stands on the pending list as offset_400mbps_samples. Closing it needs the residue that the detector nodes carry into the next decision to fall, for example a canceller of the charge that the integrating nodes' swing puts on SIG and REF through the pair's gate-drain capacitance, which is a change of the latch with a review of its own.

@@ -97,7 +97,7 @@ The blocks' layouts are below (`make layout-png`): the core, then the SR latch w
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met, at the four sign-off corners and, for the trimmed offset and the trim range, at ff_105C_1v62 and ff_105C_1v98 too (`signoff/gaylux_hot.toml`), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds two project rows of that mode that recorded attempts show out of reach: the offset at Q after the lane's own search at ss_105C_1v62 (-4.40 mV against 4 mV), and the logic's setup slack at 2.5 ns at the slow corner (-1.093 ns). It also holds four budgets of the plan (the input pair's mismatch, the trimmed offset's 3.5 mV, the spread of the trim step and the power of 175 uW) and two findings of the design review of the mode that are not mended. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met, at the four sign-off corners and, for the trimmed offset and the trim range, at ff_105C_1v62 and ff_105C_1v98 too (`signoff/gaylux_hot.toml`), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds one project row of that mode that recorded attempts show out of reach, the logic's setup slack at 2.5 ns at the slow corner (SETUP_FIGURE ns). It also holds BUDGET_LIST and four findings of the design reviews that are not mended: two of the 400 Mb/s mode, the offset bench's 20 samples at 400 Mb/s at ss_105C_1v62 (three past 4 mV), and the trip's dark-to-lit shift that grows with the held code's distance from 16. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
