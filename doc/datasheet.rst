@@ -165,7 +165,7 @@ With cal_start low and no search running, the gated clock has no edge from three
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-clone CI run of commit 543f602, which ended SIGNOFF OPEN with two project rows of the 400 Mb/s mode on the pending list, unless its row names another run. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
+Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-clone CI run of commit 543f602, which ended SIGNOFF OPEN with two project rows of the 400 Mb/s mode on the pending list, unless its row names another run. The half-unit search and the quarter step came after that run. Rows whose figures they move name a run of the present design, and the rest were not rerun for this table. Lane figures are simulated with the drawn core, SR latch and output buffer extracted by Magic (capacitance only), and every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) from the kit's layout. The logic runs in Icarus through d_cosim, with its clock gate as the kit cell in transistors. Mismatch rows use the sign-off tool's fixed seeds, 20 samples at each corner (5 for the calibration code). The four corners are tt_025C_1v80, ss_105C_1v62, ss_n40C_1v62 and ff_n40C_1v98.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +227,11 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-c
      - 0.16
      - mV
      - 0.4
-   * - Offset at Q after the lane's own search, its code forced, lit, FAST high (missed at ss_105C_1v62, pending)
-     - 400 Mb/s, every corner
-     - -4.40
-     - -1.42
-     - 3.10
+   * - Offset at Q after the lane's own search, its code forced, lit, FAST high
+     - 400 Mb/s, every corner, calibrated bench on commit dfb1ff5
+     - -2.78
+     - 0.28
+     - 1.10
      - mV
      - within 4
    * - IP supply power, FAST high (reported)
@@ -263,24 +263,24 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-c
      - ns
      -
    * - IP supply power, code held, detector current excluded
-     - 250 Mb/s, 50 uA, typical
+     - 250 Mb/s, 50 uA, typical, prbs bench on commit eede5ab
      -
-     - 177.96
+     - 178.85
      -
      - uW
      - 200
    * - IP supply power, same conditions, other corners (reported)
-     - ss_n40C_1v62 to ff_n40C_1v98
-     - 129.65
+     - ss_n40C_1v62 to ff_n40C_1v98, prbs bench on commit eede5ab
+     - 130.41
      -
-     - 215.13
+     - 216.11
      - uW
      -
    * - Power of the core (loads, latch, trim arrays)
      - same conditions
-     - 112.35
-     - 155.32
-     - 187.43
+     - 113.11
+     - 156.21
+     - 188.40
      - uW
      -
    * - Power of the SR latch, of the output buffer, of the logic's kit cells
@@ -319,42 +319,42 @@ Every figure below comes from ``signoff run signoff/gaylux.toml`` in the clean-c
      - mV
      -
    * - Input-referred offset before trim (reported)
-     - 80 samples
-     - -12.3
+     - 80 samples, offset bench on commit eede5ab
+     - -19.0
      -
-     - 35.6
+     - 24.4
      - mV
      -
    * - Input-referred offset after trim
-     - 80 samples
-     - -3.23
+     - 80 samples, offset bench on commit eede5ab
+     - -1.87
      -
-     - 3.65
+     - 3.28
      - mV
      - within 4
-   * - Input-referred offset after trim, missed
-     - ff_105C_1v62 and ff_105C_1v98, 40 samples
-     - -2.79
+   * - Input-referred offset after trim, hot fast corners
+     - ff_105C_1v62 and ff_105C_1v98, 40 samples, offset bench on commit 0bddbf0
+     - -1.52
      -
-     - 4.41
+     - 2.21
      - mV
      - within 4
    * - Trim range, code 16 to code 31
-     - 80 samples
-     - 41.6
-     - 67.1
-     - 75.8
+     - 80 samples, offset bench on commit eede5ab
+     - 40.9
+     - 66.8
+     - 74.4
      - mV
      - at least 40
    * - Trim range, code 16 to code 0
-     - 80 samples
-     - 53.9
-     - 87.9
-     - 99.6
+     - 80 samples, offset bench on commit eede5ab
+     - 53.6
+     - 87.0
+     - 99.1
      - mV
      - at least 40
    * - Calibration code against an exhaustive 32-code sweep
-     - 20 samples
+     - 20 samples, cal bench on commit eede5ab
      - 0
      -
      - 0
@@ -549,32 +549,32 @@ The calibration logic goes through the kit's stock OpenROAD flow (platform sky13
    * - routing and DRC violations
      - 0
      - 0
-   * - setup slack, slow, 4 ns (ss_n40C_1v60; ss_100C_1v60 reads 0.389)
-     - 0.136 ns
+   * - setup slack, slow, 4 ns (ss_n40C_1v60; ss_100C_1v60 reads 0.419)
+     - 0.176 ns
      - at least 0
-   * - hold slack, slow (ss_100C_1v60; ss_n40C_1v60 reads 0.128)
-     - 0.071 ns
+   * - hold slack, slow (ss_n40C_1v60; ss_100C_1v60 reads 0.252)
+     - 0.144 ns
      - at least 0
-   * - setup slack, fast, 4 ns (ff_100C_1v95; ff_n40C_1v95 reads 1.973)
-     - 1.961 ns
+   * - setup slack, fast, 4 ns (ff_100C_1v95; ff_n40C_1v95 reads 1.981)
+     - 1.976 ns
      - at least 0
-   * - hold slack, fast (ff_100C_1v95; ff_n40C_1v95 reads 0.066)
-     - 0.052 ns
+   * - hold slack, fast (ff_n40C_1v95; ff_100C_1v95 reads 0.153)
+     - 0.139 ns
      - at least 0
-   * - setup slack, slow, 2.5 ns (ss_n40C_1v60; ss_100C_1v60 reads -0.811)
-     - -1.093 ns
+   * - setup slack, slow, 2.5 ns (ss_n40C_1v60; ss_100C_1v60 reads -0.781)
+     - -1.024 ns
      - at least 0, not met
-   * - setup slack, fast, 2.5 ns (ff_100C_1v95; ff_n40C_1v95 reads 0.999)
-     - 0.965 ns
+   * - setup slack, fast, 2.5 ns (ff_100C_1v95; ff_n40C_1v95 reads 1.011)
+     - 0.976 ns
      - at least 0
    * - standard-cell area, with tap cells
-     - 1853.0 um2
+     - 1924.3 um2
      -
    * - standard cells, with tap cells
-     - 192
+     - 206
      -
 
-The figures come from the flow bench (``signoff sim signoff/gaylux.toml flow``) on commit 9048955. Hold does not depend on the clock period under these constraints, so one hold figure serves both clocks. At 2.5 ns the slow corner misses setup on the clock gate's enable and on the trim and half outputs, which the note "Logic setup at 2.5 ns out of reach at the cold slow corner" explains.
+The figures come from the flow bench on commit eede5ab. Hold does not depend on the clock period under these constraints, so one hold figure serves both clocks. At 2.5 ns the slow corner misses setup on the clock gate's enable and on the trim outputs, which the note "Logic setup at 2.5 ns out of reach at the cold slow corner" explains.
 
 Layout
 ------
@@ -590,8 +590,8 @@ The lane is three drawn blocks, each made by ``make layout`` from its own script
      - Area
      - Drawing
    * - gaylux_core
-     - 58.75 by 25.15 um
-     - 1477.3 um2
+     - 63.03 by 25.15 um
+     - 1584.9 um2
      - the three load units in one row with dummies (dummy, REF, SIG, REF, dummy), the input pair as a common-centroid quad in one well with the tail between its upper halves, the cross-coupled pfets mirrored in one well on VDD with the clock inverter's pfet, the kickback cancellers beside the clock inverter with CLKB on the centre line, each trim array in two rows about its node's wire beside the cross-coupled pfets and mirrored about the latch's axis, and the bit-line drivers outward of the quad
    * - gaylux_srlatch
      - 8.44 by 4.26 um
@@ -602,7 +602,7 @@ The lane is three drawn blocks, each made by ``make layout`` from its own script
      - 30.7 um2
      - the output nfet as one device and its pfet as two halves sharing their drain
 
-In the floor plan the SR latch sits over the core's outputs, mirrored so that SETP faces OUTP, with the buffer beside it, in an outline of 58.75 by 32.70 um. OUTP and OUTN reach the SR latch on metal3, and Q and DOUT run on metal4. The core's CLK pin lies under the SR latch, so the clock must arrive on metal4 or above.
+In the floor plan the SR latch sits over the core's outputs, mirrored so that SETP faces OUTP, with the buffer beside it, in an outline of 63.03 by 32.70 um. OUTP and OUTN reach the SR latch on metal3, and Q and DOUT run on metal4. The core's CLK pin lies under the SR latch, so the clock must arrive on metal4 or above.
 
 .. image:: gaylux_lane_floorplan.png
    :alt: floor plan of the lane
