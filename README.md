@@ -35,7 +35,7 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 15ec831, which ended SIGNOFF OPEN: every row of the specification is met, and two project rows of the 400 Mb/s mode that stand on the pending list are missed. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 15ec831, before the half-unit search, which ended SIGNOFF OPEN with two project rows of the 400 Mb/s mode missed. The search moved these rows, whose present figures come from the benches on commit eede5ab and are in the datasheet: the trimmed offset reads -1.87 to 3.28 mV, the trim range from code 16 to code 31 at least 40.92 mV and to code 0 at least 53.63 mV, the calibration code 0 LSB, power_typ 178.85 uW, the logic's 4 ns slacks 0.176, 0.144, 1.976 and 0.139 ns and its 2.5 ns setup slacks -1.024 and 0.976 ns, and the offset at Q at 400 Mb/s -2.78 to 1.10 mV, now met (commit dfb1ff5). Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,9 +69,9 @@ The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the cle
 | setup slack at the slow corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | -1.0929 | ns | tt_025C_1v80 | -1.0929 | -1.0929 | missed |
 | setup slack at the fast corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | 0.9645 | ns | tt_025C_1v80 | 0.9645 | 0.9645 | met |
 
-The lane draws 155.32 uW in the core, 8.09 uW in the SR latch, 7.98 uW in the buffer and 6.57 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 40.37 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). The 400 Mb/s setting's equaliser and fast tail load CLKB and TAIL with FAST low too, and the lane now draws 177.96 uW, over that budget, which stands on the pending list (doc/records.rst, section "Fast mode at 250 Mb/s"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
+The lane draws 156.21 uW in the core, 8.09 uW in the SR latch, 7.98 uW in the buffer and 6.57 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 40.37 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). The 400 Mb/s setting's equaliser and fast tail load CLKB and TAIL with FAST low too, and the lane now draws 178.85 uW with the quarter step, over that budget, which stands on the pending list (doc/records.rst, section "Fast mode at 250 Mb/s"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
-`signoff/gaylux_hot.toml` runs the offset bench's 20 samples at ff_105C_1v62 and ff_105C_1v98, which the locked corners leave out, and the lane's own search there, read at Q through the forced code with the kit clock driver. HOT_TABLE
+`signoff/gaylux_hot.toml` runs the offset bench's 20 samples at ff_105C_1v62 and ff_105C_1v98, which the locked corners leave out, and the lane's own search there, read at Q through the forced code with the kit clock driver. Over 20 samples the trimmed offset reads -0.83 to 2.21 mV at ff_105C_1v62 and -1.52 to 2.09 mV at ff_105C_1v98 (offset bench on commit 0bddbf0), and the lane's own search holds 0.78 mV at ff_105C_1v98 (calibrated bench on commit 628e193).
 
 Each drawn block also signs off alone, in a configuration of kind analog with its LEF, on the same commit.
 
@@ -97,7 +97,7 @@ The blocks' layouts are below (`make layout-png`): the core, then the SR latch w
 
 The load sizing, printed by `python3 sizing/load.py` from the kit's tables, is W/L = 1.49/1 um, for m = 0.45 at ss_105C_1v62 and 50 uA. The rise bench measures m = 0.157 (ff_n40C_1v98) to 0.450 (ss_105C_1v62), with fall-to-rise ratios from 0.81 to 0.94 in the same run.
 
-Every row of the specification is met, at the four sign-off corners and, for the trimmed offset and the trim range, at ff_105C_1v62 and ff_105C_1v98 too (`signoff/gaylux_hot.toml`), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds one project row of that mode that recorded attempts show out of reach, the logic's setup slack at 2.5 ns at the slow corner (SETUP_FIGURE ns). It also holds BUDGET_LIST and four findings of the design reviews that are not mended: two of the 400 Mb/s mode, the offset bench's 20 samples at 400 Mb/s at ss_105C_1v62 (three past 4 mV), and the trip's dark-to-lit shift that grows with the held code's distance from 16. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
+Every row of the specification is met, at the four sign-off corners and, for the trimmed offset and the trim range, at ff_105C_1v62 and ff_105C_1v98 too (`signoff/gaylux_hot.toml`), where the trim step is widest. In the 400 Mb/s mode (FAST high) the lane makes no errors at any corner, and its dead zone at Q is within 0.4 mV at every corner, both from stiff sources and with the photodiodes in place. `signoff/pending`, which CI prints, holds one project row of that mode that recorded attempts show out of reach, the logic's setup slack at 2.5 ns at the slow corner (-1.024 ns). It also holds three budgets of the plan (the input pair's mismatch, the spread of the trim step and the power of 175 uW) and four findings of the design reviews that are not mended: the SR latch's late pulses and the recalibration after a change of FAST in the 400 Mb/s mode, the offset bench's 20 samples at 400 Mb/s at ss_105C_1v62 (three past 4 mV), and the trip's dark-to-lit shift that grows with the held code's distance from 16. Each row out of reach has a note in `doc/notes/`. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the calibration sequence, the model's parameters at each corner, the logic's implementation and the main curves. The reasons for the design's sizes and the failures met on the way are in `doc/` (`design_review.rst` and `notes/`), and longer records in `doc/records.rst`.
 
 ## Sign-off
 
