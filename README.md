@@ -35,39 +35,39 @@ The calibration logic `gaylux_cal` has the ports clk, rst_n (asynchronous, activ
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 15ec831, before the half-unit search, which ended SIGNOFF OPEN with two project rows of the 400 Mb/s mode missed. The search moved these rows, whose present figures come from the benches on commit eede5ab and are in the datasheet: the trimmed offset reads -1.87 to 3.28 mV, the trim range from code 16 to code 31 at least 40.92 mV and to code 0 at least 53.63 mV, the calibration code 0 LSB, power_typ 178.85 uW, the logic's 4 ns slacks 0.176, 0.144, 1.976 and 0.139 ns and its 2.5 ns setup slacks -1.024 and 0.976 ns, and the offset at Q at 400 Mb/s -2.78 to 1.10 mV, now met (commit dfb1ff5). Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
+The table below is spec/table.md of `signoff run signoff/gaylux.toml` in the clean-clone CI run of commit 0606e40. Every row of the specification is met, and the one project row that stands on the pending list, the logic's setup at 2.5 ns at the slow corner, is missed. Every block of the lane is drawn and extracted by Magic (capacitance only): the core, the SR latch and the output buffer, each from its own script in layout/. Every kit cell (the logic's clock gate and buffers, the bench's clock driver and capture flop) comes from the kit's layout. The wire loads between the blocks come from the floor plan below. Mismatch rows use the tool's fixed seeds. The logic rows come from Icarus and the stock OpenROAD flow, and model_rise from the model bench, which fits the real-number model at each corner on the extracted core. The last two rows are the project's own: the dead zone of the latch read at Q, and the SR latch's switching point against the level of an unresolved decision.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 0 | 0 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 30 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=3e-05 rate=250000000.0 | 0 | 0 | met |
-| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 177.96 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 177.96 | 177.96 | met |
+| mean power from the IP supply during the PRBS7 run, detector current excluded | at most 200 | 178.85 | uW | tt_025C_1v80 iph=5e-05 rate=250000000.0 | 178.85 | 178.85 | met |
 | detector-node fall time over rise time, 50 uA one level | at least 0.75, at most 1.33 | 0.8101 |  | ss_105C_1v62 | 0.8101 | 0.9431 | met |
 | maximum-current parameter m of the signal load at 50 uA (reported against the optimum, not judged) | no limit | 0.2578 |  | tt_025C_1v80 | 0.1567 | 0.4497 | measured (stretch) |
-| input-referred offset after trim | at least -4, at most 4 | 3.6492 | mV | ss_105C_1v62 sample 5 | -3.2342 | 3.6492 | met |
-| offset shift from mid-code to the highest code | at least 40 | 41.607 | mV | ss_n40C_1v62 sample 5 | 41.607 | 75.827 | met |
-| offset shift from mid-code to the lowest code | at least 40 | 53.87 | mV | ss_n40C_1v62 sample 19 | 53.87 | 99.624 | met |
-| input-referred offset before trim (reported, not judged) | no limit | 1.99 | mV | tt_025C_1v80 sample 1 | -12.259 | 35.616 | measured (stretch) |
+| input-referred offset after trim | at least -4, at most 4 | 3.2782 | mV | ss_105C_1v62 sample 7 | -2.0202 | 3.2782 | met |
+| offset shift from mid-code to the highest code | at least 40 | 40.925 | mV | ss_n40C_1v62 sample 10 | 40.925 | 74.411 | met |
+| offset shift from mid-code to the lowest code | at least 40 | 53.627 | mV | ss_n40C_1v62 sample 18 | 53.627 | 99.123 | met |
+| input-referred offset before trim (reported, not judged) | no limit | 12.455 | mV | tt_025C_1v80 sample 1 | -19.03 | 24.444 | measured (stretch) |
 | calibration code against an exhaustive 32-code sweep | at most 1 | 0 | LSB | tt_025C_1v80 sample 1 | 0 | 0 | met |
-| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.33 | % | ss_n40C_1v62 | -0.33 | 0.022 | met |
+| model detector-node rise time against the extracted value | at least -15, at most 15 | -0.328 | % | ss_n40C_1v62 | -0.328 | 0.024 | met |
 | failed checks in the calibration logic's self-checking bench | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
 | routing and DRC violations of the calibration logic in the stock OpenROAD flow | at most 0 | 0 |  | tt_025C_1v80 | 0 | 0 | met |
-| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 | 0.1359 | ns | tt_025C_1v80 | 0.1359 | 0.1359 | met |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.0709 | ns | tt_025C_1v80 | 0.0709 | 0.0709 | met |
-| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 1.9605 | ns | tt_025C_1v80 | 1.9605 | 1.9605 | met |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.0518 | ns | tt_025C_1v80 | 0.0518 | 0.0518 | met |
+| setup slack at the slow corner, 4 ns clock, 5% derate | at least 0 | 0.1759 | ns | tt_025C_1v80 | 0.1759 | 0.1759 | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.1444 | ns | tt_025C_1v80 | 0.1444 | 0.1444 | met |
+| setup slack at the fast corner, 4 ns clock, 5% derate | at least 0 | 1.9758 | ns | tt_025C_1v80 | 1.9758 | 1.9758 | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.1385 | ns | tt_025C_1v80 | 0.1385 | 0.1385 | met |
 | errors in 127 bits of PRBS7, 250 Mb/s, 20 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=2e-05 rate=250000000.0 | 0 | 0 | met (stretch) |
 | errors in 127 bits of PRBS7, 400 Mb/s, 50 uA one level, after trim, typical | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met (stretch) |
 | dead zone of the latch read at Q about its balance point, 250 Mb/s | at most 0.4 | 0.025 | mV | ss_n40C_1v62 rate=250000000.0 | 0.02 | 0.025 | met |
 | errors in 127 bits of PRBS7, 400 Mb/s with FAST high, 50 uA one level, after trim | at most 0 | 0 | bits | tt_025C_1v80 iph=5e-05 rate=400000000.0 | 0 | 0 | met |
-| dead zone of the latch read at Q about its balance point, 400 Mb/s with FAST high | at most 0.4 | 0.11 | mV | ss_n40C_1v62 rate=400000000.0 | 0.02 | 0.11 | met |
-| offset at Q after the lane's own search at 400 Mb/s, its code forced, lit, worse of the two sides | at least -4, at most 4 | -4.4 | mV | ss_105C_1v62 iph=5e-05 rate=400000000.0 | -4.4 | 3.1 | missed |
-| width between the two trips of the calibrated-offset bench, lit, 400 Mb/s with FAST high | at most 0.4 | 0.16 | mV | ff_n40C_1v98 iph=5e-05 rate=400000000.0 | 0.04 | 0.16 | met |
-| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 80.5 | mV | ss_n40C_1v62 | 80.5 | 112.8 | met |
-| setup slack at the slow corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | -1.0929 | ns | tt_025C_1v80 | -1.0929 | -1.0929 | missed |
-| setup slack at the fast corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | 0.9645 | ns | tt_025C_1v80 | 0.9645 | 0.9645 | met |
+| dead zone of the latch read at Q about its balance point, 400 Mb/s with FAST high | at most 0.4 | 0.11 | mV | ss_n40C_1v62 rate=400000000.0 | 0.015 | 0.11 | met |
+| offset at Q after the lane's own search at 400 Mb/s, its code forced, lit, worse of the two sides | at least -4, at most 4 | -2.78 | mV | ss_105C_1v62 iph=5e-05 rate=400000000.0 | -2.78 | 1.1 | met |
+| width between the two trips of the calibrated-offset bench, lit, 400 Mb/s with FAST high | at most 0.4 | 0.08 | mV | ss_105C_1v62 iph=5e-05 rate=400000000.0 | 0.02 | 0.08 | met |
+| SR latch input switching point above the level of both latch outputs at the balance point | at least 75 | 80.7 | mV | ss_n40C_1v62 | 80.7 | 112.8 | met |
+| setup slack at the slow corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | -1.0241 | ns | tt_025C_1v80 | -1.0241 | -1.0241 | missed |
+| setup slack at the fast corner, 2.5 ns clock of the 400 Mb/s mode, 5% derate | at least 0 | 0.9759 | ns | tt_025C_1v80 | 0.9759 | 0.9759 | met |
 
 The lane draws 156.21 uW in the core, 8.09 uW in the SR latch, 7.98 uW in the buffer and 6.57 uW in the logic's kit cells at typical (prbs bench, zero-volt sources in each block's supply). The bench's clock driver, on a supply of its own that charges the CLK pin, draws 40.37 uW more, which power_typ does not count. The core's floor plan, a 4.9 um2 input pair and cancellers scaled to it took the lane from 197.49 uW to 172.51 uW, below the budget of 175 uW that the power re-budget set (doc/records.rst, section "Latch power re-budget"). The 400 Mb/s setting's equaliser and fast tail load CLKB and TAIL with FAST low too, and the lane now draws 178.85 uW with the quarter step, over that budget, which stands on the pending list (doc/records.rst, section "Fast mode at 250 Mb/s"). Every well of the lane sits on VDD, because Magic's extraction gives a well no sidewall junction and a well on a signal node would go partly uncounted (note "Well junctions missing from the extracted core", and `make wells-baseline`).
 
