@@ -348,7 +348,8 @@ def lane(setting, parameters, sampler, offset):
     # trips and the trim law
     trips = {name: value(offset, name) * 1e-3 for name in ("vos_untrimmed_mv", "trip_mv_code16", "trip_mv_code0",
                                                             "trip_mv_code31")}
-    dark_code = int(round(value(offset, "code")))
+    # in units, half included, as the model's own search holds it
+    dark_code = value(offset, "code") + value(offset, "half") / 2
     trim = lanemodel.fit_trim(trips["trip_mv_code16"] - trips["trip_mv_code31"],
                               trips["trip_mv_code0"] - trips["trip_mv_code16"])
     trim_check = trips["vos_untrimmed_mv"] - float(trim.shift(16.5)) - trips["trip_mv_code16"]
@@ -423,7 +424,7 @@ def lane(setting, parameters, sampler, offset):
     print(f"noise_latch_estimate_uv = {latch_sigma * 1e6:.1f}")
     print(f"noise_frontend_estimate_uv = {frontend_sigma * 1e6:.1f}")
     print(f"noise_estimate_uv = {noise * 1e6:.1f}")
-    print(f"dark_code = {dark_code}")
+    print(f"dark_code = {dark_code:g}")
     print(f"model_code = {decisions.code}")
     print(f"model_eye_mv = {eye.opening * 1e3:.2f}")
     print(f"model_margin_mv = {decisions.margin * 1e3:.3f}")
